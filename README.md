@@ -1,0 +1,82 @@
+<!-- ------------------------------------------------------------------------------
+     README.md    Tabrec 2 Gb/s optical receiver lane
+     ------------------------------------------------------------------------------ -->
+
+# Tabrec receiver lane
+
+Tabrec is a 2 Gb/s NRZ optical receiver lane in SKY130 at 1.8 V. It takes photocurrent
+from an external PIN photodiode through a bond wire, a package trace and an ESD pad,
+amplifies it with a single-to-differential TIA whose feedback capacitor and control
+current place a zero on the input pole, limits it in three DC-coupled CML stages under a
+slow offset loop, samples data and edges with four half-rate StrongARM comparators
+clocked through one current-mode phase interpolator, and demultiplexes the four 1 Gb/s
+streams to sixteen bits at 250 Mb/s. Every block is a hand-written SPICE subcircuit on the
+kit's devices.
+
+## 1 Block diagram
+
+```
+ photodiode  bond    trace    pad        TIA          LA x3        calsw
+ (bench) --- 0.8 nH --- 3 mm --- esd_pad --- tia ===== la_stage x3 ==+== calsw
+                                     ^                               |
+                                     +------- dcoc <-----------------+
+                                                                     v
+                                    strongarm x4 (D0, E90, D180, E270), 1 Gb/s each
+                                                                     |
+ bench 1 GHz I/Q --> pi --> cml2cmos x2 --> ck0 ck90 ck180 ck270     |
+                                  |                                  v
+                                  +--> div4 (clk250, clk125) --> demux14 x4 --> d[7:0], e[7:0]
+ bench 50 uA --> bias --> every tail, the offset loop and the TIA zero current
+```
+
+## 2 Results
+
+The table below gives the first lane's figures. Every figure comes from the schematic
+(transistors with junction areas and estimated wire loads, no layout), from the run named
+beside it. `signoff sim` runs one bench at one corner, and CI's `signoff run` repeats every
+row at tt, ss_hot, ss_cold and ff_cold. No figure comes from a model yet.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors with both aggressors, tt | 0 in 264 bits | 0 in at least 254 | `signoff sim signoff/tabrec.toml lane --corner tt` |
+| Slicer-input eye over 0.55 UI, 40 uA pp, tt | 348 mV | at least 80 mV | same lane run |
+| Interpolator code chosen, tt | 2 (5 ps from the pulse centre) | | same lane run |
+| Edge votes at that code, tt | 0 early, 133 late | printed | same lane run |
+| Lane supply energy, tt | 8.63 pJ/bit | 8 pJ/bit, stretch | same lane run |
+| Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.89 dB | 8.1 to 9.1 dB | `channel` bench, four corners |
+| Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | `channel` bench, four corners |
+| Differential transimpedance | 65.2 to 67.8 dBOhm | at least 63 dBOhm | `tia_ac` bench, four corners |
+| Bandwidth through the input network | 1.55 to 2.28 GHz | at least 1.2 GHz | `tia_ac` bench, four corners |
+| Input-referred noise, 1 MHz to 2 GHz | 0.68 to 0.73 uA rms | at most 2 uA rms | `tia_noise` bench, four corners |
+| Slicer offset after trim, 25 samples | 0.13 to 2.13 mV | at most 12 mV | `slicer` bench, tt, 25 samples |
+| LA chain gain and bandwidth | 19.7 dB, 2.99 GHz worst | 16 dB, 2.2 GHz (plan) | `la_ac` bench, four corners |
+| Offset loop phase margin | 80.7 degrees worst | at least 60 degrees (plan) | `dcoc` bench, four corners |
+| Demultiplexer capture margin | 230 ps worst | at least 150 ps (plan) | `demux` bench, four corners |
+
+The lane at tt compares 264 bits. Such a run proves no low error rate, and ngspice's
+devices are silent in transient, so it shows an open eye rather than a bit error rate.
+The lane takes its interpolator code from the clock path's measured phase for every code
+and from the centre of the lane's linear pulse response. The logic's training on the model
+replaces this choice later.
+
+## 3 Use
+
+The project needs `signoff`, the sign-off command installed on the machine, and ngspice
+with the SKY130 kit under `PDK_ROOT`. Only a run that ends SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+The lane at tt, printing its errors, bits and eye:
+
+    signoff sim signoff/tabrec.toml lane --corner tt
+
+The tests of the project's own measurement code (CI runs this command):
+
+    make test
+
+CI (`.ci/run`) installs what it uses, runs the tests, then `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`.
+
+## 4 Documents
+
+The review table is `doc/design_review.rst`, the design failures met are in
+`doc/failures.rst`, and the lane's bring-up from stand-ins is in `doc/bringup.rst`.

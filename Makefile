@@ -19,6 +19,8 @@ bench:
 
 plots:
 	$(PYTHON) model/tabrec/plot_channel.py doc/plots/channel_loss.png
+	$(PYTHON) model/tabrec/plot_eye.py build/signoff/tabrec.sim.lane/spec/lane/tt/lane doc/plots/eye_tt.png \
+	    --title "Slicer input, lane schematic at tt, 264 bits, both aggressors"
 
 signoff:
 	signoff run $(CONFIG)

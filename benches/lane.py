@@ -289,27 +289,32 @@ def clock_deck(header, netlist):
     return ngspice.deck_text("clock path", header, netlist, "\n".join(body), includes())
 
 
-def phase_table(folder, header, netlist, vdd):
-    """Instant of ck0's rising crossing at the samplers for every code, after the
-    bench I clock's rising crossing, in seconds."""
-    ngspice.run(folder, clock_deck(header, netlist))
-    columns = ngspice.read_columns(folder / "clock.txt", ["v(ck0)", "v(ckip)", "v(ckin)"])
-    times = columns["time"]
-    sampler = crossings(times, columns["v(ck0)"], 0.5 * vdd)
-    bench = crossings(times, columns["v(ckip)"] - columns["v(ckin)"], 0.0)
+def code_phases(times, sampler, bench, vdd):
+    """Delay of ck0's first rising crossing after 1.75 ns into each code after the
+    bench I clock's last rising crossing before it, in seconds. The window starts
+    off the clock grid, so an edge never falls on its boundary."""
+    edges = crossings(times, sampler, 0.5 * vdd)
+    references = crossings(times, bench, 0.0)
 
     table = {}
     for code in range(64):
-        start = CLOCK_START + code * CODE_HOLD + 2e-9
-        stop = start + 1e-9
-        edge = sampler[(sampler >= start) & (sampler < stop)]
-        if edge.size != 1:
-            raise ValueError(f"code {code}: {edge.size} ck0 rising edges in its last period")
-        reference = bench[bench <= edge[0]]
+        start = CLOCK_START + code * CODE_HOLD + 1.75e-9
+        edge = edges[edges >= start]
+        if edge.size == 0 or edge[0] >= start + 1e-9:
+            raise ValueError(f"code {code}: no ck0 rising edge within a period of {start:.3e} s")
+        reference = references[references <= edge[0]]
         if reference.size == 0:
             raise ValueError(f"code {code}: no bench clock edge before ck0")
         table[code] = (edge[0] - reference[-1]) % 1e-9
     return table
+
+
+def phase_table(folder, header, netlist, vdd):
+    """ck0's delay after the bench I clock for every code, through the real
+    clock path and loads."""
+    ngspice.run(folder, clock_deck(header, netlist))
+    columns = ngspice.read_columns(folder / "clock.txt", ["v(ck0)", "v(ckip)", "v(ckin)"])
+    return code_phases(columns["time"], columns["v(ck0)"], columns["v(ckip)"] - columns["v(ckin)"], vdd)
 
 
 # ------------------------------------------------------------------------------

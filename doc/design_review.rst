@@ -111,8 +111,10 @@ The findings of the first review are listed below with their state in the first 
    * - M6
      - The lane bench's CPU time exceeded its budget.
      - Moderate
-     - 700 CPU seconds a corner for the lane bench.
-     - CI's own time, stated in the README.
+     - 700 CPU seconds a corner for the lane bench. The first lane misses it. Its run at tt
+       took about 20 minutes, with the demultiplexers and the aggressor lanes taking most of
+       the device evaluations, and the bench's limit is set to 90 minutes.
+     - The lane bench prints ``cpu_s``. The miss stands in ``signoff/pending``.
 
 3 Findings of the second review
 ===============================
@@ -134,9 +136,10 @@ state.
        balance whatever their polarity, and a swapped edge slicer passes every row. A shared
        enable from clk250 leaves one stream 125 ps of margin.
      - Serious
-     - Each stream's load frame is retimed on its own clocks (``demux14``). Lane segments
-       about 8 codes either side of lock, with votes through the RTL's phase detector, are not
-       built yet.
+     - Each stream's load frame is retimed on its own clocks (``demux14``). Two 80-bit lane
+       runs at tt, at codes 5 and 21 on either side of lock, gave 0 early and 28 late votes and
+       28 early and 0 late votes, so both pointed back to lock (``doc/bringup.rst``). Lane
+       segments with votes through the RTL's phase detector are not built yet.
      - ``demux`` bench at every corner. The segment check stands in ``signoff/pending``.
    * - S2
      - The offset loop is never simulated moving, so a positive feedback loop, an oscillating

@@ -225,3 +225,26 @@ replaced it.
 
 Patterns with equal first and last bits let a swap of q0 and q3 pass. The patterns now
 differ in every pair of bit positions in some stream.
+
+8 Lane
+======
+
+8.1 Phase window on the clock grid
+----------------------------------
+
+The lane's clock-path run measured ck0 in a window that began on the bench clock's grid.
+At ff_cold, code 41 put a ck0 edge on the window's boundary, two edges fell inside and the
+bench stopped. The window now starts 1.75 ns into each code, a quarter period off the grid,
+and takes the first edge after its start. A test puts every edge on the old boundary.
+
+8.2 D0 stream wrong at ss_cold (open)
+-------------------------------------
+
+The CI run of the lane at ss_cold compared 264 bits with 68 errors, every one on the four
+bit positions of the D0 stream, while the slicer eye was 386 mV open and the D180, E90
+and E270 streams were right. The D0 word outputs changed once in the whole run. A 50-bit
+rerun at ss_cold showed the D0 sampler, retime register and load frame toggling, and the
+word register loading once in four cycles, yet the loaded words stayed wrong. The demux
+bench, which drives ideal clocks with 40 ps edges, passes at ss_cold with 235 ps of margin,
+so the lane's own clock edges and loads are the first suspect. The cause is not found
+yet, and the row prbs_errors stands in ``signoff/pending``.

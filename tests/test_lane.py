@@ -64,3 +64,34 @@ def test_inverted_or_missing_pulse_fails():
         lane.pulse_centre(times, -response)
     with pytest.raises(ValueError):
         lane.pulse_centre(times, np.zeros_like(times))
+
+
+def clock_waves(delays):
+    """Bench clock rising at 1 ns steps and ck0 delayed by delays[code] in each code's window."""
+    times = np.arange(0, lane.CLOCK_START + 64 * lane.CODE_HOLD + 1e-9, 2e-12)
+    bench = np.sin(2 * np.pi * (times - lane.CLOCK_START) / 1e-9)
+    code = np.clip(((times - lane.CLOCK_START) // lane.CODE_HOLD).astype(int), 0, 63)
+    delay = np.asarray(delays)[code]
+    sampler = np.where(((times - lane.CLOCK_START - delay) % 1e-9) < 0.5e-9, 1.8, 0.0)
+    return times, sampler, bench
+
+
+def test_code_phases_known_answer():
+    delays = [465e-12 + 15.6e-12 * code for code in range(64)]
+    times, sampler, bench = clock_waves(delays)
+    table = lane.code_phases(times, sampler, bench, 1.8)
+    for code in (0, 20, 63):
+        assert table[code] == pytest.approx(delays[code] % 1e-9, abs=3e-12)
+
+
+def test_code_phases_edge_at_window_start():
+    delays = [0.0] * 64
+    times, sampler, bench = clock_waves(delays)
+    table = lane.code_phases(times, sampler, bench, 1.8)
+    assert all(min(value, 1e-9 - value) < 3e-12 for value in table.values())
+
+
+def test_code_phases_without_clock_fails():
+    times, sampler, bench = clock_waves([0.3e-9] * 64)
+    with pytest.raises(ValueError):
+        lane.code_phases(times, np.zeros_like(times), bench, 1.8)

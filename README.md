@@ -38,11 +38,15 @@ row at tt, ss_hot, ss_cold and ff_cold. No figure comes from a model yet.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors with both aggressors, tt | 0 in 264 bits | 0 in at least 254 | `signoff sim signoff/tabrec.toml lane --corner tt` |
-| Slicer-input eye over 0.55 UI, 40 uA pp, tt | 348 mV | at least 80 mV | same lane run |
-| Interpolator code chosen, tt | 2 (5 ps from the pulse centre) | | same lane run |
-| Edge votes at that code, tt | 0 early, 133 late | printed | same lane run |
-| Lane supply energy, tt | 8.63 pJ/bit | 8 pJ/bit, stretch | same lane run |
+| PRBS7 errors with both aggressors, tt | 0 in 264 bits | 0 in at least 254 | `lane` bench, tt (CI and `signoff sim`) |
+| PRBS7 errors, ss_hot | 0 in 264 bits | 0 in at least 254 | `lane` bench, ss_hot (CI) |
+| PRBS7 errors, ff_cold | 0 in 264 bits | 0 in at least 254 | `lane` bench, ff_cold (`signoff sim`) |
+| PRBS7 errors, ss_cold | 68 in 264 bits, missed | 0 in at least 254 | `lane` bench, ss_cold (CI) |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 306 mV (ff_cold) to 386 mV (ss_cold) | at least 80 mV | `lane` bench, four corners |
+| Interpolator code chosen | 2, 61, 52 and 38 at tt, ss_hot, ss_cold, ff_cold | | `lane` bench |
+| Edge votes at that code, early and late | 0 and 133 at tt, 111 and 21 at ff_cold | printed | `lane` bench |
+| Lane supply energy | 7.5 to 9.6 pJ/bit (8.63 at tt) | 8 pJ/bit, stretch | `lane` bench, four corners |
+| Lane bench CPU time | about 1,030 s a corner | 700 s (plan), missed | `lane` bench (`cpu_s`) |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.89 dB | 8.1 to 9.1 dB | `channel` bench, four corners |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | `channel` bench, four corners |
 | Differential transimpedance | 65.2 to 67.8 dBOhm | at least 63 dBOhm | `tia_ac` bench, four corners |
@@ -53,7 +57,9 @@ row at tt, ss_hot, ss_cold and ff_cold. No figure comes from a model yet.
 | Offset loop phase margin | 80.7 degrees worst | at least 60 degrees (plan) | `dcoc` bench, four corners |
 | Demultiplexer capture margin | 230 ps worst | at least 150 ps (plan) | `demux` bench, four corners |
 
-The lane at tt compares 264 bits. Such a run proves no low error rate, and ngspice's
+The ss_cold miss lies after the slicer. Its eye is open, three of the four streams are
+right, and every error falls on the D0 stream (`doc/failures.rst`, section 8.2). The lane
+at each corner compares 264 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate.
 The lane takes its interpolator code from the clock path's measured phase for every code
 and from the centre of the lane's linear pulse response. The logic's training on the model

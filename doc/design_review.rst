@@ -111,9 +111,10 @@ The findings of the first review are listed below with their state in the first 
    * - M6
      - The lane bench's CPU time exceeded its budget.
      - Moderate
-     - 700 CPU seconds a corner for the lane bench. The first lane misses it. Its run at tt
-       took about 20 minutes, with the demultiplexers and the aggressor lanes taking most of
-       the device evaluations, and the bench's limit is set to 90 minutes.
+     - 700 CPU seconds a corner for the lane bench. The first lane misses it. Its ngspice
+       runs took 960 to 1,050 CPU seconds a corner in CI, with the demultiplexers and the
+       aggressor lanes taking most of the device evaluations, and the bench's limit is set to
+       90 minutes.
      - The lane bench prints ``cpu_s``. The miss stands in ``signoff/pending``.
 
 3 Findings of the second review

@@ -40,14 +40,14 @@ row at tt, ss_hot, ss_cold and ff_cold. No figure comes from a model yet.
 |---|---|---|---|
 | PRBS7 errors with both aggressors, tt | 0 in 264 bits | 0 in at least 254 | `lane` bench, tt (CI and `signoff sim`) |
 | PRBS7 errors, ss_hot | 0 in 264 bits | 0 in at least 254 | `lane` bench, ss_hot (CI) |
-| PRBS7 errors, ff_cold | 0 in 264 bits | 0 in at least 254 | `lane` bench, ff_cold (`signoff sim`) |
+| PRBS7 errors, ff_cold | 0 in 264 bits | 0 in at least 254 | `lane` bench, ff_cold (CI and `signoff sim`) |
 | PRBS7 errors, ss_cold | 68 in 264 bits, missed | 0 in at least 254 | `lane` bench, ss_cold (CI) |
 | Slicer-input eye over 0.55 UI, 40 uA pp | 306 mV (ff_cold) to 386 mV (ss_cold) | at least 80 mV | `lane` bench, four corners |
 | Interpolator code chosen | 2, 61, 52 and 38 at tt, ss_hot, ss_cold, ff_cold | | `lane` bench |
 | Edge votes at that code, early and late | 0 and 133 at tt, 111 and 21 at ff_cold | printed | `lane` bench |
 | Lane supply energy | 7.5 to 9.6 pJ/bit (8.63 at tt) | 8 pJ/bit, stretch | `lane` bench, four corners |
-| Lane bench CPU time | about 1,030 s a corner | 700 s (plan), missed | `lane` bench (`cpu_s`) |
-| Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.89 dB | 8.1 to 9.1 dB | `channel` bench, four corners |
+| Lane bench CPU time | 960 to 1,050 s a corner | 700 s (plan), missed | `lane` bench (`cpu_s`) |
+| Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | `channel` bench, four corners |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | `channel` bench, four corners |
 | Differential transimpedance | 65.2 to 67.8 dBOhm | at least 63 dBOhm | `tia_ac` bench, four corners |
 | Bandwidth through the input network | 1.55 to 2.28 GHz | at least 1.2 GHz | `tia_ac` bench, four corners |
@@ -80,7 +80,10 @@ The tests of the project's own measurement code (CI runs this command):
     make test
 
 CI (`.ci/run`) installs what it uses, runs the tests, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`.
+configuration in `signoff/`, and prints `signoff/pending`. A whole CI run on a clean clone
+took 24 minutes on 8 cores and ended SIGNOFF OPEN. It used about 5,500 CPU seconds, most of
+them in the four lane runs, so a 2-core machine should take about 50 minutes (an estimate
+from those CPU seconds, not a run).
 
 ## 4 Documents
 

@@ -81,9 +81,10 @@ The tests of the project's own measurement code (CI runs this command):
 
 CI (`.ci/run`) installs what it uses, runs the tests, then `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`. A whole CI run on a clean clone
-took 24 minutes on 8 cores and ended SIGNOFF OPEN. It used about 5,500 CPU seconds, most of
-them in the four lane runs, so a 2-core machine should take about 50 minutes (an estimate
-from those CPU seconds, not a run).
+took 24 minutes on 8 cores and ended SIGNOFF OPEN. The four lane runs used 3,960 CPU seconds by their
+printed `cpu_s`, and the 25 slicer samples about 720 more by the slicer bench's own timing,
+so a 2-core machine should take about 45 minutes (an estimate from those CPU seconds, not a
+run).
 
 ## 4 Documents
 

@@ -346,9 +346,23 @@ def main(environment):
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
+def model(environment):
+    from tabrec.characterise import run_model
+    folder = pathlib.Path(environment["dir"])
+    _, figures = run_model(folder / "model", environment["header"], environment["netlist"],
+                           environment["vdd"], environment["corner"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
 if __name__ == "__main__":
+    mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if mode not in ("model", "lane"):
+        raise SystemExit(f"lane: unknown mode {mode!r}, use model or lane")
     try:
-        main(corner())
+        (model if mode == "model" else main)(corner())
     except (ngspice.SimulationError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

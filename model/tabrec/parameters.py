@@ -1,0 +1,114 @@
+# ------------------------------------------------------------------------------
+# parameters.py    Lane parameters of one corner for the model
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import json
+import pathlib
+
+import numpy as np
+
+UI    = 500e-12
+CODES = 64
+
+
+@dataclasses.dataclass
+class LaneParameters:
+    corner:      str
+    ui:          float          # s
+    step:        float          # s, pulse sample spacing
+    victim:      np.ndarray     # V at the slicer input for one 40 uA bit, from its start
+    aggressors:  tuple          # two such arrays, victim slicer input for one aggressor bit
+    curve_in:    np.ndarray     # V, linear slicer-input level
+    curve_out:   np.ndarray     # V, the same level through the LA's limiting
+    decision:    np.ndarray     # s, D0 decision after the bench I clock's rising zero, each code
+    skew:        tuple          # s, D0 E90 D180 E270 decision against 0, 250, 500, 750 ps
+    noise:       float          # V rms at the slicer input for 2 uA rms at the photodiode
+    jitter:      float          # s rms random jitter
+    trim_step:   float          # V at the comparator input for one trim code
+    trim_shift:  float          # s, worst decision shift over trim codes -32, -1, 0, +31
+    offsets:     tuple          # V, comparator offsets D0 E90 D180 E270 before trim
+    railed_us:   float          # lit start, offset loop railed while it slews
+    settle_us:   float          # offset loop settled after a start
+
+    def as_dict(self):
+        fields = {}
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, np.ndarray):
+                value = value.tolist()
+            elif isinstance(value, tuple):
+                value = [item.tolist() if isinstance(item, np.ndarray) else item for item in value]
+            fields[field.name] = value
+        return fields
+
+    def save(self, path):
+        pathlib.Path(path).write_text(json.dumps(self.as_dict(), indent=1) + "\n")
+
+
+ARRAYS = ("victim", "curve_in", "curve_out", "decision")
+TUPLES = ("skew", "offsets")
+
+
+def from_dict(fields):
+    names = {field.name for field in dataclasses.fields(LaneParameters)}
+    if set(fields) != names:
+        missing, extra = names - set(fields), set(fields) - names
+        raise ValueError(f"lane parameters: missing {sorted(missing)}, unknown {sorted(extra)}")
+
+    values = dict(fields)
+    for name in ARRAYS:
+        values[name] = np.asarray(values[name], dtype=float)
+    values["aggressors"] = tuple(np.asarray(item, dtype=float) for item in values["aggressors"])
+    for name in TUPLES:
+        values[name] = tuple(float(item) for item in values[name])
+
+    parameters = LaneParameters(**values)
+    check(parameters)
+    return parameters
+
+
+def load(path):
+    return from_dict(json.loads(pathlib.Path(path).read_text()))
+
+
+def check(parameters):
+    if parameters.decision.shape != (CODES,):
+        raise ValueError(f"lane parameters: {CODES} decision phases needed")
+    if len(parameters.aggressors) != 2 or len(parameters.skew) != 4 or len(parameters.offsets) != 4:
+        raise ValueError("lane parameters: two aggressors, four skews and four offsets needed")
+    if parameters.curve_in.shape != parameters.curve_out.shape or np.any(np.diff(parameters.curve_in) <= 0):
+        raise ValueError("lane parameters: the LA curve needs rising inputs and one output each")
+    arrays = [parameters.victim, *parameters.aggressors, parameters.curve_out, parameters.decision]
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("lane parameters: a value is not finite")
+    if parameters.step <= 0 or parameters.ui <= 0 or parameters.noise < 0 or parameters.jitter < 0:
+        raise ValueError("lane parameters: step, UI, noise and jitter must be positive")
+
+
+# ------------------------------------------------------------------------------
+# Synthetic corner
+# ------------------------------------------------------------------------------
+
+# A second-order pulse of 250 mV with 5 % crosstalk, an ideal 15.625 ps code
+# and a tanh limiter at 200 mV. For tests and bench development only.
+def synthetic(corner="synthetic"):
+    step  = 5e-12
+    times = np.arange(0, 8 * UI, step)
+
+    def pulse(height, delay, width):
+        return height * np.exp(-0.5 * ((times - delay) / width) ** 2)
+
+    victim     = pulse(0.250, 450e-12, 160e-12)
+    aggressors = (pulse(0.012, 500e-12, 120e-12), pulse(-0.010, 520e-12, 120e-12))
+    curve_in   = np.linspace(-1.0, 1.0, 401)
+    curve_out  = 0.2 * np.tanh(curve_in / 0.2)
+    decision   = (180e-12 + np.arange(CODES) * 1e-9 / CODES) % 1e-9
+
+    parameters = LaneParameters(
+        corner=corner, ui=UI, step=step, victim=victim, aggressors=aggressors,
+        curve_in=curve_in, curve_out=curve_out, decision=decision,
+        skew=(0.0, 0.0, 0.0, 0.0), noise=0.0125, jitter=3e-12, trim_step=2e-3,
+        trim_shift=2e-12, offsets=(0.0, 0.0, 0.0, 0.0), railed_us=11.0, settle_us=40.0)
+    check(parameters)
+    return parameters

@@ -6,10 +6,27 @@ PYTHON  ?= python3
 CONFIG  := signoff/tabrec.toml
 CORNER  ?= tt
 
-.PHONY: test lane bench plots signoff clean
+.PHONY: all test logic-check logic lane bench plots signoff clean
+
+all: logic-check test
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+logic-check:
+	verilator --lint-only -Wall --top-module tabrec_logic rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; hierarchy -top tabrec_logic; synth -top tabrec_logic"
+
+logic:
+	$(PYTHON) benches/logic/run.py
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)

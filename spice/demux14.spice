@@ -14,15 +14,20 @@ xshift1  shift0     ck   shift1     vdd vss dff
 xshift2  shift1     ck   shift2     vdd vss dff
 xshift3  shift2     ck   shift3     vdd vss dff
 
-* load enable, one ck cycle in four
+* Load enable, one ckb cycle in four. Take it on ckb, the word register's own
+* clock, so the selects have a whole cycle to settle. Taken on ck they had half
+* a cycle, and a rising bit missed the word register at ss_cold.
 xframe   frame_in   ckb  frame_out  vdd vss dff
-xload    frame_out  ck   load       vdd vss dff
+xloadb   frame_out  loadb           vdd vss inv
+xload    loadb      load            vdd vss inv
+cw_load  load       vss  2f                                             $ estimated wire load
+cw_loadb loadb      vss  2f                                             $ estimated wire load
 
 * word register, oldest bit in q0
-xpick0   q0  shift3  load  next0  vdd vss mux2
-xpick1   q1  shift2  load  next1  vdd vss mux2
-xpick2   q2  shift1  load  next2  vdd vss mux2
-xpick3   q3  shift0  load  next3  vdd vss mux2
+xpick0   q0  shift3  load  loadb  next0  vdd vss mux2
+xpick1   q1  shift2  load  loadb  next1  vdd vss mux2
+xpick2   q2  shift1  load  loadb  next2  vdd vss mux2
+xpick3   q3  shift0  load  loadb  next3  vdd vss mux2
 xword0   next0      ckb  q0         vdd vss dff
 xword1   next1      ckb  q1         vdd vss dff
 xword2   next2      ckb  q2         vdd vss dff

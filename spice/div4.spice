@@ -15,7 +15,8 @@ xframe   frame_next ck0  frame      vdd vss dff
 
 * clk125 turns over as clk250 rises, from a flip-flop on the same edge
 xturn    clk125     clk125b  vdd vss inv
-xpick    clk125  clk125b  frame  half_next  vdd vss mux2
+xframeb  frame      frameb   vdd vss inv
+xpick    clk125  clk125b  frame  frameb  half_next  vdd vss mux2
 xhalf    half_next  ck0  clk125     vdd vss dff
 
 .ends div4

@@ -30,6 +30,9 @@ class LaneParameters:
     offsets:     tuple          # V, comparator offsets D0 E90 D180 E270 before trim
     railed_us:   float          # lit start, offset loop railed while it slews
     settle_us:   float          # offset loop settled after a start
+    inl_deg:     float          # interpolator INL at the decision, degrees of 1 GHz
+    sampler_noise: float        # V rms, comparator's own input noise
+    provenance:  str            # runs or assumptions behind the values
 
     def as_dict(self):
         fields = {}
@@ -43,11 +46,24 @@ class LaneParameters:
         return fields
 
     def save(self, path):
-        pathlib.Path(path).write_text(json.dumps(self.as_dict(), indent=1) + "\n")
+        """JSON with one field a line, numbers to seven digits."""
+        fields = [f" {json.dumps(name)}: {json.dumps(rounded(value))}" for name, value in self.as_dict().items()]
+        pathlib.Path(path).write_text("{\n" + ",\n".join(fields) + "\n}\n")
 
 
-ARRAYS = ("victim", "curve_in", "curve_out", "decision")
-TUPLES = ("skew", "offsets")
+def rounded(value):
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    if isinstance(value, float):
+        return float(f"{value:.7g}")
+    return value
+
+
+ARRAYS  = ("victim", "curve_in", "curve_out", "decision")
+TUPLES  = ("skew", "offsets")
+SCALARS = ("ui", "step", "noise", "jitter", "trim_step", "trim_shift", "railed_us", "settle_us",
+           "inl_deg", "sampler_noise")
+TEXTS   = ("corner", "provenance")
 
 
 def from_dict(fields):
@@ -57,11 +73,23 @@ def from_dict(fields):
         raise ValueError(f"lane parameters: missing {sorted(missing)}, unknown {sorted(extra)}")
 
     values = dict(fields)
-    for name in ARRAYS:
-        values[name] = np.asarray(values[name], dtype=float)
-    values["aggressors"] = tuple(np.asarray(item, dtype=float) for item in values["aggressors"])
-    for name in TUPLES:
-        values[name] = tuple(float(item) for item in values[name])
+    try:
+        for name in ARRAYS:
+            values[name] = np.asarray(values[name], dtype=float)
+        values["aggressors"] = tuple(np.asarray(item, dtype=float) for item in values["aggressors"])
+        for name in TUPLES:
+            values[name] = tuple(float(item) for item in values[name])
+        for name in SCALARS:
+            if isinstance(values[name], (bool, str)):
+                raise TypeError(name)
+            values[name] = float(values[name])
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"lane parameters: a value is not a number ({error})") from None
+    for name in TEXTS:
+        if not isinstance(values[name], str):
+            raise ValueError(f"lane parameters: {name} must be text")
+    if values["victim"].ndim != 1 or any(item.shape != values["victim"].shape for item in values["aggressors"]):
+        raise ValueError("lane parameters: victim and aggressor pulses need one length")
 
     parameters = LaneParameters(**values)
     check(parameters)
@@ -84,6 +112,14 @@ def check(parameters):
         raise ValueError("lane parameters: a value is not finite")
     if parameters.step <= 0 or parameters.ui <= 0 or parameters.noise < 0 or parameters.jitter < 0:
         raise ValueError("lane parameters: step, UI, noise and jitter must be positive")
+    if parameters.sampler_noise < 0 or parameters.railed_us < 0 or parameters.settle_us < 0:
+        raise ValueError("lane parameters: sampler noise and loop times must be positive")
+    if abs(parameters.ui / parameters.step - round(parameters.ui / parameters.step)) > 1e-6:
+        raise ValueError("lane parameters: the pulse step must divide the UI")
+    if np.any((parameters.decision < 0) | (parameters.decision >= 1e-9)):
+        raise ValueError("lane parameters: decision phases lie modulo one clock period")
+    if not isinstance(parameters.provenance, str) or not parameters.provenance:
+        raise ValueError("lane parameters: provenance missing")
 
 
 # ------------------------------------------------------------------------------
@@ -109,6 +145,7 @@ def synthetic(corner="synthetic"):
         corner=corner, ui=UI, step=step, victim=victim, aggressors=aggressors,
         curve_in=curve_in, curve_out=curve_out, decision=decision,
         skew=(0.0, 0.0, 0.0, 0.0), noise=0.0125, jitter=3e-12, trim_step=2e-3,
-        trim_shift=2e-12, offsets=(0.0, 0.0, 0.0, 0.0), railed_us=11.0, settle_us=40.0)
+        trim_shift=2e-12, offsets=(0.0, 0.0, 0.0, 0.0), railed_us=11.0, settle_us=40.0,
+        inl_deg=0.0, sampler_noise=0.5e-3, provenance="synthetic corner for tests")
     check(parameters)
     return parameters

@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------------
+# budget.py    Voltage and timing budget at an estimated 1e-12
+# ------------------------------------------------------------------------------
+
+import dataclasses
+
+import numpy as np
+
+from tabrec import cdr, pda
+from tabrec.pda import Q_1E12
+from tabrec.prbs import prbs
+
+ASSUMED_NOISE = 2e-6         # A rms at the photodiode
+APERTURE      = 10e-12       # slicer aperture and setup, per side
+PPM           = 100.0
+FULL          = 40e-6
+
+
+def skew_error(skew):
+    """Worst offset of a data sampler from the eye centre, where the loop
+    balances the votes of both edge samplers (design review M4)."""
+    e90, d180, e270 = (value - skew[0] for value in skew[1:])
+    edges = 0.5 * (e90 + e270)
+    return max(abs(edges), abs(d180 - edges))
+
+
+def dither(parameters, delay):
+    """Worst D0 tracking error of the loop at +100 and -100 ppm, and both
+    runs. The static skew is kept out here and budgeted on its own."""
+    centred = dataclasses.replace(parameters, skew=(0.0, 0.0, 0.0, 0.0))
+    runs = [cdr.track(centred, ppm, delay) for ppm in (PPM, -PPM)]
+    return max(run.worst for run in runs), runs
+
+
+def timing(parameters, delay, tracking):
+    """Per-side terms in UI and the margin left."""
+    ui = parameters.ui
+    sigma = parameters.noise
+    terms = {
+        "half_width_ui":  pda.half_width(parameters, delay, sigma) / ui,
+        "rj_ui":          Q_1E12 * parameters.jitter / ui,
+        "dither_ui":      tracking / ui,
+        "skew_ui":        skew_error(parameters.skew) / ui,
+        "trim_shift_ui":  parameters.trim_shift / ui,
+        "aperture_ui":    APERTURE / ui,
+    }
+    terms["margin_ui"] = terms["half_width_ui"] - sum(value for name, value in terms.items()
+                                                      if name != "half_width_ui")
+    return terms
+
+
+def voltage(parameters, delay):
+    """Input-referred levels at the lock delay, in uA of photocurrent."""
+    gain = pda.dc_level(parameters.victim, parameters.step, parameters.ui) / FULL
+    main, others = pda.cursors(parameters.victim, parameters.step, parameters.ui, delay)
+    isi = 0.5 * abs(others).sum()
+    crosstalk = sum(pda.crosstalk(pulse, parameters.step, parameters.ui, delay)
+                    for pulse in parameters.aggressors)
+    opening = pda.openings(parameters, [delay])[0]
+    return {"signal_ua": 1e6 * 0.5 * main / gain, "isi_ua": 1e6 * isi / gain,
+            "crosstalk_ua": 1e6 * crosstalk / gain, "q_vertical": opening / parameters.noise}
+
+
+def figures(parameters):
+    """Every figure of the model at one corner."""
+    delay = pda.lock_delay(parameters, prbs(7, 127))
+    worst, runs = dither(parameters, delay)
+    terms = timing(parameters, delay, worst)
+
+    ui = parameters.ui
+    alone = pda.half_width(parameters, delay, parameters.noise, aggressors=False)
+    result = {
+        "margin_ui":        terms["margin_ui"],
+        "eye_mv":           1e3 * pda.eye_at(parameters, delay, parameters.noise, Q_1E12 * parameters.jitter),
+        "noise_ua":         1e6 * ASSUMED_NOISE,
+        "rj_ps":            1e12 * parameters.jitter,
+        "dither_ui":        terms["dither_ui"],
+        "half_width_ui":    terms["half_width_ui"],
+        "rj_ui":            terms["rj_ui"],
+        "skew_ui":          terms["skew_ui"],
+        "trim_shift_ui":    terms["trim_shift_ui"],
+        "aperture_ui":      terms["aperture_ui"],
+        "crosstalk_ui":     (alone - pda.half_width(parameters, delay, parameters.noise)) / ui,
+        "inl_deg":          parameters.inl_deg,
+        "lock_ps":          1e12 * delay,
+        "eye_pda_mv":       1e3 * pda.eye_at(parameters, delay, 0.0, 0.0, q=0.0),
+        "eye_window_mv":    eye_window(parameters, delay),
+        "tracking_mean_ps": 1e12 * max((abs(run.errors.mean()) for run in runs)),
+        "ppm":              PPM,
+    }
+    result.update(voltage(parameters, delay))
+    return result
+
+
+def eye_window(parameters, delay, window=0.55):
+    """Noise-free PDA eye at the slicer over the best 0.55 UI window, in mV."""
+    ui = parameters.ui
+    delays = np.arange(delay - ui, delay + ui, 2e-12)
+    low, high = pda.worst_levels(parameters, delays)
+    opening = pda.limit(parameters, low) - pda.limit(parameters, high)
+    span = int(round(window * ui / 2e-12))
+    return 1e3 * max(opening[k:k + span + 1].min() for k in range(opening.size - span))

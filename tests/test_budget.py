@@ -1,0 +1,89 @@
+# ------------------------------------------------------------------------------
+# test_budget.py    Timing and voltage budget terms
+# ------------------------------------------------------------------------------
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from tabrec import budget
+from tabrec.parameters import synthetic
+from tabrec.pda import Q_1E12
+
+UI   = 500e-12
+STEP = 5e-12
+
+
+def triangle(height, size=600):
+    times = STEP * np.arange(size)
+    return height * np.clip(1 - np.abs(times - UI) / UI, 0, None)
+
+
+def corner(**changes):
+    curve_in = np.linspace(-2, 2, 401)
+    values = dict(step=STEP, victim=triangle(0.4), aggressors=(triangle(0.04), np.zeros(600)),
+                  curve_in=curve_in, curve_out=curve_in, noise=0.01, jitter=3e-12,
+                  skew=(0.0, 0.0, 0.0, 0.0), trim_shift=2e-12)
+    values.update(changes)
+    return dataclasses.replace(synthetic(), **values)
+
+
+# ------------------------------------------------------------------------------
+# Skew
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("skew, error", [((0, 4, 0, 4), 4), ((0, 4, 0, -4), 0), ((0, 0, 6, 0), 6),
+                                         ((0, 2, 0, 6), 4), ((0, 6, 0, 2), 4), ((1, 5, 1, 5), 4),
+                                         ((0, 2, 10, 2), 8), ((0, -3, 0, -3), 3)])
+def test_skew_error(skew, error):
+    assert budget.skew_error(tuple(1e-12 * value for value in skew)) == pytest.approx(1e-12 * error)
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+def test_timing_terms():
+    # triangle 0.4 with a 0.04 triangle aggressor: half width 0.5 - 0.05 - Q sigma / h
+    parameters = corner(skew=(0.0, 4e-12, 0.0, 4e-12))
+    terms = budget.timing(parameters, UI, 10e-12)
+    half = 0.5 - 0.05 - Q_1E12 * 0.01 / 0.4
+    assert terms["half_width_ui"] == pytest.approx(half, abs=0.002)
+    assert terms["rj_ui"] == pytest.approx(7.03 * 3 / 500)
+    assert terms["dither_ui"] == pytest.approx(0.02)
+    assert terms["skew_ui"] == pytest.approx(0.008)
+    assert terms["trim_shift_ui"] == pytest.approx(0.004)
+    assert terms["aperture_ui"] == pytest.approx(0.02)
+    used = terms["rj_ui"] + 0.02 + 0.008 + 0.004 + 0.02
+    assert terms["margin_ui"] == pytest.approx(terms["half_width_ui"] - used)
+
+
+def test_doubled_jitter_costs_its_share():
+    base = budget.timing(corner(), UI, 0.0)["margin_ui"]
+    doubled = budget.timing(corner(jitter=6e-12), UI, 0.0)["margin_ui"]
+    assert base - doubled == pytest.approx(7.03 * 3 / 500)
+
+
+def test_voltage_levels():
+    levels = budget.voltage(corner(), UI)
+    assert levels["signal_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert levels["isi_ua"] == pytest.approx(0.0, abs=1e-3)
+    assert levels["crosstalk_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert levels["q_vertical"] == pytest.approx((0.2 - 0.02) / 0.01, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_figures_name_their_assumptions():
+    figures = budget.figures(synthetic())
+    assert figures["noise_ua"] == 2.0 and figures["rj_ps"] == 3.0
+    for name in ("margin_ui", "eye_mv", "dither_ui", "half_width_ui", "rj_ui", "skew_ui",
+                 "trim_shift_ui", "aperture_ui", "crosstalk_ui", "inl_deg"):
+        assert np.isfinite(figures[name])
+    spent = sum(figures[name] for name in ("rj_ui", "dither_ui", "skew_ui", "trim_shift_ui", "aperture_ui"))
+    assert figures["margin_ui"] == pytest.approx(figures["half_width_ui"] - spent)
+    assert 0.01 < figures["dither_ui"] < 0.08
+    assert figures["eye_mv"] < figures["eye_pda_mv"] <= 400

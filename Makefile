@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/tabrec.toml
 CORNER  ?= tt
+COSIM   := build/cosim/slicer_cal_bench.vvp
 
-.PHONY: all test logic-check logic lane bench plots signoff clean
+.PHONY: all test logic-check logic cosim lane bench plots signoff clean
 
-all: logic-check test
+all: logic-check cosim test
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -24,14 +25,21 @@ logic-check:
 logic:
 	$(PYTHON) benches/logic/run.py
 
+# slicer_cal under ngspice's d_cosim in the slicer bench
+cosim: $(COSIM)
+
+$(COSIM): benches/slicer_cal_bench.sv rtl/slicer_cal.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s slicer_cal_bench -o $@ $^
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
-lane:
+lane: cosim
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-bench:
+bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 plots:
@@ -39,7 +47,7 @@ plots:
 	$(PYTHON) model/tabrec/plot_eye.py build/signoff/tabrec.sim.lane/spec/lane/tt/lane doc/plots/eye_tt.png \
 	    --title "Slicer input, lane schematic at tt, 264 bits, both aggressors"
 
-signoff:
+signoff: cosim
 	signoff run $(CONFIG)
 
 clean:

@@ -1,20 +1,12 @@
-Tabrec slicer offset with trim search
+Tabrec slicer offset under the slicer_cal search
 * ------------------------------------------------------------------------------
-* slicer.sp    StrongARM offset, trim search and trim step
+* slicer.sp    StrongARM offset, slicer_cal trim search and trim step
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
 .param vcm    = {vdd-0.1}
-.param vdiff  = 0                                           $ bisection input
-.param vbias  = 0                                           $ deliberate offset
-.param t0     = 0                                           $ trim bits, 1 is high
-.param t1     = 0
-.param t2     = 0
-.param t3     = 0
-.param t4     = 0
-.param t5     = 0
 
 * ------------------------------------------------------------------------------
 * Supply and clock
@@ -29,10 +21,12 @@ xck2n   clk     ckb    0    0    sky130_fd_pr__nfet_01v8  w=3   l=0.15 nf=2 ad=0
 * ------------------------------------------------------------------------------
 * Calibration drive with LA stages 1 and 2 off and calsw closed
 * ------------------------------------------------------------------------------
-* Both inputs hang on one common mode through the stage 3 loads. vdiff and
-* vbias add differential input only where the bench measures it.
-vlap    lap     0      {vcm+(vdiff+vbias)/2}
-vlan    lan     0      {vcm-(vdiff+vbias)/2}
+* Both inputs hang on one common mode through the stage 3 loads. The script
+* sets vhalfp and vhalfn to half the differential input of each step.
+vlap    lapc    0      {vcm}
+vlan    lanc    0      {vcm}
+vhalfp  lap     lapc   dc 0
+vhalfn  lan     lanc   dc 0
 xrlap   lap     inp    0    sky130_fd_pr__res_high_po  w=2.85 l=1.64      $ 330 Ohm LA load
 xrlan   lan     inn    0    sky130_fd_pr__res_high_po  w=2.85 l=1.64
 cw_inp  inp     0      10f                                  $ estimated wire load
@@ -41,12 +35,6 @@ cw_inn  inn     0      10f                                  $ estimated wire loa
 * ------------------------------------------------------------------------------
 * Trim lines from the logic
 * ------------------------------------------------------------------------------
-vt0     t0s     0      pwl(0 0 50p {t0*vdd})
-vt1     t1s     0      pwl(0 0 50p {t1*vdd})
-vt2     t2s     0      pwl(0 0 50p {t2*vdd})
-vt3     t3s     0      pwl(0 0 50p {t3*vdd})
-vt4     t4s     0      pwl(0 0 50p {t4*vdd})
-vt5     t5s     0      pwl(0 0 50p {t5*vdd})
 xrt0    t0s     trim0  0    sky130_fd_pr__res_high_po  w=0.69 l=1.0       $ 1 kOhm logic drive
 xrt1    t1s     trim1  0    sky130_fd_pr__res_high_po  w=0.69 l=1.0
 xrt2    t2s     trim2  0    sky130_fd_pr__res_high_po  w=0.69 l=1.0
@@ -60,191 +48,264 @@ xrt5    t5s     trim5  0    sky130_fd_pr__res_high_po  w=0.69 l=1.0
 xdut    inp inn clk q qb trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 strongarm
 xdff    q clk dffq vdd 0 dff
 cw_q    q       0      5f                                   $ estimated wire load
+cw_dffq dffq    0      5f                                   $ estimated wire load
 
 * ------------------------------------------------------------------------------
-* Trim search and offset bisection
+* slicer_cal in Icarus
 * ------------------------------------------------------------------------------
-* Each trial runs three clock cycles and samples q just before the next rising
-* edge (index 115 of the 10 ps grid is 1.15 ns), so q shows the latched decision.
+* slicer_cal_bench.sv packs eight flip-flop decisions into each word on a word
+* clock of clk/8 and counts one word a trial. The bridges switch at half supply
+* with 1 ps delays in place of their 1 ns default. The script drives search,
+* hold and code, and hold puts code on the trim lines in place of slicer_cal's.
+vsearch search  0      dc 0
+vhold   hold    0      dc 0
+vcode0  code0   0      dc 0
+vcode1  code1   0      dc 0
+vcode2  code2   0      dc 0
+vcode3  code3   0      dc 0
+vcode4  code4   0      dc 0
+vcode5  code5   0      dc 0
+
+ain     [clk dffq search hold code5 code4 code3 code2 code1 code0]
++       [dclk ddecision dsearch dhold dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] logic_in
+acal    [dclk ddecision dsearch dhold dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
++       [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dbusy ddone dfail] slicer_cal
+aout    [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dbusy ddone dfail]
++       [t5s t4s t3s t2s t1s t0s busy done fail] logic_out
+
+.model logic_in   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic_out  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+.model slicer_cal d_cosim(simulation="ivlng" delay=1p
++                         sim_args=["$ROOT/build/cosim/slicer_cal_bench.vvp"])
+
+* ------------------------------------------------------------------------------
+* Offset bisections and trim searches
+* ------------------------------------------------------------------------------
+* One transient holds the whole run, because Icarus starts only once in an
+* ngspice process. The script stops it to set the inputs between steps. A
+* bisection step changes the input 0.95 ns into a clock period, after clk
+* falls, and reads q in the next three reset phases.
+*
+* XSPICE devices cut trtol from 7 to 1. Gear with trtol 5 and 20 ps steps takes
+* about 0.6 of the time of trtol 1 with 8 ps steps. Against 4 ps trapezoidal
+* steps in four mismatch samples it found 10 of the 12 trim codes, and the other
+* two one code apart.
 .control
 set num_threads=1
+set xtrtol=5
+option method=gear
+save v(vdd) v(q) v(busy) v(done) v(fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+
+* ---- compiled search present and loadable
+set cosim = $ROOT/build/cosim/slicer_cal_bench.vvp
+set built = `test $cosim -nt $ROOT/rtl/slicer_cal.sv && test $cosim -nt $ROOT/benches/slicer_cal_bench.sv && vvp -n $cosim > /dev/null 2>&1 && echo 1 || echo 0`
+if $built = 0
+  echo Error: $cosim is missing or older than its sources or does not load (make cosim)
+  quit 1
+end
+
+let tstart = 0.95e-9
+stop when time > $&tstart
+tran 10p 1u 0 20p
+let n = length(time)
+let tnow = time[n-1]
+let vhalf = v(vdd)[n-1]/2
 set saturated = 0
 
-foreach case 0 1 2
+* Jobs: 1 raw offset at code 0, 2 search, 3 residual at the found code, 4 and 5
+* offsets at two codes 4 apart for the trim step. The step runs last, which
+* shortens the waits for a word edge before the other two searches.
+foreach case 0 1 2 3
   if $case = 0
-    set bias = 0
+    let bias = 0
+    set jobs = ( 1 2 3 )
   end
   if $case = 1
-    set bias = 0.02
+    let bias = 0.02
+    set jobs = ( 2 3 )
   end
   if $case = 2
-    set bias = -0.02
+    let bias = -0.02
+    set jobs = ( 2 3 )
   end
-  alterparam vbias = $bias
+  if $case = 3
+    let bias = 0
+    set jobs = ( 4 5 )
+  end
 
-  * ---- raw offset at code 0
-  if $case = 0
-    foreach bit t0 t1 t2 t3 t4 t5
-      alterparam $bit = 0
-    end
-    set lo = -0.064
-    set hi = 0.064
-    repeat 7
-      let mid = ($lo + $hi)/2
-      alterparam vdiff = $&mid
-      reset
-      tran 10p 3.2n 0 8p
-      linearize v(q)
-      let ones = (v(q)[115] gt 0.9) + (v(q)[215] gt 0.9) + (v(q)[315] gt 0.9)
-      if ones > 1
-        set hi = "$&mid"
-      else
-        set lo = "$&mid"
+  foreach job $jobs
+    if $job = 2
+      * ---- slicer_cal search, inputs at the deliberate offset only
+      let half = bias/2
+      alter vhalfp dc = $&half
+      let half = -bias/2
+      alter vhalfn dc = $&half
+      alter vhold dc = 0
+      let level = 2*vhalf
+      alter vsearch dc = $&level
+      let tlimit = tnow + 20e-9
+      let vhigh = 1.5*vhalf
+      delete all
+      stop when v(busy) > $&vhigh
+      stop when time > $&tlimit
+      resume
+      let n = length(time)
+      let tnow = time[n-1]
+      let running = v(busy)[n-1] gt vhalf
+      if running = 0
+        echo Error: slicer_cal did not start a search
+        quit 1
       end
-      destroy all
-    end
-    let raw = 500*($lo + $hi)
-    set raw = "$&raw"
-  end
+      alter vsearch dc = 0
+      let tlimit = tnow + 120e-9
+      delete all
+      stop when v(done) > $&vhalf
+      stop when time > $&tlimit
+      resume
+      let n = length(time)
+      let tnow = time[n-1]
+      let finished = v(done)[n-1] gt vhalf
+      if finished = 0
+        echo Error: slicer_cal did not finish its search
+        quit 1
+      end
 
-  * ---- successive approximation on u = T + 32, inputs shorted
-  alterparam vdiff = 0
-  set u = 0
-  foreach step 32 16 8 4 2 1
-    let ut = $u + $step
-    let b0 = ut - 2*floor(ut/2)
-    let b1 = floor(ut/2) - 2*floor(ut/4)
-    let b2 = floor(ut/4) - 2*floor(ut/8)
-    let b3 = floor(ut/8) - 2*floor(ut/16)
-    let b4 = floor(ut/16) - 2*floor(ut/32)
-    let b5 = 1 - floor(ut/32)
-    alterparam t0 = $&b0
-    alterparam t1 = $&b1
-    alterparam t2 = $&b2
-    alterparam t3 = $&b3
-    alterparam t4 = $&b4
-    alterparam t5 = $&b5
-    set utry = "$&ut"
-    reset
-    tran 10p 3.2n 0 8p
-    linearize v(q)
-    let ones = (v(q)[115] gt 0.9) + (v(q)[215] gt 0.9) + (v(q)[315] gt 0.9)
-    if ones > 1
-      let keep = 0
+      * settled trim lines at the next step start
+      let tstart = 1e-9*floor(1e9*(tnow - 0.95e-9) + 1) + 0.95e-9
+      if tstart - tnow < 0.1e-9
+        let tstart = tstart + 1e-9
+      end
+      delete all
+      stop when time > $&tstart
+      resume
+      let n = length(time)
+      let tnow = time[n-1]
+      let code = (v(trim0)[n-1] gt vhalf) + 2*(v(trim1)[n-1] gt vhalf)
+      let code = code + 4*(v(trim2)[n-1] gt vhalf) + 8*(v(trim3)[n-1] gt vhalf)
+      let code = code + 16*(v(trim4)[n-1] gt vhalf) - 32*(v(trim5)[n-1] gt vhalf)
+      let u = code + 32
+      let failed = v(fail)[n-1] gt vhalf
+      let ends = (u eq 0) + (u eq 63)
+      if failed ne ends
+        echo Error: slicer_cal reports fail $&failed at trim code $&code
+        quit 1
+      end
+      if failed > 0
+        set saturated = 1
+      end
     else
-      let keep = 1
-    end
-    if keep > 0
-      set u = "$utry"
-    end
-    destroy all
-  end
-  let code = $u - 32
-  set code = "$&code"
-  if $u = 0
-    set saturated = 1
-  end
-  if $u = 63
-    set saturated = 1
-  end
-
-  * ---- residual offset at the found code
-  let ut = $u
-  let b0 = ut - 2*floor(ut/2)
-  let b1 = floor(ut/2) - 2*floor(ut/4)
-  let b2 = floor(ut/4) - 2*floor(ut/8)
-  let b3 = floor(ut/8) - 2*floor(ut/16)
-  let b4 = floor(ut/16) - 2*floor(ut/32)
-  let b5 = 1 - floor(ut/32)
-  alterparam t0 = $&b0
-  alterparam t1 = $&b1
-  alterparam t2 = $&b2
-  alterparam t3 = $&b3
-  alterparam t4 = $&b4
-  alterparam t5 = $&b5
-  set lo = -0.016
-  set hi = 0.016
-  repeat 7
-    let mid = ($lo + $hi)/2
-    alterparam vdiff = $&mid
-    reset
-    tran 10p 3.2n 0 8p
-    linearize v(q)
-    let ones = (v(q)[115] gt 0.9) + (v(q)[215] gt 0.9) + (v(q)[315] gt 0.9)
-    if ones > 1
-      set hi = "$&mid"
-    else
-      set lo = "$&mid"
-    end
-    destroy all
-  end
-  let resid = 500*($lo + $hi)
-  set resid = "$&resid"
-  let resabs = abs(resid)
-
-  if $case = 0
-    echo raw_offset_mv = $raw
-    echo trim_code = $code
-    echo offset_mv = $&resabs
-    echo residual_mv = $resid
-
-    * ---- trim step over four codes around the found one
-    let ulow = $u - 2
-    if ulow < 0
-      let ulow = 0
-    end
-    if ulow > 59
-      let ulow = 59
-    end
-    set ulow = "$&ulow"
-    let uhigh = ulow + 4
-    set uhigh = "$&uhigh"
-    set thlow = 0
-    foreach uend $ulow $uhigh
-      let ut = $uend
-      let b0 = ut - 2*floor(ut/2)
-      let b1 = floor(ut/2) - 2*floor(ut/4)
-      let b2 = floor(ut/4) - 2*floor(ut/8)
-      let b3 = floor(ut/8) - 2*floor(ut/16)
-      let b4 = floor(ut/16) - 2*floor(ut/32)
-      let b5 = 1 - floor(ut/32)
-      alterparam t0 = $&b0
-      alterparam t1 = $&b1
-      alterparam t2 = $&b2
-      alterparam t3 = $&b3
-      alterparam t4 = $&b4
-      alterparam t5 = $&b5
-      set lo = -0.024
-      set hi = 0.024
-      repeat 6
-        let mid = ($lo + $hi)/2
-        alterparam vdiff = $&mid
-        reset
-        tran 10p 3.2n 0 8p
-        linearize v(q)
-        let ones = (v(q)[115] gt 0.9) + (v(q)[215] gt 0.9) + (v(q)[315] gt 0.9)
-        if ones > 1
-          set hi = "$&mid"
-        else
-          set lo = "$&mid"
+      * ---- bisection range and trim code of this job
+      if $job = 1
+        let lo = -0.064
+        let hi = 0.064
+        let steps = 7
+        let ut = 32
+      end
+      if $job = 3
+        let lo = -0.016
+        let hi = 0.016
+        let steps = 7
+      end
+      if $job = 4
+        let ulow = u0 - 2
+        if ulow < 0
+          let ulow = 0
         end
-        destroy all
+        if ulow > 59
+          let ulow = 59
+        end
+        let lo = -0.024
+        let hi = 0.024
+        let steps = 6
+        let ut = ulow
       end
-      if $uend = $ulow
-        let th = 500*($lo + $hi)
-        set thlow = "$&th"
+      if $job = 5
+        let lo = -0.024
+        let hi = 0.024
+        let steps = 6
+        let ut = ulow + 4
+      end
+      if $job = 3
+        alter vhold dc = 0
+      else
+        let level = 2*vhalf*(ut - 2*floor(ut/2))
+        alter vcode0 dc = $&level
+        let level = 2*vhalf*(floor(ut/2) - 2*floor(ut/4))
+        alter vcode1 dc = $&level
+        let level = 2*vhalf*(floor(ut/4) - 2*floor(ut/8))
+        alter vcode2 dc = $&level
+        let level = 2*vhalf*(floor(ut/8) - 2*floor(ut/16))
+        alter vcode3 dc = $&level
+        let level = 2*vhalf*(floor(ut/16) - 2*floor(ut/32))
+        alter vcode4 dc = $&level
+        let level = 2*vhalf*(1 - floor(ut/32))
+        alter vcode5 dc = $&level
+        let level = 2*vhalf
+        alter vhold dc = $&level
+      end
+
+      * ---- bisection on the differential input
+      let count = 0
+      while count < steps
+        let count = count + 1
+        let mid = (lo + hi)/2
+        let half = (mid + bias)/2
+        alter vhalfp dc = $&half
+        let half = -(mid + bias)/2
+        alter vhalfn dc = $&half
+        let ones = 0
+        foreach after 1.2e-9 2.2e-9 3e-9
+          let tread = tstart + $after
+          delete all
+          stop when time > $&tread
+          resume
+          let n = length(time)
+          let ones = ones + (v(q)[n-1] gt vhalf)
+        end
+        let tnow = time[n-1]
+        let tstart = tstart + 3e-9
+        if ones > 1
+          let hi = mid
+        else
+          let lo = mid
+        end
       end
     end
-    let step = ($thlow - 500*($lo + $hi))/4
-    echo step_mv = $&step
+
+    if $job = 1
+      let raw = 500*(lo + hi)
+    end
+    if $job = 3
+      let resid = 500*(lo + hi)
+    end
+    if $job = 4
+      let thlow = 500*(lo + hi)
+    end
+    if $job = 5
+      let trimstep = (thlow - 500*(lo + hi))/4
+    end
+  end
+
+  if $case = 0
+    let u0 = u
+    let resabs = abs(resid)
+    echo raw_offset_mv = $&raw
+    echo trim_code = $&code
+    echo offset_mv = $&resabs
+    echo residual_mv = $&resid
   end
   if $case = 1
-    echo trim_code_pos = $code
+    let resabs = abs(resid)
+    echo trim_code_pos = $&code
     echo offset_pos_mv = $&resabs
   end
   if $case = 2
-    echo trim_code_neg = $code
+    let resabs = abs(resid)
+    echo trim_code_neg = $&code
     echo offset_neg_mv = $&resabs
+  end
+  if $case = 3
+    echo step_mv = $&trimstep
   end
 end
 echo saturated = $saturated

@@ -34,14 +34,15 @@ The findings of the first review are listed below with their state in the first 
      - Serious
      - The lane takes its pulse response at 4 uA pp about the mean, the difference of a pulsed
        and a flat run, before any clipping decision is made.
-     - ``lane`` bench (printed ``pulse_peak_ps``, ``pulse_height_mv``). The model and its test of
-       linear and clipped orders are not built yet.
+     - ``tests/test_pda.py`` (linear and clipped orders) and row model_agreement
+       (section 5).
    * - R2
      - A PI code taken at the PI outputs leaves out the 150 to 220 ps of clock path to the
        comparator's decision.
      - Serious
-     - The lane picks its code from the comparator clock instants that ``pi_decision`` measures
-       through pi, cml2cmos and a loaded StrongARM, plus the pulse peak.
+     - The model takes the decision instant of every code from ``pi_decision``, through pi,
+       cml2cmos and loaded StrongARMs, and the lane runs at the code that the RTL's training
+       finds on that model.
      - ``pi_decision`` and ``lane`` benches, rows prbs_errors_tt and prbs_errors, and the printed
        early and late counts.
    * - R3
@@ -63,13 +64,13 @@ The findings of the first review are listed below with their state in the first 
      - Serious
      - Sign bits flip only where their input carries no weight, and the thermometer is reflected
        in odd quadrants, so each code step moves one line.
-     - ``pi_boundary`` bench (``extra_edges``) and the code-map test. The logic case of 1,300
-       words past lock is not built yet.
+     - ``pi_boundary`` bench, the code-map test, and the logic bench's quadrant cases
+       (section 5).
    * - R6
      - Bang-bang dither from a word-level loop is far above its budget.
      - Serious
      - Phase accumulator, proportional step at most 1/8 LSB a word, latency at most 3 words.
-     - Not built yet (logic and model).
+     - Section 5.
    * - R7
      - Three identical 400 mV CML stages cannot give the chain gain.
      - Serious
@@ -80,7 +81,8 @@ The findings of the first review are listed below with their state in the first 
      - The timing budget's half eye width was out of reach at 1.2 GHz.
      - Serious
      - TIA target 1.5 GHz at ss_hot with the Cf zero, and a crosstalk line in the budget.
-     - Rows bandwidth and transimpedance. Row timing_margin waits for the model.
+     - Rows bandwidth, transimpedance and timing_margin. The TIA's redesign around its zero
+       is not built yet (L1).
    * - M1
      - The LA output common mode, vdd less 80 to 120 mV, is above what an NMOS switch and a
        PMOS sense pair can take.
@@ -97,7 +99,7 @@ The findings of the first review are listed below with their state in the first 
      - Moderate
      - A fixed 10 uA source under the sink, a clamped error amplifier and a railed flag.
      - ``dcoc`` bench at every corner, rows dcoc_dark_start, dcoc_railed_high and
-       dcoc_railed_low. The logic case of late light is not built yet.
+       dcoc_railed_low, and the logic bench's late_light case.
    * - M4
      - Clock skew and duty-cycle limits of 25 ps exceed the 10 ps budget.
      - Moderate
@@ -107,15 +109,14 @@ The findings of the first review are listed below with their state in the first 
      - The interpolator fault could not fail timing_margin.
      - Moderate
      - The interpolator fault is aimed at pi_step, and the Cf-zero fault at timing_margin.
-     - Not built yet (faults).
+     - Planted fault ``pi_segment`` on pi_step (section 5).
    * - M6
      - The lane bench's CPU time exceeded its budget.
      - Moderate
-     - 700 CPU seconds a corner for the lane bench. The first lane misses it. Its ngspice
-       runs took 960 to 1,050 CPU seconds a corner in CI, with the demultiplexers and the
-       aggressor lanes taking most of the device evaluations, and the bench's limit is set to
-       90 minutes.
-     - The lane bench prints ``cpu_s``. The miss stands in ``signoff/pending``.
+     - The revised plan allows 1,100 CPU seconds a corner for the lane bench with its model
+       part and training (L6). The first lane took 960 to 1,050 seconds for its ngspice runs
+       alone.
+     - The lane bench prints ``cpu_s`` (L6).
 
 3 Findings of the second review
 ===============================
@@ -140,8 +141,8 @@ state.
      - Each stream's load frame is retimed on its own clocks (``demux14``). Two 80-bit lane
        runs at tt, at codes 5 and 21 on either side of lock, gave 0 early and 28 late votes and
        28 early and 0 late votes, so both pointed back to lock (``doc/bringup.rst``). Lane
-       segments with votes through the RTL's phase detector are not built yet.
-     - ``demux`` bench at every corner. The segment check stands in ``signoff/pending``.
+       segments now run their votes through the RTL's phase detector.
+     - ``demux`` bench at every corner and the ``edge_votes`` bench at tt (section 5).
    * - S2
      - The offset loop is never simulated moving, so a positive feedback loop, an oscillating
        one or a broken hold or railed flag passes.
@@ -158,10 +159,147 @@ state.
        and bit 5 weighs 32 units on the other, and a positive code raises the count of ones.
        The slicer bench runs the search that slicer_cal will use on transistor comparators
        with input offsets of both signs.
-     - ``slicer`` bench (``offset_pos_mv``, ``offset_neg_mv``). The search in slicer_cal is not
-       built yet.
+     - ``slicer`` bench, where slicer_cal's RTL runs the search (section 5).
 
-4 Design failures
+4 Findings of the review of the first lane
+==========================================
+
+The first lane was read against the revised plan, and four of its cases were run at one
+corner each. Each finding is listed below with its fix and what covers it. Cases L1, L4
+and L9 belong to the TIA redesign and the sampler, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The Cf zero does no work. Without the Cf MIM the bandwidth at ss_hot moved from
+       1.552 to 1.549 GHz, because Cf was 2 fF on a node of about 10 fF and the input pole
+       already sat near 2 GHz.
+     - Serious
+     - Not built yet. The TIA is to be redesigned to the input levels of the plan, with
+       the zero set by izero and Cf.
+     - ``fault_tia_zero`` and ``tia_layout`` in ``signoff/pending``.
+   * - L2
+     - The interpolator had no bench, and the lane's clock-path runs gave steps of 22 to
+       46 ps at the wrap from 63 to 0 and 25.5 ps at mid-quadrant codes at ff_cold.
+     - Serious
+     - The wrap step was the clock path's start-up, not the interpolator (failure note
+       9.1). The mid-quadrant steps came from a fast output pole, now near 300 ps, and the
+       cml2cmos duty-cycle loop's gain was lowered so it no longer rings (notes 9.2 and
+       9.3).
+     - ``pi`` bench at every corner, every code after 25.6 ns of settling and the wrap
+       stepped both ways (rows pi_step and pi_inl), ``pi_boundary`` (rows
+       pi_boundary_added and pi_boundary_missing), ``pi_decision`` (rows clock_skew and
+       clock_duty), and the planted fault ``pi_segment`` on pi_step.
+   * - L3
+     - The D0 word register missed rising bits at ss_cold. Its load enable, taken on ck0,
+       reached the word register on ck180 through half a cycle, and the master stopped
+       near 0.9 V. The demux bench passed with ideal 40 ps clocks.
+     - Serious
+     - The load enable is taken on the word register's own clock, so the selects have a
+       whole cycle (failure note 8.2). The demux bench drives its clocks through pi and
+       cml2cmos into the lane's loads and real samplers and reads every master and slave
+       at its clock edge. On the first lane's circuit it finds 28 nodes short and 14 wrong
+       word bits at ss_cold.
+     - ``demux`` bench at every corner (rows demux_margin, demux_words, demux_storage) and
+       the lane at every corner (row prbs_errors).
+   * - L5
+     - A code found on a ppm-ramped model does not centre the deck, and early and late
+       votes of a noiseless transient cannot judge the sampling phase.
+     - Serious
+     - The lane's training runs the RTL on the model at exactly 0 ppm with the deck's own
+       bits and time zero. The lane prints the offset of its D0 sampling instant from the
+       centre between the slicer input's crossings. ppm and start phases stay in the logic
+       bench.
+     - Row sampling_offset in the ``lane`` bench at every corner, and rows prbs_errors.
+   * - L6
+     - The plan's CPU allowances did not close under its cap.
+     - Moderate
+     - Breakpoint-free bench sources, a 30 ps step limit and a shorter deck bring the
+       transistor deck to about 400 CPU s at tt. The model part costs more than planned,
+       because the decision deck runs inside it.
+     - The ``cpu_s`` printed by the ``model`` and ``lane`` benches, and CI's measured time
+       in the README. The model bench's excess stands in ``signoff/pending``.
+   * - L7
+     - Trim codes 0 and -1 differ by the whole trim load, and the decision instant was
+       measured at code 0 only.
+     - Moderate
+     - The switched load is not yet made equal at every code. ``pi_decision`` measures
+       each sampler's decision instant at trim codes -32, -1, 0 and +31, and the model
+       takes the worst shift into its timing budget.
+     - ``pi_decision`` (``trim_shift_ps``) and the model's ``trim_shift_ui``.
+   * - L8
+     - Railed does not mean no light. In the dark the loop settles with railed low, so the
+       sequencer passed its offset settle and failed later without reporting loss of
+       signal.
+     - Moderate
+     - The plant's offset loop follows the transistor loop, the offset settle waits for
+       railed to fall with a 65.5 us time-out, and loss of signal is reported when PRBS
+       lock times out after its retries.
+     - ``logic`` bench cases lit_start, late_light, no_light and stuck_low (rows
+       logic_failures and logic_cases).
+   * - L9
+     - Sampler kickback of 62 to 74 mV a node through 330 Ohm against 10 mV.
+     - Moderate
+     - Not built yet.
+     - Row sampler_kickback, in ``signoff/pending``.
+
+5 Logic and model cases of the plan
+===================================
+
+The plan's findings that waited for the logic and the model are covered as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Case
+     - Fix now built
+     - Covered by
+   * - R1
+     - The model takes one 4 uA bit above the 20 uA operating point for the victim and each
+       aggressor, scales it to 40 uA, sums, and applies the LA's DC curve once.
+     - ``tests/test_pda.py`` (summed then clipped against clipped first), the model's
+       ``curve_gain``, and row model_agreement.
+   * - R5
+     - Sign lines flip where their input carries no weight, and pi_decode walks the code one
+       segment a word.
+     - ``pi_boundary`` bench, and the logic bench's cases quadrant_p100 and quadrant_m100
+       (1,300 words past lock at each ppm sign).
+   * - R6
+     - cdr_filter is a phase accumulator with a 1/16 LSB proportional step, a 2^-12 LSB
+       integral step, 14 fractional bits and 3 words of latency. tabrec.cdr runs the same
+       loop in integers on the plant's decisions.
+     - ``tests/test_cdr.py``, the logic bench's trainings at +100 and -100 ppm, and the
+       model's ``dither_ui`` inside row timing_margin.
+   * - R8
+     - The budget takes the PDA half width with noise and both aggressors at each corner.
+     - Row timing_margin at every corner.
+   * - M3
+     - A late light after a dark start trains to ready.
+     - ``logic`` bench case late_light.
+   * - M5
+     - Doubling one segment moves the codes by up to 9.4 ps and the dither by 0.5 ps in the
+       model, so the interpolator fault is aimed at pi_step.
+     - Planted fault ``pi_segment``.
+   * - S1
+     - Lane segments 8 codes either side of the lock code run their d and e bits through
+       the RTL's bbpd.
+     - ``edge_votes`` bench at tt (row edge_votes_toward_lock).
+   * - S3
+     - slicer_cal runs the two's-complement search, and the slicer bench runs slicer_cal's
+       RTL in Icarus under ngspice's d_cosim on a mismatched transistor StrongARM, with
+       input offsets of both signs.
+     - ``slicer`` bench over 25 samples (rows slicer_offset and slicer_saturation).
+
+6 Design failures
 =================
 
-Each failure met while designing has a short note in ``doc/failures.rst``.
+Each failure met while designing has a short note in ``doc/failures.rst``, and the runs
+at crossed corners are in ``doc/crossed_corners.rst``.

@@ -9,7 +9,7 @@ Tabrec design failures
 1 Scope
 =======
 
-Each note below records one failure met while the first lane was designed, its cause and
+Each note below records one failure met while the lane was designed, its cause and
 the fix taken. Figures come from schematic runs of the named bench at the named corner.
 
 2 Input network and pad
@@ -237,14 +237,170 @@ At ff_cold, code 41 put a ck0 edge on the window's boundary, two edges fell insi
 bench stopped. The window now starts 1.75 ns into each code, a quarter period off the grid,
 and takes the first edge after its start. A test puts every edge on the old boundary.
 
-8.2 D0 stream wrong at ss_cold (open)
--------------------------------------
+8.2 D0 word register short of a rail at ss_cold
+-----------------------------------------------
 
-The CI run of the lane at ss_cold compared 264 bits with 68 errors, every one on the four
-bit positions of the D0 stream, while the slicer eye was 386 mV open and the D180, E90
-and E270 streams were right. The D0 word outputs changed once in the whole run. A 50-bit
-rerun at ss_cold showed the D0 sampler, retime register and load frame toggling, and the
-word register loading once in four cycles, yet the loaded words stayed wrong. The demux
-bench, which drives ideal clocks with 40 ps edges, passes at ss_cold with 235 ps of margin,
-so the lane's own clock edges and loads are the first suspect. The cause is not found
-yet, and the row prbs_errors stands in ``signoff/pending``.
+The CI run of the lane at ss_cold compared 264 bits with 68 errors, every one on the D0
+stream, while the slicer eye was 386 mV open. Each stream took its load enable on its own
+clock and loaded its word on the opposite phase, so the enable reached the word register
+through half a cycle: ck0, the load flip-flop, four multiplexer selects and the C2MOS
+master. The demux bench now drives the lane's clock path and loads and reads every
+flip-flop's master and slave. On the old circuit at ss_cold and code 52, load crossed half
+supply 147 ps after ck0 and next3 277 ps after it, reaching 90 % of the supply 396 ps after
+it, while ck180 rose 491 ps after ck0. The master stood at 0.75 V at that edge and lost the
+rising bit. 28 storage nodes, all in word registers, stood short of 10 % of a rail and 14
+of 32 word bits were wrong, while the half-supply capture margin still read 203 ps. At
+ss_hot 12 masters were short though every word compared. The old bench had missed it with
+ideal 40 ps clock edges and no storage node read.
+
+The load enable is now taken on the word register's own clock by the frame flip-flop, and
+two inverters drive the multiplexers' select and its complement, so the selects settle a
+whole cycle ahead of the load edge. The capture edges and the word framing are unchanged.
+The demux bench gives 267 to 372 ps of margin and no storage node short at all four
+corners (worst 3.3 % of the supply from a rail), and the words change 0.42 to 1.24 ns
+after clk250 rises. The multiplexer takes its select complement from outside and the load
+flip-flop is gone, so the four demultiplexers hold 72 fewer transistors. The lane bench at
+ss_cold then compared 256 bits with no error.
+
+8.3 Source-stepping operating point at ss_cold
+----------------------------------------------
+
+Source stepping alone (gminsteps=0) found the lane's operating point at tt in 24 s
+against 42 s, but failed at ss_cold. ngspice then fell back to its transient operating
+point, the deck ran over 1,300 CPU s and the divider gave 21 clk250 edges in a 128 ns
+window where 32 were due. The lane keeps ngspice's default of gmin stepping followed by
+source stepping.
+
+8.4 Straight lines between time points read as eye loss
+-------------------------------------------------------
+
+With a 30 ps step limit the eye read 3 to 11 mV low through straight-line interpolation
+between time points, although the solution itself had not moved. A 10 ps reference run
+read 355.5 mV through a cubic spline at 20, 30 and 50 ps spacings and 353.9, 351.9 and
+344.1 mV through straight lines. The lane reads its eye through a cubic spline.
+
+9 Interpolator and clock path
+=============================
+
+9.1 Wrap step measured in the start-up
+--------------------------------------
+
+The lane's clock-path run gave 22 to 46 ps at the wrap from code 63 to 0, and -10 ps from
+0 to 1 at ss_cold. Code 0 was measured first, while cml2cmos's duty-cycle loop and its AC
+coupling settled from the operating point, and ck0 moved 75 ps over the first 10 ns at
+ss_cold. The pi bench holds its start code for 25.6 ns and steps the wrap three times,
+twice from 63 to 0 and once from 0 to 63.
+
+9.2 Mid-quadrant steps at ff_cold
+---------------------------------
+
+Steps of 25.5 ps at codes 6, 22, 38 and 54 at ff_cold sat at the same place in every
+quadrant. The interpolator's output pole of 130 ps left the sum of two near-square
+currents 250 ps apart with ramps that bend inside those 250 ps, fastest at ff_cold. The
+output MIM grew from 10 to 15 um a side (a pole near 300 ps), and the step there fell to
+21 ps.
+
+9.3 Duty-cycle loop ringing
+---------------------------
+
+With the slower interpolator edges the cml2cmos duty-cycle loop rang with an 8 to 9 ns
+period at ss_cold, and once the interpolator's swing fell to 0.2 V it oscillated (steps up
+to 51 ps). Its error amplifier's tail fell from 7 to 1.8 uA, and ck0 then settles within
+0.2 ps in 20 ns.
+
+9.4 Bench window on an edge
+---------------------------
+
+The first pi bench read each code's first ck0 edge after a fixed point in the code, and
+one code's edge always fell on that point (tt code 53 read 4 ps early). The window now
+opens half a period before the edge that a first look finds.
+
+9.5 Decision search probing late
+--------------------------------
+
+Input steps made by altering DC sources landed on the solver's next time point, up to
+20 ps late, and two runs differing only there gave sampler offsets 2 to 3 ps apart. Each
+input leg is now a 20 ps ramp whose start time and levels are DC lines set 300 ps ahead.
+
+10 Model
+========
+
+10.1 Sampler kickback in the pulse runs
+---------------------------------------
+
+Clocked samplers kick back by their own decision (3 to 4 mV differential), and with a 4 uA
+pulse the decisions flip only while the pulse passes, so the kickback would read as about
+35 mV of false cursor at 40 uA. The model's front-end decks hold the samplers in reset.
+
+10.2 Lag of the limiting sweep
+------------------------------
+
+A slow triangle sweep through the LA still lags the linear level by the chain's delay. The
+sweep's linear level is computed from the measured pulse and both legs are averaged. The
+curve's slope at its crossing against the pulse's gain (``curve_gain``) is 0.94 to 0.98 at
+the four corners.
+
+10.3 Plant loop time in floating point
+--------------------------------------
+
+Summing the plant's offset-loop time in floating point made railed fall one cycle late
+(4 us read as 3.999999 us). The plant counts cycles.
+
+10.4 Timing margin at ss_hot
+----------------------------
+
+The model bench gave 0.0966 UI at ss_hot against 0.1 UI, with the loop's proportional step
+at 1/8 LSB a word. The bang-bang dither peaked at 27.2 ps (1.74 LSB) over 16,000 words at
+each ppm sign, against the plan's 1.2 LSB. Three attempts were made on that run's
+parameters. The model as built gave 0.0966 UI. A proportional step of 1/16 LSB gave 19.2 ps
+of dither and about 0.113 UI. A latency of two words gave 25.6 ps and about 0.0997 UI. The
+RTL's default proportional step is now 1/16 LSB (KP 4), and the logic bench's trainings at
+both ppm signs and its quadrant cases still pass with it.
+
+11 Logic
+========
+
+11.1 PRBS7 lock on zeros
+------------------------
+
+The first checker counted an all-zero word as clean, because zeros satisfy the PRBS7
+recurrence, so an LA output stuck low locked the checker. A word must now hold a one to
+count toward lock, and the bench's ``stuck_low`` case ends in loss of signal.
+
+12 Slicer calibration under co-simulation
+=========================================
+
+12.1 Second transient loses Icarus
+----------------------------------
+
+ngspice starts Icarus once a process. A second transient, with or without reset, leaves
+every d_cosim output at zero. The slicer bench runs one transient, stopped and resumed,
+with its sources altered while it stands.
+
+12.2 Missing co-simulation image hangs
+--------------------------------------
+
+A missing compiled image left ngspice waiting at no CPU. The deck checks before its
+transient that the image is newer than both sources and that vvp loads it, and stops with
+an error otherwise.
+
+12.3 Hysteresis hidden by restarts
+----------------------------------
+
+The old deck restarted from the operating point for every trial. In one transient the
+comparator repeats its last decision over an input band of 1.3 to 1.5 mV at trim code 0
+(tt, switching at +0.39 mV after a 0 and -1.08 mV after a 1). No row moves, and a residual
+can sit up to 0.75 mV from the band's centre. The sampler has no hysteresis figure yet.
+
+13 Limiting amplifier at crossed corners
+========================================
+
+13.1 Gain at 105 C with low-resistance poly
+-------------------------------------------
+
+The crossed-corner runs gave 14.3 dB (ss transistors, low R and C, 105 C) and 14.5 dB (ff,
+1.71 V, 105 C) against 16 dB. The low-threshold pairs have their least gm at 105 C, the
+loads were 12 % under tt with low R, and stage 3 fell to 0.3 dB. No locked corner crosses
+hot with low resistance. The stage 1 and 2 loads grew from 1 to 1.4 um long (0.6 kOhm at
+tt), and the gain is 16.8 and 16.9 dB there. Row la_gain_hot holds the gain at 105 C and
+1.71 V on every locked corner's process.

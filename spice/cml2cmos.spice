@@ -58,7 +58,7 @@ xrht    vdd    half   vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=14.12 
 xrhb    half   vss    vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=14                                             $ sees the same 0.9 V as xrsp
 xcm     mean   vss                  sky130_fd_pr__cap_mim_m3_1   w=2    l=2                                              $ 8 fF, takes the edges off the mean
 xch     half   vss                  sky130_fd_pr__cap_mim_m3_1   w=2    l=2                                              $ 8 fF, as on mean
-xotail  otail  nref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.5  l=1          ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 7 uA keeps the loop gain low
+xotail  otail  nref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.5  l=4          ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 1.8 uA, the loop rang at 7 uA
 xom     bias   half   otail  vss    sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58    $ low threshold for an input at vdd/2
 xoh     omir   mean   otail  vss    sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58    $ low threshold for an input at vdd/2
 xomd    omir   omir   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=0.6  l=1          ad=0.174  as=0.174  pd=1.78   ps=1.78    $ sits near the bias node, small offset

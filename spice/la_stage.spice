@@ -7,15 +7,18 @@
 * 3 kOhm. Stage 3 sets the slicer level with wload=2.85 lload=0.94
 * mtail=16 wneg=2.
 
+* The 0.6 kOhm loads of stages 1 and 2 keep the chain above 16 dB at
+* 105 C on low-R poly, where both gm and R are at their lowest.
+
 .subckt la_stage inp inn outp outn en ib vdd vss
-+ wload=1.41 lload=1 wn=30 nfn=6 mtail=20 wneg=3
++ wload=1.41 lload=1.4 wn=30 nfn=6 mtail=20 wneg=3
 
 * ------------------------------------------------------------------------------
 * Loads and input pair
 * ------------------------------------------------------------------------------
 
-xrp  vdd  outp vss  sky130_fd_pr__res_high_po  w={wload} l={lload}                $ 0.5 kOhm drops 0.5 V at 1 mA, stage 3 0.25 kOhm 0.2 V at 0.8 mA
-xrn  vdd  outn vss  sky130_fd_pr__res_high_po  w={wload} l={lload}                $ 0.5 kOhm drops 0.5 V at 1 mA, stage 3 0.25 kOhm 0.2 V at 0.8 mA
+xrp  vdd  outp vss  sky130_fd_pr__res_high_po  w={wload} l={lload}                $ 0.6 kOhm drops 0.6 V at 1 mA, stage 3 0.25 kOhm 0.2 V at 0.8 mA
+xrn  vdd  outn vss  sky130_fd_pr__res_high_po  w={wload} l={lload}                $ 0.6 kOhm drops 0.6 V at 1 mA, stage 3 0.25 kOhm 0.2 V at 0.8 mA
 
 xm1  outn inp  tail vss  sky130_fd_pr__nfet_01v8_lvt  w={wn} l=0.15 nf={nfn}
 +    ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58*nfn} ps={2*wn+0.58*nfn}            $ gm/ID near 14 at 0.4 to 0.5 mA, low Vt widens the input range

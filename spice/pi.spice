@@ -56,10 +56,12 @@ xbn1    op     bp     tbn    vss    sky130_fd_pr__nfet_01v8      w=8    l=0.15  
 xbn2    on     bn     tbn    vss    sky130_fd_pr__nfet_01v8      w=8    l=0.15       ad=2.32   as=2.32   pd=16.58  ps=16.58   $ steers 1 mA with 0.3 V differential
 
 * load, second pole of the interpolating filter
+* The summed currents switch almost fully at every corner, so the output pole
+* must turn them into ramps that stay straight over the 250 ps between I and Q.
 xrp     vdd    op     vss           sky130_fd_pr__res_high_po    w=2    l=2.5                                            $ 600 Ohm, 0.3 V drop at 0.5 mA
 xrn     vdd    on     vss           sky130_fd_pr__res_high_po    w=2    l=2.5                                            $ 600 Ohm, 0.3 V drop at 0.5 mA
-xcp     op     vss                  sky130_fd_pr__cap_mim_m3_1   w=10   l=10                                             $ 200 ps with 600 Ohm and the next stage
-xcn     on     vss                  sky130_fd_pr__cap_mim_m3_1   w=10   l=10                                             $ 200 ps with 600 Ohm and the next stage
+xcp     op     vss                  sky130_fd_pr__cap_mim_m3_1   w=15   l=15                                             $ 300 ps with 600 Ohm, ramps near linear across 250 ps
+xcn     on     vss                  sky130_fd_pr__cap_mim_m3_1   w=15   l=15                                             $ 300 ps with 600 Ohm, ramps near linear across 250 ps
 cw_op   op     vss                  10f                                                                                  $ estimated wire load
 cw_on   on     vss                  10f                                                                                  $ estimated wire load
 cw_suma suma   vss                  5f                                                                                   $ estimated wire load

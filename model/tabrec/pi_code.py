@@ -42,23 +42,28 @@ def table():
 # Bench drive
 # ------------------------------------------------------------------------------
 
-# codes[0] until start, then each next code for hold seconds
-def line_sources(codes, start, hold, edge, sign_delay=0.0, impedance="1k"):
-    if not codes or hold <= 2 * edge + sign_delay or start <= edge:
-        raise ValueError("line sources need codes, and a start and hold longer than their edges")
+# codes[0] until start, then each next code for hold seconds; sign_delay moves
+# the sign lines against the segment lines, one value or one per step
+def line_sources(codes, start, hold, edge, sign_delay=0.0):
+    steps = len(codes) - 1
+    delays = list(sign_delay) if isinstance(sign_delay, (list, tuple)) else [sign_delay] * steps
+    if not codes or len(delays) != steps:
+        raise ValueError("line sources need codes and one sign delay per step")
+    if start <= edge or any(hold <= 2 * edge + abs(delay) for delay in delays):
+        raise ValueError("line sources need a start and hold longer than their edges and delays")
     levels = [line_levels(code) for code in codes]
     text = []
     for line in LINES:
-        delay = sign_delay if line.startswith("sign") else 0.0
         points = [(0.0, levels[0][line])]
         for index in range(1, len(codes)):
             before, after = levels[index - 1][line], levels[index][line]
             if before != after:
+                delay = delays[index - 1] if line.startswith("sign") else 0.0
                 middle = start + (index - 1) * hold + delay
                 points += [(middle - edge / 2, before), (middle + edge / 2, after)]
-        pairs = " ".join(f"{time * 1e12:.1f}p {'{vdd}' if level else '0'}" for time, level in points)
+        pairs = " ".join(f"{time * 1e9:.4f}n {'{vdd}' if level else '0'}" for time, level in points)
         text.append(f"v{line:<7} {line}_drive 0 pwl({pairs})")
-        text.append(f"r{line:<7} {line}_drive {line} {impedance}")
+        text.append(f"xr{line:<6} {line}_drive {line} 0 sky130_fd_pr__res_high_po w=0.69 l=1.0   $ 1 kOhm logic drive")
     return text
 
 

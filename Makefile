@@ -7,7 +7,11 @@ CONFIG  := signoff/tabrec.toml
 CORNER  ?= tt
 COSIM   := build/cosim/slicer_cal_bench.vvp
 
-.PHONY: all test logic-check logic cosim lane bench plots signoff clean
+CROSSED         := corners/crossed.toml
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_lowrc,ff_cold_highrc,sf,fs
+CROSSED_BENCHES := channel tia_ac tia_noise la_ac la_dc calsw dcoc strongarm_cm pi demux
+
+.PHONY: all test logic-check logic cosim lane bench crossed plots signoff clean
 
 all: logic-check cosim test
 
@@ -41,6 +45,18 @@ lane: cosim
 
 bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Every block's shortest bench at the crossed corners, outside CI. The slicer
+# alone takes --samples, which would add mismatch samples to every bench.
+crossed: cosim
+	@status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	    signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) -j 1 \
+	        --out build/signoff/crossed/$$bench || status=1; \
+	done; \
+	signoff sim $(CROSSED) slicer --corner $(CROSSED_CORNERS) -j 1 --samples 2 \
+	    --out build/signoff/crossed/slicer || status=1; \
+	exit $$status
 
 plots:
 	$(PYTHON) model/tabrec/plot_channel.py doc/plots/channel_loss.png

@@ -202,7 +202,8 @@ set clocks   = ( ck0 ck90 ck180 ck270 )
 stop when time > 152e-9
 tran 20p 216n
 
-let vh    = v(vdd)[0] / 2
+let high  = v(vdd)[0]
+let vh    = high / 2
 let bench = v(ckip) - v(ckin)
 
 * Sampler clocks at code 63, the last of the sweep, which stays for the search.

@@ -11,7 +11,7 @@ CROSSED         := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_lowrc,ff_cold_highrc,sf,fs
 CROSSED_BENCHES := channel tia_ac tia_noise la_ac la_dc calsw dcoc strongarm_cm pi demux
 
-.PHONY: all test logic-check logic cosim lane bench crossed plots signoff clean
+.PHONY: all test logic-check logic cosim lane bench crossed lane-parameters plots signoff clean
 
 all: logic-check cosim test
 
@@ -45,6 +45,11 @@ lane: cosim
 
 bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The logic bench's plant, from the model bench at tt
+lane-parameters:
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/tabrec/make_parameters.py --corner tt
 
 # Every block's shortest bench at the crossed corners, outside CI. The slicer
 # alone takes --samples, which would add mismatch samples to every bench.

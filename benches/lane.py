@@ -3,8 +3,11 @@
 # lane.py    Whole lane on transistors with both aggressors
 # ------------------------------------------------------------------------------
 
+import contextlib
+import importlib.util
 import os
 import pathlib
+import re
 import resource
 import sys
 
@@ -14,10 +17,10 @@ ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT / "model"))
 
 from tabrec import ngspice                                       # noqa: E402
-from tabrec.eye import eye_height, resample                      # noqa: E402
-from tabrec.lanebits import crossings, energy_per_bit, sample_words, serial_bits, votes  # noqa: E402
+from tabrec.eye import eye_height, smooth_resample               # noqa: E402
+from tabrec.lanebits import energy_per_bit, sample_words, sampling_offset, serial_bits, votes  # noqa: E402
 from tabrec.pi_code import code_lines                            # noqa: E402
-from tabrec.prbs import align, photocurrent_pwl, prbs, pwl_text  # noqa: E402
+from tabrec.prbs import align, photocurrent_pwl, prbs            # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -26,19 +29,29 @@ from tabrec.prbs import align, photocurrent_pwl, prbs, pwl_text  # noqa: E402
 UI           = 500e-12
 BIT_RATE     = 2e9
 HOLD         = 5e-9          # photocurrent at its mean, so the offset loop starts settled
+CLOCK_START  = 1e-9          # bench I clock's first rising zero
 RAMP         = 80e-12        # photocurrent edge, 0 to 100 %
 LOW, HIGH    = 0.0, 40e-6    # 40 uA pp
-PULSE_LOW    = 18e-6         # linear-range pulse, 4 uA pp about the mean
-PULSE_HIGH   = 22e-6
-PREAMBLE     = 24
-COMPARED     = 254
-TAIL         = 10            # last bits, still in the demux pipeline at the end
+PREAMBLE     = 22            # bits before the compare window
+WORDS        = 32            # clk250 words compared, 256 bits
+EYE_BITS     = 8 * WORDS - 4
 STEP         = 10e-12        # saved waveform step
-APERTURE     = 20e-12        # comparator sampling instant after its clock crosses vdd/2
-CLOCK_LOAD   = "40f"         # two sampler clock inputs and the demultiplexer flip-flops
+WINDOW       = 0.55          # eye window, UI
+
+# The first word in the window holds bits sent from 8.8 ns before it at tt, so
+# the preamble keeps 2 ns clear of the hold. The clk250 phase is free, so the
+# run must hold WORDS edges from any start, and ends with the last.
+SENT = PREAMBLE + 8 * WORDS + 1
+
+# Through a spline, the slicer input of a run limited to 30 ps steps reads its
+# eye within 0.3 % of a run at 10 ps. Source stepping alone halves the operating
+# point's cost at tt but fails at ss_cold, so ngspice keeps its gmin stepping.
+SOLVER       = "klu abstol=1e-8 vntol=1e-5 reltol=2e-3"
+MAX_STEP     = 30e-12
 
 DATA = [f"d{k}" for k in range(8)]
 EDGE = [f"e{k}" for k in range(8)]
+SAMPLERS = ("d0", "e90", "d180", "e270")
 
 LEVELS = ["spice/front.spice", "spice/demux14.spice", "spice/div4.spice", "spice/lane.spice"]
 FIXTURES = ["benches/fixtures/network.spice", "benches/fixtures/clocks.spice",
@@ -59,26 +72,41 @@ def corner():
     return environment
 
 
+def patterns(count):
+    """Victim and both aggressor patterns of every lane deck."""
+    return prbs(7, count), (prbs(9, count, seed=0x1A5), prbs(11, count, seed=0x5C3))
+
+
 # ------------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-TRIMS = [f"trim_{stream}_{bit}" for stream in ("d0", "e90", "d180", "e270") for bit in range(6)]
+TRIMS = [f"trim_{stream}_{bit}" for stream in SAMPLERS for bit in range(6)]
 
 
-def static_controls():
-    """Supplies, trims at zero and the lane in its data mode."""
+def trim_bits(trim):
+    """Six-bit two's complement lines of a trim, trim0 first."""
+    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not -32 <= trim <= 31:
+        raise ValueError(f"trim {trim!r} is not an integer from -32 to 31")
+    return [(int(trim) & 63) >> bit & 1 for bit in range(6)]
+
+
+def static_controls(trims):
+    """Supplies, the four trims and the lane in its data mode."""
+    if len(trims) != len(SAMPLERS):
+        raise ValueError("four trims needed, D0 E90 D180 E270")
+    levels = [level for trim in trims for level in trim_bits(trim)]
     text = ["vdd    vdd    0 {vdd}", "vbench vbench 0 {vdd}"]
-    text += [f"v{name} {name} 0 0" for name in TRIMS]
+    text += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in zip(TRIMS, levels)]
     text += ["vla_en la_en 0 {vdd}", "vhold hold 0 0", "vcal cal 0 0", "vcalb calb 0 {vdd}"]
     return "\n".join(text)
 
 
-def lane_instance(code):
-    """The victim lane with its code lines as DC bench sources."""
+def lane_instance(code, trims):
+    """The victim lane with its code and trim lines as DC bench sources."""
     signi, signq, segments = code_lines(code)
     names = ["signi", "signq"] + [f"w{k}" for k in range(1, 17)]
-    text = [static_controls(), "* code lines"]
+    text = [static_controls(trims), "* code lines"]
     for name, level in zip(names, [signi, signq] + list(segments)):
         text.append(f"v{name} {name} 0 {'{vdd}' if level else 0}")
 
@@ -95,226 +123,164 @@ def lane_instance(code):
     return "\n".join(text)
 
 
-def sources(victim):
-    """Supplies, photocurrents, network, aggressors and bench clocks."""
-    aggressor_one = prbs(9, len(victim), seed=0x1A5)
-    aggressor_two = prbs(11, len(victim), seed=0x5C3)
+def current_source(points, name, plus, minus, per_line=4):
+    """Behavioural current through (time, current) corners. Unlike a PWL
+    source it sets no breakpoint, where the solver would restart its step."""
+    pairs = [f"{time:.6e}, {value:.6e}" for time, value in points]
+    if len(pairs) < 2:
+        raise ValueError(f"{name}: a current source needs two corners")
+    lines = [f"b{name} {plus} {minus} i = pwl(time,"]
+    for n in range(0, len(pairs), per_line):
+        last = n + per_line >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[n:n + per_line]) + (")" if last else ","))
+    return "\n".join(lines)
 
+
+def sources(victim, aggressors):
+    """Photocurrents, network, aggressor lanes and bench clocks."""
     text = ["xnet j1 j2 j3 pad1 pad2 pad3 0 network"]
-    for node, bits in (("j1", aggressor_one), ("j2", victim), ("j3", aggressor_two)):
+    for node, bits in (("j1", aggressors[0]), ("j2", victim), ("j3", aggressors[1])):
         corners = photocurrent_pwl(bits, UI, LOW, HIGH, HOLD, RAMP)
-        text.append(pwl_text(corners, f"iph_{node}", "0", node))
+        text.append(current_source(corners, f"iph_{node}", "0", node))
     text += ["xagg1 pad1 iref1 vbench 0 aggressor", "iref1 vbench iref1 50u",
              "xagg3 pad3 iref3 vbench 0 aggressor", "iref3 vbench iref3 50u",
              "xclocks ckip ckin ckqp ckqn vbench bench_clocks"]
     return "\n".join(text)
 
 
-# ------------------------------------------------------------------------------
-# Linear pulse response of the front end
-# ------------------------------------------------------------------------------
-
-PULSE_BITS = [0] * 8 + [1] + [0] * 11
-
-
-def pulse_deck(header, netlist, bits):
-    """Victim front end, samplers on bench clocks, one 4 uA pp pattern and quiet
-    aggressors. The clock path and demultiplexers do not change the pulse."""
-    trims = " ".join(TRIMS)
-    body = [static_controls(),
-            "xnet j1 j2 j3 pad1 pad2 pad3 0 network",
-            "xagg1 pad1 iref1 vbench 0 aggressor", "iref1 vbench iref1 50u",
-            "xagg3 pad3 iref3 vbench 0 aggressor", "iref3 vbench iref3 50u",
-            "iph_j1 0 j1 20u", "iph_j3 0 j3 20u",
-            pwl_text(photocurrent_pwl(bits, UI, PULSE_LOW, PULSE_HIGH, HOLD, RAMP), "iph_j2", "0", "j2"),
-            f"xfront pad2 iref ck0 ck90 ck180 ck270 {trims}",
-            "+ la_en hold cal calb sd0 se90 sd180 se270 railed ib_pi vdd 0 front",
-            "iref vbench iref 50u", "rpi ib_pi 0 10k"]
-    for phase in (0, 90, 180, 270):
-        delay = CLOCK_START + phase / 360 * 1e-9
-        body += [f"vck{phase} src{phase} 0 pulse(0 {{vdd}} {delay - 20e-12:.4e} 40p 40p 460p 1n)",
-                 f"rck{phase} src{phase} ck{phase} 100"]
-    stop = HOLD + len(bits) * UI
-    body += [".option klu abstol=1e-9 reltol=2e-3", f".tran 20p {stop:.4e}",
-             ".save v(xfront.slp) v(xfront.sln)",
-             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             "wrdata wave.txt v(xfront.slp) v(xfront.sln)", ".endc"]
-    return ngspice.deck_text("lane pulse", header, netlist, "\n".join(body), includes())
-
-
-def pulse_response(folder, header, netlist):
-    """Slicer-input response to one bit, less the response to none."""
-    waves = []
-    for name, bits in (("pulse", PULSE_BITS), ("flat", [0] * len(PULSE_BITS))):
-        ngspice.run(folder / name, pulse_deck(header, netlist, bits))
-        columns = ngspice.read_columns(folder / name / "wave.txt", ["v(xfront.slp)", "v(xfront.sln)"])
-        times, values = resample(columns["time"], columns["v(xfront.slp)"] - columns["v(xfront.sln)"], STEP)
-        waves.append((times, values))
-    (times, pulse), (_, flat) = waves
-    size = min(pulse.size, flat.size)
-    return times[:size], pulse[:size] - flat[:size]
-
-
-def pulse_centre(times, response):
-    """Midpoint of the pulse's half-height crossings after the start of the
-    pulsed bit. The limiting LA centres the large-signal eye there, not at the
-    linear peak."""
-    start = HOLD + PULSE_BITS.index(1) * UI
-    peak = int(np.argmax(response))
-    half = 0.5 * response[peak]
-    if half <= 0:
-        raise ValueError("the pulse response has no positive peak")
-
-    rising = crossings(times[:peak + 1], response[:peak + 1], half)
-    falling = crossings(times[peak:], response[peak:], half, rising=False)
-    if rising.size == 0 or falling.size == 0:
-        raise ValueError("the pulse does not cross half its height on both sides")
-    centre = 0.5 * (rising[-1] + falling[0]) - start
-    if not 0 < centre < 4 * UI:
-        raise ValueError(f"pulse centre at {centre:.3e} s is no response to the pulsed bit")
-    return centre
-
-
-# ------------------------------------------------------------------------------
-# Code choice
-# ------------------------------------------------------------------------------
-
-def choose_code(sampling, target):
-    """Code whose D0 sampling instant lies closest to target, modulo one UI."""
-    best, distance = None, None
-    for code, instant in sampling.items():
-        offset = (instant - target) % UI
-        offset = min(offset, UI - offset)
-        if distance is None or offset < distance:
-            best, distance = code, offset
-    if best is None:
-        raise ValueError("no sampling phases to choose from")
-    return best, distance
-
-
-# ------------------------------------------------------------------------------
-# Whole lane
-# ------------------------------------------------------------------------------
-
-SAVED = (["v(xlane.xfront.slp)", "v(xlane.xfront.sln)", "v(clk250)", "i(vdd)"]
+SAVED = (["v(xlane.xfront.slp)", "v(xlane.xfront.sln)", "v(xlane.ck0)", "v(clk250)", "i(vdd)"]
          + [f"v({name})" for name in DATA + EDGE])
 
 
-def lane_deck(header, netlist, victim, code):
+def lane_deck(header, netlist, victim, aggressors, code, trims, title="lane"):
     stop = HOLD + len(victim) * UI
-    body = [sources(victim), lane_instance(code),
-            ".option klu abstol=1e-9 reltol=2e-3", f".tran 20p {stop:.4e}",
+    body = [sources(victim, aggressors), lane_instance(code, trims),
+            f".option {SOLVER}", f".tran 20p {stop:.4e} 0 {MAX_STEP:.4e}",
             ".save " + " ".join(SAVED),
             ".control", "run",
             "set wr_singlescale", "set wr_vecnames",
             "wrdata wave.txt " + " ".join(SAVED), ".endc"]
-    return ngspice.deck_text("lane", header, netlist, "\n".join(body), includes())
+    return ngspice.deck_text(title, header, netlist, "\n".join(body), includes())
 
 
-def received(columns, vdd, start, stop):
-    """Data and edge streams in time order from the demultiplexer words."""
+# ------------------------------------------------------------------------------
+# Figures of one run
+# ------------------------------------------------------------------------------
+
+def received(columns, vdd, start, words=None):
+    """Data and edge streams in time order from the demultiplexer words, and
+    the clk250 edges that loaded them; `words` keeps the first so many."""
     lines = [columns[f"v({name})"] for name in DATA + EDGE]
-    _, words = sample_words(columns["time"], lines, columns["v(clk250)"], vdd, start, stop)
-    data = serial_bits(words, list(range(8)))
-    edge = serial_bits(words, list(range(8, 16)))
-    return data, edge
+    edges, loaded = sample_words(columns["time"], lines, columns["v(clk250)"], vdd, start,
+                                 columns["time"][-1])
+    if words is not None:
+        if len(loaded) < words:
+            raise ValueError(f"{len(loaded)} words in the window, {words} needed")
+        edges, loaded = edges[:words], loaded[:words]
+    data = serial_bits(loaded, list(range(8)))
+    edge = serial_bits(loaded, list(range(8, 16)))
+    return edges, data, edge
 
 
-def judge(columns, victim, vdd):
-    """Errors, eye, energy and votes of one lane run."""
-    start, stop = HOLD + PREAMBLE * UI, columns["time"][-1]
-    data, edge = received(columns, vdd, start, stop)
-    shift, errors = align(data, victim)
-
-    first = PREAMBLE
-    count = min(COMPARED, int((stop - HOLD) / UI) - first - 4)
-    bits = victim[first:first + count]
-    times, values = resample(columns["time"], columns["v(xlane.xfront.slp)"] - columns["v(xlane.xfront.sln)"], STEP)
-    height, centre = eye_height(times, values, bits, HOLD + first * UI, UI, 0.55, (0, 3 * UI), STEP)
-
+def judge(columns, victim, vdd, delay):
+    """Errors, eye, votes, energy and the D0 sampling offset of one lane run;
+    D0 decides `delay` after ck0 crosses vdd/2."""
+    start = HOLD + PREAMBLE * UI
+    edges, data, edge = received(columns, vdd, start, WORDS)
+    stop = edges[-1]
+    _, errors = align(data, victim)
     early, late = votes(data, edge[:len(data) - 1])
+
+    times, values = smooth_resample(columns["time"],
+                                    columns["v(xlane.xfront.slp)"] - columns["v(xlane.xfront.sln)"], STEP)
+    bits = victim[PREAMBLE:PREAMBLE + EYE_BITS]
+    height, centre = eye_height(times, values, bits, HOLD + PREAMBLE * UI, UI, WINDOW, (0, 3 * UI), STEP)
+
+    offset = sampling_offset(times, values, np.interp(times, columns["time"], columns["v(xlane.ck0)"]),
+                             vdd, start, stop, UI, delay)
     energy = energy_per_bit(columns["time"], -columns["i(vdd)"], vdd, start, stop, BIT_RATE)
-    return {"errors": errors, "bits": len(data), "eye_mv": 1e3 * height,
-            "eye_centre_ps": 1e12 * centre, "early": early, "late": late,
-            "energy_pj_bit": energy, "shift": shift}
+    return {"errors": errors, "bits": len(data), "eye_mv": 1e3 * height, "eye_centre_ps": 1e12 * centre,
+            "sampling_offset_ps": 1e12 * offset, "early": early, "late": late,
+            "energy_pj_bit": energy}
+
+
+def read_log(path):
+    if not pathlib.Path(path).is_file():
+        raise ValueError(f"{path} is missing")
+    return pathlib.Path(path).read_text(errors="replace")
+
+
+def aperture(log, trim):
+    """D0's decision instant after its clock's vdd/2 crossing at the trim
+    nearest `trim`, the mean of the rising and falling steps of the decision
+    bench (its lines `sampler d0 trim T rising R ps falling F ps`)."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*sampler d0 trim ([-+]?\d+) +rising (\S+) ps +falling (\S+) ps\s*$", line)
+        if match:
+            rising, falling = float(match.group(2)), float(match.group(3))
+            if not (np.isfinite(rising) and np.isfinite(falling)):
+                raise ValueError(f"decision bench: D0 aperture at trim {match.group(1)} is not finite")
+            found[int(match.group(1))] = 0.5e-12 * (rising + falling)
+    if not found:
+        raise ValueError("decision bench: no D0 aperture printed")
+    nearest = min(found, key=lambda measured: (abs(measured - trim), measured))
+    return found[nearest]
+
+
+def eye_error(model, transistor):
+    """Model eye's distance from the transistor eye, % of the latter."""
+    if not transistor > 0:
+        raise ValueError(f"transistor eye {transistor:.4g} V is closed, so no agreement is defined")
+    return 100.0 * abs(model - transistor) / transistor
 
 
 # ------------------------------------------------------------------------------
-# Sampling phase of every code
+# Steps
 # ------------------------------------------------------------------------------
 
-CLOCK_START = 1e-9           # bench I clock rises through zero at 1 ns and every ns after
-CODE_HOLD   = 3e-9           # each code held for three clock periods, measured in the last
-LINE_EDGE   = 50e-12
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
-def code_line_sources(codes):
-    """Code lines stepping through `codes`, one code every CODE_HOLD."""
-    names = ["signi", "signq"] + [f"w{k}" for k in range(1, 17)]
-    levels = []
-    for code in codes:
-        signi, signq, segments = code_lines(code)
-        levels.append([signi, signq] + list(segments))
-
-    text = []
-    for index, name in enumerate(names):
-        points = [f"0 {levels[0][index]}"]
-        for step in range(1, len(codes)):
-            before, after = levels[step - 1][index], levels[step][index]
-            if before != after:
-                time = CLOCK_START + step * CODE_HOLD
-                points += [f"{time - LINE_EDGE / 2:.4e} {before}", f"{time + LINE_EDGE / 2:.4e} {after}"]
-        scaled = " ".join(f"{point.split()[0]} {{vdd*{point.split()[1]}}}" for point in points)
-        text.append(f"v{name} {name} 0 pwl({scaled})")
-    return "\n".join(text)
+@contextlib.contextmanager
+def step(name, bench="lane"):
+    begin = cpu_seconds()
+    print(f"{bench}: {name} starts", file=sys.stderr, flush=True)
+    yield
+    print(f"{bench}: {name} done, {cpu_seconds() - begin:.1f} CPU s", file=sys.stderr, flush=True)
 
 
-def clock_deck(header, netlist):
-    """Bench clocks through pi and both cml2cmos into the lane's sampler and
-    demultiplexer clock loads, every code in turn."""
-    codes = list(range(64))
-    stop = CLOCK_START + len(codes) * CODE_HOLD
-    body = ["vdd vdd 0 {vdd}", "iib vdd ib 50u",
-            "xclocks ckip ckin ckqp ckqn vdd bench_clocks",
-            code_line_sources(codes),
-            "xpi ckip ckin ckqp ckqn signi signq " + " ".join(f"w{k}" for k in range(1, 17)),
-            "+ oip oin oqp oqn ib vdd 0 pi",
-            "xcki oip oin ck0 ck180 vdd 0 cml2cmos",
-            "xckq oqp oqn ck90 ck270 vdd 0 cml2cmos"]
-    for phase in ("ck0", "ck90", "ck180", "ck270"):
-        body += [f"cw_{phase} {phase} 0 15f", f"cload_{phase} {phase} 0 {CLOCK_LOAD}"]
-    body += [".option klu", f".tran 20p {stop:.4e}", ".save v(ck0) v(ckip) v(ckin)",
-             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             "wrdata clock.txt v(ck0) v(ckip) v(ckin)", ".endc"]
-    return ngspice.deck_text("clock path", header, netlist, "\n".join(body), includes())
+def training():
+    """train_lane of the logic bench, loaded from its file."""
+    path = ROOT / "benches/logic/run.py"
+    if not path.is_file():
+        raise ValueError(f"the logic's training {path.relative_to(ROOT)} is missing")
+    spec = importlib.util.spec_from_file_location("logic_run", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def code_phases(times, sampler, bench, vdd):
-    """Delay of ck0's first rising crossing after 1.75 ns into each code after the
-    bench I clock's last rising crossing before it, in seconds. The window starts
-    off the clock grid, so an edge never falls on its boundary."""
-    edges = crossings(times, sampler, 0.5 * vdd)
-    references = crossings(times, bench, 0.0)
-
-    table = {}
-    for code in range(64):
-        start = CLOCK_START + code * CODE_HOLD + 1.75e-9
-        edge = edges[edges >= start]
-        if edge.size == 0 or edge[0] >= start + 1e-9:
-            raise ValueError(f"code {code}: no ck0 rising edge within a period of {start:.3e} s")
-        reference = references[references <= edge[0]]
-        if reference.size == 0:
-            raise ValueError(f"code {code}: no bench clock edge before ck0")
-        table[code] = (edge[0] - reference[-1]) % 1e-9
-    return table
-
-
-def phase_table(folder, header, netlist, vdd):
-    """ck0's delay after the bench I clock for every code, through the real
-    clock path and loads."""
-    ngspice.run(folder, clock_deck(header, netlist))
-    columns = ngspice.read_columns(folder / "clock.txt", ["v(ck0)", "v(ckip)", "v(ckin)"])
-    return code_phases(columns["time"], columns["v(ck0)"], columns["v(ckip)"] - columns["v(ckin)"], vdd)
+def train(parameters, folder, victim, aggressors):
+    """Code and trims that the RTL holds after training on the model at 0 ppm
+    with the deck's bits and time zero."""
+    logic = training()
+    try:
+        found = logic.train_lane(parameters, folder, victim, list(aggressors), CLOCK_START - HOLD)
+    except logic.BenchError as error:
+        raise ValueError(f"training: {error}") from None
+    if not found.get("locked"):
+        raise ValueError(f"training did not lock in {found.get('words')} words, see {folder}")
+    code, trims = found["code"], found["trims"]
+    code_lines(code)
+    for trim in trims:
+        trim_bits(trim)
+    return code, list(trims), found["words"]
 
 
 # ------------------------------------------------------------------------------
@@ -322,28 +288,41 @@ def phase_table(folder, header, netlist, vdd):
 # ------------------------------------------------------------------------------
 
 def main(environment):
+    from tabrec.characterise import run_model
+    from tabrec.pda import deck_eye
+
     folder = pathlib.Path(environment["dir"])
     header, netlist, vdd = environment["header"], environment["netlist"], environment["vdd"]
+    victim, aggressors = patterns(SENT)
 
-    sampling = phase_table(folder / "clock", header, netlist, vdd)
-    times, response = pulse_response(folder, header, netlist)
-    centre = pulse_centre(times, response)
-    code, distance = choose_code({code: CLOCK_START + instant + APERTURE for code, instant in sampling.items()},
-                                 HOLD + centre)
+    with step("model part"):
+        parameters, _ = run_model(folder / "model", header, netlist, vdd, environment["corner"])
+        decision_log = read_log(folder / "model" / "decision" / "run.log")
 
-    victim = prbs(7, PREAMBLE + COMPARED + TAIL)
-    ngspice.run(folder / "lane", lane_deck(header, netlist, victim, code))
-    columns = ngspice.read_columns(folder / "lane" / "wave.txt", SAVED)
-    result = judge(columns, victim, vdd)
+    with step("training"):
+        code, trims, words = train(parameters, folder / "training", victim, aggressors)
 
-    print(f"code = {code}")
-    print(f"code_distance_ps = {1e12 * distance:.2f}")
-    print(f"pulse_centre_ps = {1e12 * centre:.2f}")
-    print(f"pulse_height_mv = {1e3 * response.max():.3f}")
-    for name in ("errors", "bits", "eye_mv", "eye_centre_ps", "early", "late", "energy_pj_bit"):
+    with step("transistor deck"):
+        ngspice.run(folder / "lane", lane_deck(header, netlist, victim, aggressors, code, trims))
+        columns = ngspice.read_columns(folder / "lane" / "wave.txt", SAVED)
+        delay = aperture(decision_log, trims[0])
+        result = judge(columns, victim, vdd, delay)
+        result["aperture_ps"] = 1e12 * delay
+
+    model_eye, model_centre = deck_eye(parameters, victim, aggressors, PREAMBLE * UI, EYE_BITS, WINDOW)
+    result["model_eye_mv"] = 1e3 * model_eye
+    result["model_eye_centre_ps"] = 1e12 * model_centre
+    result["eye_error_pct"] = eye_error(model_eye, 1e-3 * result["eye_mv"])
+
+    for name in ("errors", "bits", "eye_mv", "model_eye_mv", "eye_error_pct", "eye_centre_ps",
+                 "model_eye_centre_ps", "sampling_offset_ps", "aperture_ps", "early", "late",
+                 "energy_pj_bit"):
         print(f"{name} = {result[name]:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"code = {code}")
+    for stream, trim in zip(SAMPLERS, trims):
+        print(f"trim_{stream} = {trim}")
+    print(f"training_words = {words}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def model(environment):
@@ -353,8 +332,7 @@ def model(environment):
                            environment["vdd"], environment["corner"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from tabrec.eye import eye_height, opening_scan, resample
+from tabrec.eye import eye_height, opening_scan, resample, smooth_resample
 from tabrec.prbs import prbs
 
 UI = 500e-12
@@ -77,3 +77,24 @@ def test_missing_or_garbled_input_fails():
         opening_scan(np.arange(5.0), np.zeros(5), [1, 1, 1], 0.0, 1.0, [0.0])
     with pytest.raises(ValueError):
         opening_scan(np.arange(5.0), np.zeros(5), [1, 0, 1], 0.0, 1.0, [3.0])
+
+
+def test_spline_keeps_the_top_of_a_sparse_wave():
+    times = np.arange(0, 2e-9, 40e-12)
+    values = np.sin(2 * np.pi * times / 0.5e-9)
+    grid, linear = resample(times, values, 1e-12)
+    _, smooth = smooth_resample(times, values, 1e-12)
+    exact = np.sin(2 * np.pi * grid / 0.5e-9)
+    assert np.abs(smooth - exact).max() < 0.2 * np.abs(linear - exact).max()
+    assert np.abs(smooth - exact).max() < 0.01
+
+
+def test_spline_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        smooth_resample([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.1)
+    with pytest.raises(ValueError):
+        smooth_resample([0.0, 2.0, 1.0, 3.0, 4.0], [0.0] * 5, 0.1)
+    with pytest.raises(ValueError):
+        smooth_resample([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, float("inf"), 0.0, 1.0], 0.1)
+    grid, values = smooth_resample([0.0, 1.0, 1.0, 2.0, 3.0, 4.0], [0.0, 5.0, 1.0, 2.0, 3.0, 4.0], 0.5)
+    assert values[2] == pytest.approx(1.0)

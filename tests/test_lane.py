@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_lane.py    Code choice and pulse peak of the lane bench
+# test_lane.py    Deck settings, trims, windows and training of the lane bench
 # ------------------------------------------------------------------------------
 
 import importlib.util
 import pathlib
+import types
 
 import numpy as np
 import pytest
@@ -16,82 +17,187 @@ SPEC.loader.exec_module(lane)
 UI = lane.UI
 
 
-def test_code_nearest_modulo_one_ui():
-    sampling = {0: 100e-12, 1: 370e-12, 2: 612e-12}
-    assert lane.choose_code(sampling, 610e-12)[0] == 2
-    assert lane.choose_code(sampling, 110e-12)[0] == 2
-    assert lane.choose_code(sampling, 365e-12)[0] == 1
-    code, distance = lane.choose_code(sampling, 360e-12 + 2 * UI)
-    assert code == 1 and distance == pytest.approx(10e-12)
+# ------------------------------------------------------------------------------
+# Trims
+# ------------------------------------------------------------------------------
+
+def test_trim_bits_twos_complement():
+    assert lane.trim_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert lane.trim_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert lane.trim_bits(5) == [1, 0, 1, 0, 0, 0]
+    assert lane.trim_bits(-32) == [0, 0, 0, 0, 0, 1]
+    assert lane.trim_bits(31) == [1, 1, 1, 1, 1, 0]
+    assert lane.trim_bits(-6) == [0, 1, 0, 1, 1, 1]
 
 
-def test_code_choice_in_both_orders():
-    assert lane.choose_code({5: 200e-12, 9: 210e-12}, 208e-12)[0] == 9
-    assert lane.choose_code({9: 210e-12, 5: 200e-12}, 202e-12)[0] == 5
+def test_trim_out_of_range_fails():
+    for trim in (32, -33, 1.0, True, None):
+        with pytest.raises(ValueError):
+            lane.trim_bits(trim)
 
 
-def test_code_choice_needs_phases():
+def test_trim_lines_per_sampler():
+    text = lane.static_controls([1, -1, 0, -32])
+    lines = dict(line.split()[0:4:3] for line in text.splitlines() if line.startswith("vtrim"))
+    assert lines["vtrim_d0_0"] == "{vdd}" and lines["vtrim_d0_1"] == "0"
+    assert all(lines[f"vtrim_e90_{bit}"] == "{vdd}" for bit in range(6))
+    assert all(lines[f"vtrim_d180_{bit}"] == "0" for bit in range(6))
+    assert lines["vtrim_e270_5"] == "{vdd}" and lines["vtrim_e270_4"] == "0"
     with pytest.raises(ValueError):
-        lane.choose_code({}, 0.0)
+        lane.static_controls([0, 0, 0])
 
 
-def pulse(delay, height=0.09):
-    times = np.arange(0, lane.HOLD + 20 * UI, 1e-12)
-    start = lane.HOLD + lane.PULSE_BITS.index(1) * UI
-    return times, height * np.exp(-((times - start - delay) / 150e-12) ** 2)
+# ------------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------------
+
+def test_run_holds_every_word_from_any_clock_phase():
+    start = lane.HOLD + lane.PREAMBLE * UI
+    end = lane.HOLD + lane.SENT * UI
+    for phase in np.linspace(0, 4e-9, 41, endpoint=False):
+        edges = start + phase + 4e-9 * np.arange(100)
+        assert np.count_nonzero(edges <= end) >= lane.WORDS
+    assert 8 * lane.WORDS >= 254
 
 
-def test_pulse_centre_known_answer():
-    times, response = pulse(570e-12)
-    assert lane.pulse_centre(times, response) == pytest.approx(570e-12, abs=2e-12)
-    times, response = pulse(230e-12)
-    assert lane.pulse_centre(times, response) == pytest.approx(230e-12, abs=2e-12)
+def test_eye_bits_lie_inside_the_run():
+    last = lane.HOLD + (lane.PREAMBLE + lane.EYE_BITS - 1) * UI + 3 * UI + lane.WINDOW * UI
+    assert last <= lane.HOLD + lane.SENT * UI
 
 
-def test_pulse_centre_lies_between_half_crossings():
-    times = np.arange(0, lane.HOLD + 20 * UI, 1e-12)
-    start = lane.HOLD + lane.PULSE_BITS.index(1) * UI
-    ramp = np.clip((times - start - 200e-12) / 100e-12, 0, 1)
-    decay = np.clip(1 - (times - start - 700e-12) / 400e-12, 0, 1)
-    response = 0.1 * np.minimum(ramp, decay)
-    # half height at 250 ps rising and 900 ps falling
-    assert lane.pulse_centre(times, response) == pytest.approx(575e-12, abs=2e-12)
+def words_wave(count, phase, vdd=1.8):
+    """clk250 rising at phase + 4 ns steps and line d0 high in odd words."""
+    times = np.arange(0, 4e-9 * count + 8e-9, 5e-12)
+    clock = np.where(((times - phase) % 4e-9) < 2e-9, vdd, 0.0)
+    word = np.floor((times - phase - 1e-9) / 4e-9).astype(int)
+    columns = {"time": times, "v(clk250)": clock}
+    for name in lane.DATA + lane.EDGE:
+        columns[f"v({name})"] = np.zeros_like(times)
+    columns["v(d0)"] = np.where(word % 2 == 1, vdd, 0.0)
+    return columns
 
 
-def test_inverted_or_missing_pulse_fails():
-    times, response = pulse(570e-12)
+def test_received_keeps_the_first_words():
+    columns = words_wave(12, 0.5e-9)
+    edges, data, edge = lane.received(columns, 1.8, 2e-9, 5)
+    assert edges.size == 5 and len(data) == 40 and len(edge) == 40
+    assert edges[0] == pytest.approx(4.5e-9, abs=1e-11)
+    assert data[0::8] == [0, 1, 0, 1, 0]
+
+
+def test_received_with_too_few_words_fails():
+    columns = words_wave(4, 0.5e-9)
     with pytest.raises(ValueError):
-        lane.pulse_centre(times, -response)
+        lane.received(columns, 1.8, 2e-9, 32)
+
+
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+def test_eye_error_both_orders():
+    assert lane.eye_error(0.30, 0.25) == pytest.approx(20.0)
+    assert lane.eye_error(0.20, 0.25) == pytest.approx(20.0)
+    assert lane.eye_error(0.25, 0.30) == pytest.approx(100 * 0.05 / 0.30)
+
+
+def test_eye_error_of_a_closed_eye_fails():
+    for transistor in (0.0, -0.05, float("nan")):
+        with pytest.raises(ValueError):
+            lane.eye_error(0.2, transistor)
+
+
+# ------------------------------------------------------------------------------
+# Training
+# ------------------------------------------------------------------------------
+
+class Refused(Exception):
+    pass
+
+
+def logic(answer):
+    def train_lane(parameters, workdir, victim_bits, aggressor_bits, clock_start):
+        if isinstance(answer, Exception):
+            raise answer
+        assert clock_start == pytest.approx(-4e-9)
+        assert len(aggressor_bits) == 2 and len(aggressor_bits[0]) == len(victim_bits)
+        return answer
+    return types.SimpleNamespace(train_lane=train_lane, BenchError=Refused)
+
+
+def test_training_answer_taken(monkeypatch):
+    found = {"code": 33, "trims": [-1, 0, 2, -3], "locked": True, "words": 2769}
+    monkeypatch.setattr(lane, "training", lambda: logic(found))
+    victim, aggressors = lane.patterns(40)
+    assert lane.train(None, "unused", victim, aggressors) == (33, [-1, 0, 2, -3], 2769)
+
+
+def test_training_without_lock_or_with_bad_values_fails(monkeypatch):
+    victim, aggressors = lane.patterns(40)
+    for answer in ({"code": 33, "trims": [0] * 4, "locked": False, "words": -1},
+                   {"code": 64, "trims": [0] * 4, "locked": True, "words": 10},
+                   {"code": 3, "trims": [0, 0, 40, 0], "locked": True, "words": 10},
+                   Refused("no answer")):
+        monkeypatch.setattr(lane, "training", lambda answer=answer: logic(answer))
+        with pytest.raises(ValueError):
+            lane.train(None, "unused", victim, aggressors)
+
+
+def test_deck_patterns_are_apart():
+    victim, (one, three) = lane.patterns(300)
+    assert victim[127:254] == victim[:127]
+    for first, second in ((victim, one), (victim, three), (one, three)):
+        same = sum(a == b for a, b in zip(first, second)) / len(first)
+        assert 0.35 < same < 0.65
+
+
+# ------------------------------------------------------------------------------
+# Photocurrent sources
+# ------------------------------------------------------------------------------
+
+def test_current_source_keeps_every_corner():
+    corners = [(0.0, 20e-6), (4.96e-9, 20e-6), (5.04e-9, 40e-6), (7.0e-9, 40e-6), (7.08e-9, 0.0)]
+    text = lane.current_source(corners, "iph_j2", "0", "j2", per_line=2)
+    lines = text.splitlines()
+    assert lines[0] == "biph_j2 0 j2 i = pwl(time,"
+    assert lines[-1].endswith(")") and all(line.endswith(",") for line in lines[1:-1])
+    numbers = [float(word) for line in lines[1:] for word in line[2:].rstrip(",)").split(",")]
+    assert numbers == [value for corner in corners for value in corner]
+
+
+def test_current_source_needs_two_corners():
     with pytest.raises(ValueError):
-        lane.pulse_centre(times, np.zeros_like(times))
+        lane.current_source([(0.0, 1e-6)], "iph_j2", "0", "j2")
 
 
-def clock_waves(delays):
-    """Bench clock rising at 1 ns steps and ck0 delayed by delays[code] in each code's window."""
-    times = np.arange(0, lane.CLOCK_START + 64 * lane.CODE_HOLD + 1e-9, 2e-12)
-    bench = np.sin(2 * np.pi * (times - lane.CLOCK_START) / 1e-9)
-    code = np.clip(((times - lane.CLOCK_START) // lane.CODE_HOLD).astype(int), 0, 63)
-    delay = np.asarray(delays)[code]
-    sampler = np.where(((times - lane.CLOCK_START - delay) % 1e-9) < 0.5e-9, 1.8, 0.0)
-    return times, sampler, bench
+# ------------------------------------------------------------------------------
+# D0 aperture from the decision bench
+# ------------------------------------------------------------------------------
+
+DECISION_LOG = """decision_ps_00 = 477.5
+sampler d0 trim 0  rising 22.0 ps  falling 18.0 ps
+sampler e90 trim 0  rising 40.0 ps  falling 40.0 ps
+sampler d0 trim -32  rising 30.0 ps  falling 26.0 ps
+sampler d0 trim -1  rising 25.0 ps  falling 24.0 ps
+sampler d0 trim +31  rising 11.0 ps  falling 13.0 ps
+"""
 
 
-def test_code_phases_known_answer():
-    delays = [465e-12 + 15.6e-12 * code for code in range(64)]
-    times, sampler, bench = clock_waves(delays)
-    table = lane.code_phases(times, sampler, bench, 1.8)
-    for code in (0, 20, 63):
-        assert table[code] == pytest.approx(delays[code] % 1e-9, abs=3e-12)
+def test_aperture_at_the_nearest_trim():
+    assert lane.aperture(DECISION_LOG, 0) == pytest.approx(20e-12)
+    assert lane.aperture(DECISION_LOG, -1) == pytest.approx(24.5e-12)
+    assert lane.aperture(DECISION_LOG, -20) == pytest.approx(28e-12)
+    assert lane.aperture(DECISION_LOG, 12) == pytest.approx(20e-12)
+    assert lane.aperture(DECISION_LOG, 20) == pytest.approx(12e-12)
+    assert lane.aperture(DECISION_LOG, -3) == pytest.approx(24.5e-12)
 
 
-def test_code_phases_edge_at_window_start():
-    delays = [0.0] * 64
-    times, sampler, bench = clock_waves(delays)
-    table = lane.code_phases(times, sampler, bench, 1.8)
-    assert all(min(value, 1e-9 - value) < 3e-12 for value in table.values())
-
-
-def test_code_phases_without_clock_fails():
-    times, sampler, bench = clock_waves([0.3e-9] * 64)
+def test_aperture_missing_or_garbled_fails(tmp_path):
     with pytest.raises(ValueError):
-        lane.code_phases(times, np.zeros_like(times), bench, 1.8)
+        lane.aperture("decision_ps_00 = 477.5\nsampler e90 trim 0  rising 1 ps  falling 1 ps\n", 0)
+    with pytest.raises(ValueError):
+        lane.aperture("sampler d0 trim 0  rising nan ps  falling 18.0 ps\n", 0)
+    with pytest.raises(ValueError):
+        lane.aperture("sampler d0 trim 0  rising 2x ps  falling 18.0 ps\n", 0)
+    with pytest.raises(ValueError):
+        lane.read_log(tmp_path / "run.log")

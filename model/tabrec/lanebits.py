@@ -64,3 +64,27 @@ def energy_per_bit(times, current, vdd, start, stop, bit_rate):
     charge = np.trapezoid(current[inside], times[inside])
     power = vdd * charge / (times[inside][-1] - times[inside][0])
     return power / bit_rate * 1e12
+
+
+def sampling_offset(times, slicer, clock, vdd, start, stop, ui, aperture):
+    """Mean offset of a sampler's instants (rising clock crossings of vdd/2 plus
+    the aperture) from the eye centre, half a UI past the mean crossing phase of
+    the slicer input through zero. Positive is late. Phases are taken on a
+    circle of one UI, so a crossing cluster that wraps is one cluster."""
+    times = np.asarray(times, dtype=float)
+    slicer = np.asarray(slicer, dtype=float)
+    edges = np.concatenate([crossings(times, slicer, 0.0), crossings(times, slicer, 0.0, rising=False)])
+    edges = edges[(edges >= start) & (edges <= stop)]
+    instants = crossings(times, clock, 0.5 * vdd) + aperture
+    instants = instants[(instants >= start) & (instants <= stop)]
+    if edges.size < 2:
+        raise ValueError("the slicer input crosses zero fewer than twice in the window")
+    if instants.size == 0:
+        raise ValueError("no sampling clock edge inside the window")
+
+    turn = np.exp(2j * np.pi * edges / ui).mean()
+    if abs(turn) < 0.5:
+        raise ValueError("the slicer input's crossings spread over the whole UI")
+    centre = (np.angle(turn) / (2 * np.pi) + 0.5) * ui
+    offsets = (instants - centre + 0.5 * ui) % ui - 0.5 * ui
+    return float(offsets.mean())

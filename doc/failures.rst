@@ -2,9 +2,9 @@
 .. failures.rst    Design failures met, with cause and fix
 .. ------------------------------------------------------------------------------
 
-=====================
+======================
 Tabrec design failures
-=====================
+======================
 
 1 Scope
 =======
@@ -56,7 +56,7 @@ because the common-source current follows the input level exponentially. A balan
 amplifier now holds the common-gate bias where a quarter-scale replica is balanced.
 
 3.2 Replica scaled by width
---------------------------
+---------------------------
 
 A replica scaled by width differed from the main stage by 10 to 20 mV at ss and ff,
 because the kit's corner threshold shift depends on each device's total width. Both are
@@ -279,6 +279,20 @@ between time points, although the solution itself had not moved. A 10 ps referen
 read 355.5 mV through a cubic spline at 20, 30 and 50 ps spacings and 353.9, 351.9 and
 344.1 mV through straight lines. The lane reads its eye through a cubic spline.
 
+8.5 Assumed sampler aperture
+----------------------------
+
+The first lane put D0's decision 20 ps after ck0 crosses half the supply. The decision
+bench measures 35 to 37 ps at tt, 47 ps at ss_cold, 52 ps at ss_hot and 30 ps at ff_cold,
+so the first lane's code choice sat up to 32 ps late. The lane takes D0's aperture at its
+trained trim from the decision deck of its own model part.
+
+8.6 Device bypass
+-----------------
+
+Device bypass cut an 80-bit deck from 245 to 211 CPU s but closed its eye (-17 mV, 25
+errors in 56 bits). It is not used.
+
 9 Interpolator and clock path
 =============================
 
@@ -355,7 +369,9 @@ each ppm sign, against the plan's 1.2 LSB. Three attempts were made on that run'
 parameters. The model as built gave 0.0966 UI. A proportional step of 1/16 LSB gave 19.2 ps
 of dither and about 0.113 UI. A latency of two words gave 25.6 ps and about 0.0997 UI. The
 RTL's default proportional step is now 1/16 LSB (KP 4), and the logic bench's trainings at
-both ppm signs and its quadrant cases still pass with it.
+both ppm signs and its quadrant cases still pass with it. The model bench then gave
+0.110 UI at ss_hot, 0.148 at tt, 0.183 at ss_cold and 0.165 at ff_cold, with a dither of
+0.040 to 0.046 UI.
 
 11 Logic
 ========

@@ -40,17 +40,18 @@ and timing.
 The table below gives the lane's figures. Figures marked schematic come from transistors
 with junction areas and estimated wire loads (no layout), and figures marked model come
 from the peak-distortion model, which takes its pulses, limiting curve and decision phases
-from transistor runs at the same corner. Each names the run that made it: `signoff sim`
-runs of one bench at the four corners tt, ss_hot, ss_cold and ff_cold, made while the
-lane was designed. CI's `signoff run` repeats every row.
+from transistor runs at the same corner. The lane's figures come from the `lane` bench of one whole
+CI run on a clean clone (`signoff run` at the four corners tt, ss_hot, ss_cold and
+ff_cold). The others come from `signoff sim` runs of the named bench at those corners,
+made while the lane was designed, and CI repeats every row.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | schematic, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | LANE_EYE | at least 80 mV | schematic, `lane` |
-| Model against transistors, eye height | LANE_AGREE | at most 20 % | model and schematic, `lane` |
-| D0 sampling instant against the eye centre | LANE_OFFSET | within 31 ps | schematic, `lane` |
-| Interpolator code and trims found by training | LANE_CODES | | RTL on the model, `lane` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 313 mV (ff_cold) to 392 mV (ss_hot) | at least 80 mV | schematic, `lane` |
+| Model against transistors, eye height | 3.9 % (tt) to 7.5 % (ss_hot) | at most 20 % | model and schematic, `lane` |
+| D0 sampling instant against the eye centre | -0.8 ps (ss_hot) to +11.0 ps (ff_cold) | within 31 ps | schematic, `lane` |
+| Interpolator code and trims found by training | codes 60, 53, 11 and 3 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1, -1 | | RTL on the model, `lane` |
 | Timing margin at an estimated 1e-12 | 0.110 UI (ss_hot) to 0.183 UI (ss_cold) | at least 0.1 UI | model, `model` |
 | Model eye height at an estimated 1e-12 | 167 mV (ff_cold) to 231 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
@@ -65,8 +66,8 @@ lane was designed. CI's `signoff run` repeats every row.
 | LA chain gain and bandwidth | 21.9 dB and 2.88 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
 | Offset loop phase margin | 77.9 degrees worst | at least 60 degrees (plan) | schematic, `dcoc` |
 | Demultiplexer capture margin | 267 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
-| Sampler kickback | 49 to 90 mV a node, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
-| Lane supply energy | LANE_ENERGY | 8 pJ/bit, stretch | schematic, `lane` |
+| Sampler kickback | 49 to 90 mV a node over the locked and crossed corners, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
+| Lane supply energy | 7.45 (ss_cold) to 9.57 pJ/bit (ff_cold), 8.67 at tt, missed | 8 pJ/bit, stretch | schematic, `lane` |
 | Logic bench | 22 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
@@ -84,6 +85,13 @@ Icarus Verilog, Yosys, Verilator and the SKY130 kit under `PDK_ROOT`. Only a run
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
+The benches and tests run on Python with numpy, scipy, matplotlib, pytest and cocotb,
+which `.ci/run` installs in the same way:
+
+    python3 -m venv build/venv
+    build/venv/bin/pip install numpy scipy matplotlib pytest cocotb
+    export PATH="$PWD/build/venv/bin:$PATH"
+
 The lane at tt, printing its errors, bits, eyes and the code that training found:
 
     make lane CORNER=tt
@@ -94,7 +102,11 @@ The tests of the project's own code (CI runs these commands):
 
 CI (`.ci/run`) installs what it uses, checks and builds the logic, runs the tests, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
-CI_TIME
+A whole CI run on a clean clone with an empty HOME took 33 minutes on 8 cores and ended
+SIGNOFF OPEN. Its processes used 184 minutes of user time and 2 of system time, about
+11,150 CPU seconds against the plan's 11,000. Each lane run took 831 to 1,159 CPU seconds
+and each model run 352 to 412 by their printed `cpu_s`. A 2-core machine should take
+about 95 minutes, an estimate from those CPU seconds and not a run.
 
 ## 4 Documents
 

@@ -43,7 +43,8 @@ from the peak-distortion model, which takes its pulses, limiting curve and decis
 from transistor runs at the same corner. The lane's figures come from the `lane` bench of one whole
 CI run on a clean clone (`signoff run` at the four corners tt, ss_hot, ss_cold and
 ff_cold). The others come from `signoff sim` runs of the named bench at those corners,
-made while the lane was designed, and CI repeats every row.
+made while the lane was designed, and the same CI run repeated each of them with the same
+figures. The kickback over the crossed corners comes from `make crossed`.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|

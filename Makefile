@@ -13,7 +13,7 @@ CROSSED_BENCHES := channel tia_ac tia_noise la_ac la_dc calsw dcoc strongarm_cm 
 
 .PHONY: all test logic-check logic cosim lane bench crossed lane-parameters plots signoff clean
 
-all: logic-check cosim test
+all: logic-check cosim gds test
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -70,6 +70,25 @@ plots:
 
 signoff: cosim
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+.PHONY: gds tia-plot
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: build/gds/tia.gds
+
+# Magic exits 0 on a script error, so the GDS itself is the test
+build/gds/tia.gds: layout/tia.tcl spice/tia.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl < /dev/null
+	test -s $@
+
+tia-plot: build/gds/tia.gds layout/plot_tia.py
+	$(PYTHON_EXE) layout/plot_tia.py $< doc/plots/tia_layout.png
 
 clean:
 	rm -rf build

@@ -1,29 +1,25 @@
-tia_ac: TIA transimpedance and bandwidth through the input network
+tia_ac: TIA transimpedance, bandwidth, input pole and zero through the input network
 * ------------------------------------------------------------------------------
-* tia_ac.sp    TIA transimpedance, bandwidth and input resistance
+* tia_ac.sp    TIA transimpedance, bandwidth, input pole and zero
 * ------------------------------------------------------------------------------
 
 .include benches/fixtures/network.spice
+.include spice/front.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and controls
 * ------------------------------------------------------------------------------
 
-vdd   vdd   0  {vdd}
-vss   vss   0  0
+vdd     vdd     0  {vdd}
+vbench  vbench  0  {vdd}
+vss     vss     0  0
 
-* Victim TIA on its own source, for its supply current
-vdd2  vdd2  0  {vdd}
-
-ib1   vdd  ib1   50u
-ib2   vdd  ib2   50u
-ib3   vdd  ib3   50u
-iz1   vdd  iz1   50u
-iz2   vdd  iz2   50u
-iz3   vdd  iz3   50u
-ila1  vdd  ila1  50u
-ila2  vdd  ila2  50u
-ila3  vdd  ila3  50u
+vla_en  la_en  0  {vdd}
+vhold   hold   0  0
+vcal    cal    0  0
+vcalb   calb   0  {vdd}
+vclock  clock  0  0
+vtrim   trim   0  0
 
 * ------------------------------------------------------------------------------
 * Photodiodes and input network
@@ -37,44 +33,27 @@ i3  0  j3  dc 20u  ac 0
 xnetwork  j1  j2  j3  in1  in2  in3  vss  network
 
 * ------------------------------------------------------------------------------
-* Pads and TIAs
+* Three front ends
 * ------------------------------------------------------------------------------
 
-xpad1  in1  vdd  vss  esd_pad
-xpad2  in2  vdd  vss  esd_pad
-xpad3  in3  vdd  vss  esd_pad
+* Bias block, pad, TIA, limiting amplifier, offset loop and samplers, so the
+* offset loop sinks each lane's mean photocurrent at its settled operating point
+iref1  vbench  iref1  50u
+iref2  vbench  iref2  50u
+iref3  vbench  iref3  50u
 
-xtia1  in1  outp1  outn1  iz1  ib1  vdd   vss  tia
-xtia2  in2  outp2  outn2  iz2  ib2  vdd2  vss  tia
-xtia3  in3  outp3  outn3  iz3  ib3  vdd   vss  tia
-
-* ------------------------------------------------------------------------------
-* Offset loop
-* ------------------------------------------------------------------------------
-
-* Each DCOC output is a sink equal to its lane's average photocurrent
-idcoc1  in1  vss  20u
-idcoc2  in2  vss  20u
-idcoc3  in3  vss  20u
-
-cdcoc1  in1  vss  20f   $ DCOC output capacitance
-cdcoc2  in2  vss  20f   $ DCOC output capacitance
-cdcoc3  in3  vss  20f   $ DCOC output capacitance
-
-* ------------------------------------------------------------------------------
-* LA stage 1 loads
-* ------------------------------------------------------------------------------
-
-xla1  outp1  outn1  lap1  lan1  vdd  ila1  vdd  vss  la_stage
-xla2  outp2  outn2  lap2  lan2  vdd  ila2  vdd  vss  la_stage
-xla3  outp3  outn3  lap3  lan3  vdd  ila3  vdd  vss  la_stage
-
-cla2_lap1  lap1  vss  40f   $ LA stage 2 input
-cla2_lan1  lan1  vss  40f   $ LA stage 2 input
-cla2_lap2  lap2  vss  40f   $ LA stage 2 input
-cla2_lan2  lan2  vss  40f   $ LA stage 2 input
-cla2_lap3  lap3  vss  40f   $ LA stage 2 input
-cla2_lan3  lan3  vss  40f   $ LA stage 2 input
+xfront1  in1  iref1  clock clock clock clock
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        la_en hold cal calb sd01 se901 sd1801 se2701 railed1 ib_pi1 vdd vss  front
+xfront2  in2  iref2  clock clock clock clock
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        la_en hold cal calb sd02 se902 sd1802 se2702 railed2 ib_pi2 vdd vss  front
+xfront3  in3  iref3  clock clock clock clock
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        la_en hold cal calb sd03 se903 sd1803 se2703 railed3 ib_pi3 vdd vss  front
 
 .control
 set num_threads=1
@@ -85,13 +64,11 @@ set num_threads=1
 
 op
 
-let vcm_v     = (v(outp2) + v(outn2))/2
-let offset_mv = 1000*(v(outp2) - v(outn2))
-let idd_ma    = -1000*i(vdd2)
+let vcm_v     = (v(xfront2.tiap) + v(xfront2.tian))/2
+let offset_mv = 1000*(v(xfront2.tiap) - v(xfront2.tian))
 
 echo "vcm_v = $&vcm_v"
 echo "offset_mv = $&offset_mv"
-echo "idd_ma = $&idd_ma"
 
 * ------------------------------------------------------------------------------
 * Transimpedance
@@ -99,11 +76,9 @@ echo "idd_ma = $&idd_ma"
 
 ac dec 50 1e6 20e9
 
-* Low-frequency transimpedance is read at 10 MHz
-let zt  = db(v(outp2) - v(outn2))
-let zin = mag(v(in2))
+* Read the low-frequency level at 10 MHz, fifty times the offset loop's unity gain
+let zt  = db(v(xfront2.tiap) - v(xfront2.tian))
 meas ac zt_low find zt at=10e6
-meas ac zin_low find zin at=10e6
 
 let corner_level = zt_low - 3
 meas ac f3db when zt=corner_level fall=1
@@ -112,14 +87,63 @@ let zt_dbohm   = zt_low
 let bw_ghz     = f3db/1e9
 let peaking_db = vecmax(zt) - zt_low
 
-* The whole photocurrent reaches the pad at 10 MHz (within 1 %), so the pad
-* voltage per ampere is the input resistance.
-let rin_ohm = zin_low
-
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"
-echo "rin_ohm = $&rin_ohm"
+
+* ------------------------------------------------------------------------------
+* Zero
+* ------------------------------------------------------------------------------
+
+* The pair's drain current into the zero node sees Mf and Cf in parallel, so
+* the zero node's response to the output falls 3 dB at gm(Mf)/Cf.
+let zero_gain  = db(v(xfront2.xtia.feedback)/(v(xfront2.tiap) - v(xfront2.tian)))
+meas ac zero_low find zero_gain at=10e6
+let zero_level = zero_low - 3
+meas ac fzero when zero_gain=zero_level fall=1
+
+let zero_ghz = fzero/1e9
+echo "zero_ghz = $&zero_ghz"
+
+* ------------------------------------------------------------------------------
+* Input resistance and input pole
+* ------------------------------------------------------------------------------
+
+* The input admittance is Y = jwC + g0 + G h, with g0 the common gate and G h
+* the feedback. The zero node's response to the input, normalised at 10 MHz,
+* is h with every lag of the loop. At 500 MHz, Re Y - 1/R = G (Re h - 1)
+* gives G and then C, with no model of the lags.
+let vin_mag   = mag(v(j2))
+let yin       = 1/v(j2)
+let loop      = v(xfront2.xtia.feedback)/v(in2)
+let loop_low  = mag(loop)
+let yin_real  = real(yin)
+let yin_imag  = imag(yin)
+let h_real    = real(loop)
+let h_imag    = imag(loop)
+
+meas ac rin_ohm   find vin_mag  at=10e6
+meas ac loop_dc   find loop_low at=10e6
+meas ac y_real    find yin_real at=500e6
+meas ac y_imag    find yin_imag at=500e6
+meas ac h_re      find h_real   at=500e6
+meas ac h_im      find h_imag   at=500e6
+
+let omega        = 2*pi*500e6
+let feedback_s   = (y_real - 1/rin_ohm)/(h_re/loop_dc - 1)
+let cin_f        = (y_imag - feedback_s*h_im/loop_dc)/omega
+
+let cin_ff       = 1e15*cin_f
+let feedback_ms  = 1e3*feedback_s
+let gate_ms      = 1e3/rin_ohm - feedback_ms
+let pole_ghz     = 1e-9/(2*pi*rin_ohm*cin_f)
+let zero_to_pole = zero_ghz/pole_ghz
+
+echo "cin_ff = $&cin_ff"
+echo "feedback_ms = $&feedback_ms"
+echo "gate_ms = $&gate_ms"
+echo "pole_ghz = $&pole_ghz"
+echo "zero_to_pole = $&zero_to_pole"
 .endc
 
 .end

@@ -1,26 +1,25 @@
-tia_noise: TIA input-referred noise with the input network
+tia_noise: TIA input-referred noise with the input network and its neighbours
 * ------------------------------------------------------------------------------
 * tia_noise.sp    TIA input-referred noise, 1 MHz to 2 GHz
 * ------------------------------------------------------------------------------
 
 .include benches/fixtures/network.spice
+.include spice/front.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and controls
 * ------------------------------------------------------------------------------
 
-vdd   vdd   0  {vdd}
-vss   vss   0  0
+vdd     vdd     0  {vdd}
+vbench  vbench  0  {vdd}
+vss     vss     0  0
 
-ib1   vdd  ib1   50u
-ib2   vdd  ib2   50u
-ib3   vdd  ib3   50u
-iz1   vdd  iz1   50u
-iz2   vdd  iz2   50u
-iz3   vdd  iz3   50u
-ila1  vdd  ila1  50u
-ila2  vdd  ila2  50u
-ila3  vdd  ila3  50u
+vla_en  la_en  0  {vdd}
+vhold   hold   0  0
+vcal    cal    0  0
+vcalb   calb   0  {vdd}
+vclock  clock  0  0
+vtrim   trim   0  0
 
 * ------------------------------------------------------------------------------
 * Photodiodes and input network
@@ -34,44 +33,27 @@ i3  0  j3  dc 20u  ac 0
 xnetwork  j1  j2  j3  in1  in2  in3  vss  network
 
 * ------------------------------------------------------------------------------
-* Pads and TIAs
+* Three front ends
 * ------------------------------------------------------------------------------
 
-xpad1  in1  vdd  vss  esd_pad
-xpad2  in2  vdd  vss  esd_pad
-xpad3  in3  vdd  vss  esd_pad
+* Bias block, pad, TIA, limiting amplifier, offset loop and samplers, so the
+* offset loop sinks each lane's mean photocurrent at its settled operating point
+iref1  vbench  iref1  50u
+iref2  vbench  iref2  50u
+iref3  vbench  iref3  50u
 
-xtia1  in1  outp1  outn1  iz1  ib1  vdd   vss  tia
-xtia2  in2  outp2  outn2  iz2  ib2  vdd   vss  tia
-xtia3  in3  outp3  outn3  iz3  ib3  vdd   vss  tia
-
-* ------------------------------------------------------------------------------
-* Offset loop
-* ------------------------------------------------------------------------------
-
-* Each DCOC output is a sink equal to its lane's average photocurrent
-idcoc1  in1  vss  20u
-idcoc2  in2  vss  20u
-idcoc3  in3  vss  20u
-
-cdcoc1  in1  vss  20f   $ DCOC output capacitance
-cdcoc2  in2  vss  20f   $ DCOC output capacitance
-cdcoc3  in3  vss  20f   $ DCOC output capacitance
-
-* ------------------------------------------------------------------------------
-* LA stage 1 loads
-* ------------------------------------------------------------------------------
-
-xla1  outp1  outn1  lap1  lan1  vdd  ila1  vdd  vss  la_stage
-xla2  outp2  outn2  lap2  lan2  vdd  ila2  vdd  vss  la_stage
-xla3  outp3  outn3  lap3  lan3  vdd  ila3  vdd  vss  la_stage
-
-cla2_lap1  lap1  vss  40f   $ LA stage 2 input
-cla2_lan1  lan1  vss  40f   $ LA stage 2 input
-cla2_lap2  lap2  vss  40f   $ LA stage 2 input
-cla2_lan2  lan2  vss  40f   $ LA stage 2 input
-cla2_lap3  lap3  vss  40f   $ LA stage 2 input
-cla2_lan3  lan3  vss  40f   $ LA stage 2 input
+xfront1  in1  iref1  clock clock clock clock
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        la_en hold cal calb sd01 se901 sd1801 se2701 railed1 ib_pi1 vdd vss  front
+xfront2  in2  iref2  clock clock clock clock
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        la_en hold cal calb sd02 se902 sd1802 se2702 railed2 ib_pi2 vdd vss  front
+xfront3  in3  iref3  clock clock clock clock
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        trim trim trim trim trim trim  trim trim trim trim trim trim
++        la_en hold cal calb sd03 se903 sd1803 se2703 railed3 ib_pi3 vdd vss  front
 
 .control
 set num_threads=1
@@ -81,18 +63,18 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 
 ac lin 1 10e6 10e6
-let zt_low = mag(v(outp2) - v(outn2))
+let zt_low = mag(v(xfront2.tiap) - v(xfront2.tian))
 
 * ------------------------------------------------------------------------------
 * Output noise, referred to the photocurrent
 * ------------------------------------------------------------------------------
 
 * Noise counts from every resistor, diode and transistor of the deck: the
-* three TIAs, the photodiode series resistors, the trace's skin and dielectric
-* branches, the ESD diodes and the LA stage 1 loads. The bench current sources
-* are noiseless, so the bias block, the DCOC and the photocurrent's shot noise
-* are left out.
-noise v(outp2,outn2) i2 dec 50 1e6 2e9
+* three front ends with their bias blocks and offset loops, the photodiode
+* series resistors, the trace's skin and dielectric branches and the ESD
+* diodes. The bench reference currents are noiseless, and the photocurrent's
+* shot noise is left out.
+noise v(xfront2.tiap, xfront2.tian) i2 dec 50 1e6 2e9
 
 * The second noise plot holds the output noise integrated over the sweep
 setplot noise2

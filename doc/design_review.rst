@@ -81,8 +81,8 @@ The findings of the first review are listed below with their state in the first 
      - The timing budget's half eye width was out of reach at 1.2 GHz.
      - Serious
      - TIA target 1.5 GHz at ss_hot with the Cf zero, and a crosstalk line in the budget.
-     - Rows bandwidth, transimpedance and timing_margin. The TIA's redesign around its zero
-       is not built yet (L1).
+     - Rows bandwidth, transimpedance and timing_margin. The TIA was redesigned around its
+       zero (L1), and reaches about 1.4 GHz at ss_hot drawn.
    * - M1
      - The LA output common mode, vdd less 80 to 120 mV, is above what an NMOS switch and a
        PMOS sense pair can take.
@@ -165,8 +165,8 @@ state.
 ==========================================
 
 The first lane was read against the revised plan, and four of its cases were run at one
-corner each. Each finding is listed below with its fix and what covers it. Cases L1, L4
-and L9 belong to the TIA redesign and the sampler, and are not built yet.
+corner each. Each finding is listed below with its fix and what covers it. Case L9
+belongs to the sampler and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +182,15 @@ and L9 belong to the TIA redesign and the sampler, and are not built yet.
        1.552 to 1.549 GHz, because Cf was 2 fF on a node of about 10 fF and the input pole
        already sat near 2 GHz.
      - Serious
-     - Not built yet. The TIA is to be redesigned to the input levels of the plan, with
-       the zero set by izero and Cf.
-     - ``fault_tia_zero`` and ``tia_layout`` in ``signoff/pending``.
+     - The TIA was redesigned around its zero. The input is 330 Ohm at ss_hot, Mf carries
+       90 uA from izero, and a 5 x 5 um Cf puts the zero within 10 % of the input pole at
+       every corner (row tia_zero_placement). On the drawn TIA at ss_hot, deleting Cf
+       lowers the model's timing margin from 0.120 to 0.094 UI. The architecture's input
+       levels (400 to 800 Ohm, a pole of 0.45 to 0.9 GHz, Cf three quarters of its node and
+       under 1.2 GHz without Cf) are not met. Three attempts and a sweep show that an input
+       which meets them leaves the timing margin under its row (failure note 14.4).
+     - ``tia_ac`` printing rin_ohm, pole_ghz and zero_ghz, row tia_zero_placement, and the
+       planted fault ``tia_zero`` on timing_margin.
    * - L2
      - The interpolator had no bench, and the lane's clock-path runs gave steps of 22 to
        46 ps at the wrap from 63 to 0 and 25.5 ps at mid-quadrant codes at ff_cold.
@@ -209,6 +215,16 @@ and L9 belong to the TIA redesign and the sampler, and are not built yet.
        word bits at ss_cold.
      - ``demux`` bench at every corner (rows demux_margin, demux_words, demux_storage) and
        the lane at every corner (row prbs_errors).
+   * - L4
+     - The TIA benches stood ideal 50 uA sources in for the bias block and an ideal 20 uA
+       sink in for the offset loop, so their noise and loading were left out.
+     - Moderate
+     - ``tia_ac`` and ``tia_noise`` instantiate the whole front end three times, with the
+       bias block, the offset loop at its settled operating point and the samplers. On
+       the first TIA the bandwidth at ss_hot fell from 1.63 to 1.38 GHz (failure note
+       14.2).
+     - Rows bandwidth, transimpedance and input_noise at every corner, on the extracted
+       TIA.
    * - L5
      - A code found on a ppm-ramped model does not centre the deck, and early and late
        votes of a noiseless transient cannot judge the sampling phase.

@@ -420,3 +420,103 @@ loads were 12 % under tt with low R, and stage 3 fell to 0.3 dB. No locked corne
 hot with low resistance. The stage 1 and 2 loads grew from 1 to 1.4 um long (0.6 kOhm at
 tt), and the gain is 16.8 and 16.9 dB there. Row la_gain_hot holds the gain at 105 C and
 1.71 V on every locked corner's process.
+
+14 TIA zero and the drawn TIA
+=============================
+
+The figures in this section come from design runs of ``tia_ac`` and of the ``model``
+bench at ss_hot, made in scratch copies of the tree while the TIA was redesigned. They
+name whether the TIA was the schematic or the extracted layout. Every other block was a
+schematic with estimated wire loads.
+
+14.1 Zero set by parasitics
+---------------------------
+
+The first TIA had an input of 164 to 240 Ohm and a 2 fF Cf on a node of about 10 fF.
+Its input pole sat near 2 GHz and its zero near 4.5 GHz, so deleting Cf moved the
+bandwidth by 0.2 %. The redesign raised the input resistance to 270 to 350 Ohm, moved
+the common gate's share of the input conductance to about 60 %, and grew Cf and the
+current of Mf until the zero sat on the input pole.
+
+14.2 Bias stand-ins hid 15 % of bandwidth
+-----------------------------------------
+
+With the first TIA the old ``tia_ac`` gave 1.63 GHz at ss_hot with ideal 50 uA sources
+and an ideal offset sink. The same circuit fed by the bias block and sunk by the offset
+loop at its operating point gave 1.38 GHz. Both benches now instantiate the whole front
+end, so the bias mirrors, the offset loop and the samplers load the TIA as in the lane.
+
+14.3 Output lag does the zero's work
+------------------------------------
+
+On the schematic the zero lifted the bandwidth at ss_hot from 1.19 to 1.30 GHz, and the
+model's timing margin from 0.070 to 0.111 UI, with the input at 387 Ohm. The first
+drawn TIA added 31 fF to the input, 22 to 36 fF to the zero node and about 20 fF to
+each output. Its own lag then turned the feedback into an inductor without Cf, and Cf
+moved the bandwidth by 1 % (1.28 against 1.27 GHz) while the margin fell to 0.085 UI.
+Placing the devices of ``in`` and ``feedback`` side by side cut their wiring to 21 and
+26 fF.
+
+14.4 Three attempts at the architecture's input levels
+------------------------------------------------------
+
+The architecture asks for an input of 400 to 800 Ohm with its pole at 0.45 to 0.9 GHz,
+Cf at least three quarters of its node, and less than 1.2 GHz at ss_hot without Cf. The
+attempts below were run on the drawn TIA at ss_hot.
+
+1. Input at 346 Ohm (pole 1.06 GHz), 6 x 6 um Cf. The bandwidth was 1.28 GHz with Cf
+   and 1.27 GHz without, and the timing margin 0.085 UI, under its row.
+2. Cf of 8 x 8 um with Mf and its sources doubled, so that Cf would be three quarters
+   of the node. The feedback current pushed the replica's balance amplifier to the
+   supply, the output offset reached -109 mV at ss_cold and -8.6 mV at ss_hot, and the
+   model found no open eye.
+3. Feedback transistor of 16 units with a 6 x 6 um Cf and a 5 um common gate. The
+   extracted TIA held its offset at ss_hot but gave -125 mV at ss_cold for the same
+   reason, and 0.99 GHz there.
+
+The sweep of the input resistance on the drawn TIA gave the margins in the table below,
+from the model bench at ss_hot with and without Cf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input at ss_hot
+     - Bandwidth with Cf
+     - Bandwidth without Cf
+     - Margin with Cf
+     - Margin without Cf
+   * - 346 Ohm
+     - 1.35 GHz
+     - 1.29 GHz
+     - 0.103 UI
+     - 0.091 UI
+   * - 330 Ohm
+     - 1.39 GHz
+     - 1.34 GHz
+     - 0.120 UI
+     - 0.099 UI
+   * - 312 Ohm
+     - 1.43 GHz
+     - 1.39 GHz
+     - 0.130 UI
+     - 0.109 UI
+   * - 296 Ohm
+     - 1.47 GHz
+     - 1.45 GHz
+     - 0.134 UI
+     - 0.127 UI
+
+An input of 400 Ohm or more holds the bandwidth without Cf under 1.2 GHz, but then the
+margin with Cf is under the row's 0.1 UI. The TIA uses the 330 Ohm point, the highest
+input resistance that keeps 0.02 UI above the row. The input levels, the 1.2 GHz
+bandwidth without Cf and the three-quarter share of Cf are not met. With gm(Mf) of
+0.65 mS at ss_hot and the extracted zero at 1.25 GHz, the zero node holds about 83 fF,
+of which Cf is 53 fF (0.64).
+
+14.5 Balance amplifier at the supply
+------------------------------------
+
+A 5 um common gate carrying 0.2 mA needs 0.93 V of gate drive at ss_cold with its body
+effect, and the replica loop's output reached 1.708 V on a 1.71 V supply. The offset
+loop then carried the replica's imbalance. A 12 um common gate leaves cascode_bias at
+1.66 V there.

@@ -9,50 +9,52 @@
 * ------------------------------------------------------------------------------
 
 * Common gate to outp, common source to outn
-xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=5    l=0.15  m=8
-+               ad=1.45   as=1.45   pd=10.58  ps=10.58   $ 8 x 18 uA in weak inversion, 2.9 mS sets the open-loop input conductance
-xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=5    l=0.15  m=12
-+               ad=1.45   as=1.45   pd=10.58  ps=10.58   $ 12 x 45 uA, 8.8 mS gives outn a gain near 8
-xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=5    l=0.15  m=12
-+               ad=1.45   as=1.45   pd=10.58  ps=10.58   $ same units as the common source, so cascode sits just below the input level and keeps Miller off the input
+xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=4
++               ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 0.16 mA at tt, 2.5 mS with its body, wide enough to leave cascode_bias 50 mV below vdd at ss_cold
+xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=5     l=0.15  m=4
++               ad=1.45  as=1.45  pd=10.58  ps=10.58   $ 5.9 mS at 0.56 mA gives outn its gain, kept to 20 um for the input capacitance
+xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=12
++               ad=0.435  as=0.435  pd=3.58  ps=3.58   $ narrow units keep the drain load on outn small, the cascode node stays below 0.8 V
 
 * Loads
-xload_p  vdd  outp  vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ 0.96 kOhm drops 0.53 V at 0.55 mA and centres the output common mode
-xload_n  vdd  outn  vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ matches xload_p
+xload_p  vdd  outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ 0.96 kOhm drops 0.55 V at 0.56 mA and centres the output common mode
+xload_n  vdd  outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ matches xload_p
 
 * outp would carry only the common-gate current, so a fixed sink adds the rest
-xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=16
-+       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 16 x 25 uA brings outp to the outn current, long units for a flat copy
+xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  m=20
++       ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 20 x 20 uA brings outp to the outn current, small units for a light outp
 
 * ------------------------------------------------------------------------------
 * Feedback and zero
 * ------------------------------------------------------------------------------
 
 * Output pair into the zero node
-xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.5  m=4
-+        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ 0.25 mS at 25 uA sets how strongly the outputs feed back
-xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.5  m=4
+xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
++        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ 0.33 mS at 23 uA sets the feedback conductance near 1.3 mS
+xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
 +        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ matches xpair_p
 xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m=4
 +        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 50 uA copy of izero, wide units leave 0.14 V of margin at ss_cold
 
 * Sources into the zero node and its matching load
-xzero_source   feedback        source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  m=4
-+              ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 50 uA, so Mf keeps 25 uA at balance
-xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  m=4
+xzero_source   feedback        source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  m=10
++              ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.12 mA, so Mf keeps 95 uA at balance
+xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  m=10
 +              ad=0.29  as=0.29  pd=2.58  ps=2.58   $ matches xzero_source
 
 * Mf and the feedback transistor
-xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, minimum units, 0.28 mS over about 10 fF puts tau_f near 40 ps
-xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=4
+xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, 0.84 mS at 95 uA sets the zero with Cf, izero moves it
+xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
 +          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ copy of Mf holds both pair drains at one level
-xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ twice Mf, 0.5 mS of feedback into the input
+xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=12
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ 1.5 Mf, 0.13 mA and 1.2 mS into the input at tt
 
-* Cf is this capacitor plus about 8 fF of the node's own. A larger MIM adds
-* peaking at ss_cold faster than it adds bandwidth, so it stays at the minimum.
-xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=1  l=1   $ minimum MIM, 2 fF
+* The zero gm(Mf)/Cf sits on the input pole. Its lag turns the feedback into
+* an inductor at the input that resonates the input capacitance. A larger MIM
+* adds peaking faster than bandwidth, because the loop's other lags add to its
+* own. Drawn, the zero node carries about 26 fF of wiring.
+xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=5  l=5   $ 53 fF, the zero lands within 10 % of the input pole at ss_hot
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -67,8 +69,8 @@ xsource_diode  source_gate  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  
 
 xib    ib  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=2
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ ib termination, 25 uA units
-xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=4
-+      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ fixed 100 uA of the common-gate current, low gm keeps its noise small
+xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4  m=4
++      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 26 uA more through the common gate, long units keep its noise low
 
 * ------------------------------------------------------------------------------
 * Replica and balance amplifier
@@ -80,43 +82,43 @@ xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=4
 * and its feedback is balanced, and the stage copies that balance.
 
 * Replica input stage
-xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=0.15  m=2
-+                       ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xcommon_gate
-xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=0.15  m=3
+xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=1
++                       ad=0.87  as=0.87  pd=6.58  ps=6.58   $ quarter of xcommon_gate
+xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=5     l=0.15  m=1
 +                       ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xcommon_source
-xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=0.15  m=3
-+                       ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xcascode
-xreplica_bleed          replica_outp     ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1  l=1     m=4
-+                       ad=0.29  as=0.29  pd=2.58  ps=2.58     $ quarter of xbleed
-xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1  l=1     m=1
-+                       ad=0.29  as=0.29  pd=2.58  ps=2.58     $ quarter of xsink
+xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1     l=4     m=1
++                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xsink
+xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=3
++                       ad=0.435  as=0.435  pd=3.58  ps=3.58   $ quarter of xcascode
+xreplica_bleed          replica_outp     ib            vss              vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.5   m=5
++                       ad=0.145  as=0.145  pd=1.58  ps=1.58   $ quarter of xbleed
 
 * Replica loads, four in series
-xreplica_load_p1  vdd         replica_p1    vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_p
-xreplica_load_p2  replica_p1  replica_p2    vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_p
-xreplica_load_p3  replica_p2  replica_p3    vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_p
-xreplica_load_p4  replica_p3  replica_outp  vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_p
-xreplica_load_n1  vdd         replica_n1    vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_n
-xreplica_load_n2  replica_n1  replica_n2    vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_n
-xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_n
-xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po  w=1  l=1.8   $ unit of xload_n
+xreplica_load_p1  vdd         replica_p1    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
+xreplica_load_p2  replica_p1  replica_p2    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
+xreplica_load_p3  replica_p2  replica_p3    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
+xreplica_load_p4  replica_p3  replica_outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
+xreplica_load_n1  vdd         replica_n1    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
+xreplica_load_n2  replica_n1  replica_n2    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
+xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
+xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
 
 * Replica feedback
-xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.5   m=1
+xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
 +                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_p
-xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.5   m=1
+xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
 +                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_n
 xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=1
 +                      ad=1.16  as=1.16  pd=8.58  ps=8.58       $ quarter of xtail
-xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=1     m=1
-+                      ad=0.29  as=0.29  pd=2.58  ps=2.58       $ quarter of xzero_source
-xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=1     m=1
-+                      ad=0.29  as=0.29  pd=2.58  ps=2.58       $ quarter of xmatch_source
-xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=1
+xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1     m=1
++                      ad=0.725  as=0.725  pd=5.58  ps=5.58       $ quarter of xzero_source
+xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1     m=1
++                      ad=0.725  as=0.725  pd=5.58  ps=5.58       $ quarter of xmatch_source
+xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=2
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xzero
-xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=1
+xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=2
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xmatch
-xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=2
+xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xfeedback
 
 * Balance amplifier
@@ -127,19 +129,10 @@ xamp_p      amp_mirror    replica_outn  amp_tail  vss  sky130_fd_pr__nfet_01v8_l
 xamp_n      cascode_bias  replica_outp  amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1
 +           ad=2.32  as=2.32  pd=16.58  ps=16.58     $ matches xamp_p
 xamp_diode  amp_mirror    amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=2
-+           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ wide and long, so cascode_bias can rise to 0.19 V below vdd at ss_cold
++           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ wide and long, so cascode_bias can rise to 50 mV below vdd at ss_cold
 xamp_out    cascode_bias  amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=2
 +           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ matches xamp_diode
 
 xbias_hold  cascode_bias  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30   $ 1.9 pF holds the common gates still at signal frequencies and sets the loop's dominant pole
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw_in        in        vss  10f   $ estimated wire load
-cw_outp      outp      vss  5f    $ estimated wire load
-cw_outn      outn      vss  5f    $ estimated wire load
-cw_feedback  feedback  vss  2f    $ estimated wire load
 
 .ends tia

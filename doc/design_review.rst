@@ -109,7 +109,8 @@ The findings of the first review are listed below with their state in the first 
      - The interpolator fault could not fail timing_margin.
      - Moderate
      - The interpolator fault is aimed at pi_step, and the Cf-zero fault at timing_margin.
-     - Planted fault ``pi_segment`` on pi_step (section 5).
+     - Planted faults ``pi_segment`` on pi_step (section 5) and ``tia_zero`` on
+       timing_margin (L1).
    * - M6
      - The lane bench's CPU time exceeded its budget.
      - Moderate
@@ -182,13 +183,13 @@ belongs to the sampler and is not built yet.
        1.552 to 1.549 GHz, because Cf was 2 fF on a node of about 10 fF and the input pole
        already sat near 2 GHz.
      - Serious
-     - The TIA was redesigned around its zero. The input is 330 Ohm at ss_hot, Mf carries
-       90 uA from izero, and a 5 x 5 um Cf puts the zero within 10 % of the input pole at
+     - The TIA was redesigned around its zero. The input is 313 Ohm at ss_hot, Mf carries
+       90 uA from izero, and a 5 x 5 um Cf puts the zero within 12 % of the input pole at
        every corner (row tia_zero_placement). On the drawn TIA at ss_hot, deleting Cf
-       lowers the model's timing margin from 0.120 to 0.094 UI. The architecture's input
+       lowers the model's timing margin from 0.117 to 0.086 UI. The architecture's input
        levels (400 to 800 Ohm, a pole of 0.45 to 0.9 GHz, Cf three quarters of its node and
-       under 1.2 GHz without Cf) are not met. Three attempts and a sweep show that an input
-       which meets them leaves the timing margin under its row (failure note 14.4).
+       under 1.2 GHz without Cf) are not met. Three attempts and two sweeps show that an
+       input which meets them leaves the timing margin under its row (failure note 14.4).
      - ``tia_ac`` printing rin_ohm, pole_ghz and zero_ghz, row tia_zero_placement, and the
        planted fault ``tia_zero`` on timing_margin.
    * - L2

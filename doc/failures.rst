@@ -507,16 +507,54 @@ from the model bench at ss_hot with and without Cf.
      - 0.127 UI
 
 An input of 400 Ohm or more holds the bandwidth without Cf under 1.2 GHz, but then the
-margin with Cf is under the row's 0.1 UI. The TIA uses the 330 Ohm point, the highest
-input resistance that keeps 0.02 UI above the row. The input levels, the 1.2 GHz
-bandwidth without Cf and the three-quarter share of Cf are not met. With gm(Mf) of
-0.65 mS at ss_hot and the extracted zero at 1.25 GHz, the zero node holds about 83 fF,
-of which Cf is 53 fF (0.64).
+margin with Cf is under the row's 0.1 UI. The input levels, the 1.2 GHz bandwidth without
+Cf and the three-quarter share of Cf are not met.
+
+After the offset loop's dark start was mended (note 14.6), three points of the feedback
+pair's width gave the margins in the table below, on the drawn TIA at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair width
+     - Input at ss_hot
+     - Margin with Cf
+     - Margin without Cf
+   * - 0.8 um
+     - 295 Ohm
+     - 0.143 UI
+     - 0.128 UI
+   * - 0.6 um
+     - 305 Ohm
+     - 0.119 UI
+     - 0.108 UI
+   * - 0.5 um
+     - 313 Ohm
+     - 0.117 UI
+     - 0.092 UI
+
+The TIA uses the 0.5 um pair. Its margin is within 0.002 UI of the 0.6 um pair's, its
+input is the highest of the three, and its zero does the most work. The 0.8 um pair
+gives 0.026 UI more margin, with a zero worth 0.015 UI and an input further from the
+architecture's level. With gm(Mf) of 0.65 mS at ss_hot and the extracted zero at
+1.34 GHz, the zero node holds about 77 fF, of which Cf is 53 fF (0.69).
 
 14.5 Balance amplifier at the supply
 ------------------------------------
 
 A 5 um common gate carrying 0.2 mA needs 0.93 V of gate drive at ss_cold with its body
 effect, and the replica loop's output reached 1.708 V on a 1.71 V supply. The offset
-loop then carried the replica's imbalance. A 12 um common gate leaves cascode_bias at
-1.66 V there.
+loop then carried the replica's imbalance. Wider common-gate and common-source devices
+lower the input and the gate drive, and leave cascode_bias at 1.61 V there.
+
+14.6 Dark start at ss_cold
+--------------------------
+
+The first CI run on the drawn TIA failed every ``dcoc`` row at ss_cold. With a 12 um
+common gate and a 20 um common source, cascode_bias sat 40 mV below the 1.71 V supply,
+the replica's outputs stood 54 mV apart, and in the dark the offset loop had to source
+about 25 uA against its 10 uA. The slicer input stayed at -221 mV with railed high, and
+the loop-gain sweep at 0 A found no unity crossing. A 16 um common gate, a 32 um common
+source and a balance amplifier of 16 um by 2 um pairs and 32 um by 4 um mirrors leave
+cascode_bias 0.1 V below the supply, and the dark correction is -4.5 to +3.7 uA over
+the four corners (design runs of the ``dcoc`` deck's operating point).

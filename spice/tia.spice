@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 
 * Common gate to outp, common source to outn
-xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=4
-+               ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 0.16 mA at tt, 2.5 mS with its body, wide enough to leave cascode_bias 50 mV below vdd at ss_cold
-xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=5     l=0.15  m=4
-+               ad=1.45  as=1.45  pd=10.58  ps=10.58   $ 5.9 mS at 0.56 mA gives outn its gain, kept to 20 um for the input capacitance
+xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  m=4
++               ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.16 mA at tt, 2.6 mS with its body, wide for a low gate drive
+xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=4
++               ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 7.7 mS at 0.55 mA gives outn its gain, and its low gate drive leaves cascode_bias 0.1 V below vdd at ss_cold
 xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=12
 +               ad=0.435  as=0.435  pd=3.58  ps=3.58   $ narrow units keep the drain load on outn small, the cascode node stays below 0.8 V
 
@@ -29,10 +29,10 @@ xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  m=20
 * ------------------------------------------------------------------------------
 
 * Output pair into the zero node
-xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
-+        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ 0.33 mS at 23 uA sets the feedback conductance near 1.3 mS
-xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
-+        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ matches xpair_p
+xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  m=4
++        ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 0.28 mS at 23 uA sets the feedback conductance and with it the input resistance
+xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  m=4
++        ad=0.145  as=0.145  pd=1.58  ps=1.58   $ matches xpair_p
 xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m=4
 +        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 50 uA copy of izero, wide units leave 0.14 V of margin at ss_cold
 
@@ -82,10 +82,10 @@ xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4  m=4
 * and its feedback is balanced, and the stage copies that balance.
 
 * Replica input stage
-xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=1
-+                       ad=0.87  as=0.87  pd=6.58  ps=6.58   $ quarter of xcommon_gate
-xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=5     l=0.15  m=1
-+                       ad=1.45  as=1.45  pd=10.58  ps=10.58   $ quarter of xcommon_source
+xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  m=1
++                       ad=1.16  as=1.16  pd=8.58  ps=8.58   $ quarter of xcommon_gate
+xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=1
++                       ad=2.32  as=2.32  pd=16.58  ps=16.58   $ quarter of xcommon_source
 xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1     l=4     m=1
 +                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xsink
 xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=3
@@ -104,10 +104,10 @@ xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po_1p41 
 xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
 
 * Replica feedback
-xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
-+                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_p
-xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
-+                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_n
+xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  m=1
++                      ad=0.145  as=0.145  pd=1.58  ps=1.58     $ quarter of xpair_p
+xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  m=1
++                      ad=0.145  as=0.145  pd=1.58  ps=1.58     $ quarter of xpair_n
 xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=1
 +                      ad=1.16  as=1.16  pd=8.58  ps=8.58       $ quarter of xtail
 xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1     m=1
@@ -124,14 +124,14 @@ xreplica_feedback      replica_in        replica_feedback  vss           vss  sk
 * Balance amplifier
 xamp_tail   amp_tail      ib            vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1
 +           ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ about 10 uA, the loop only follows process, supply and temperature
-xamp_p      amp_mirror    replica_outn  amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1
-+           ad=2.32  as=2.32  pd=16.58  ps=16.58     $ weak inversion for gain, low Vt leaves the tail room at ss_hot
-xamp_n      cascode_bias  replica_outp  amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1
-+           ad=2.32  as=2.32  pd=16.58  ps=16.58     $ matches xamp_p
-xamp_diode  amp_mirror    amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=2
-+           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ wide and long, so cascode_bias can rise to 50 mV below vdd at ss_cold
-xamp_out    cascode_bias  amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=2
-+           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ matches xamp_diode
+xamp_p      amp_mirror    replica_outn  amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=2
++           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ weak inversion for gain, low Vt leaves the tail room at ss_hot
+xamp_n      cascode_bias  replica_outp  amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=2
++           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ matches xamp_p
+xamp_diode  amp_mirror    amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=4
++           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ wide and long, so cascode_bias can rise to 0.1 V below vdd at ss_cold
+xamp_out    cascode_bias  amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=4
++           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ matches xamp_diode
 
 xbias_hold  cascode_bias  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30   $ 1.9 pF holds the common gates still at signal frequencies and sets the loop's dominant pole
 

@@ -37,39 +37,45 @@ and timing.
 
 ## 2 Results
 
-The table below gives the lane's figures. Figures marked schematic come from transistors
-with junction areas and estimated wire loads (no layout), and figures marked model come
-from the peak-distortion model, which takes its pulses, limiting curve and decision phases
-from transistor runs at the same corner. The lane's figures come from the `lane` bench of one whole
-CI run on a clean clone (`signoff run` at the four corners tt, ss_hot, ss_cold and
-ff_cold). The others come from `signoff sim` runs of the named bench at those corners,
-made while the lane was designed, and the same CI run repeated each of them with the same
-figures. The kickback over the crossed corners comes from `make crossed`.
+The table below gives the lane's figures. The TIA is the one drawn block, and every bench
+and the lane simulate its extracted netlist (capacitance only). Figures marked extracted
+come from that netlist with every other block as a schematic. Figures marked schematic come
+from transistors with junction areas and estimated wire loads, and figures marked model
+come from the peak-distortion model, which takes its pulses, limiting curve and decision
+phases from transistor runs at the same corner, the drawn TIA included. The lane's, the
+model's and the TIA's figures come from one whole CI run on a clean clone (`signoff run`
+at the four corners tt, ss_hot, ss_cold and ff_cold). The other blocks' figures come from
+`signoff sim` runs of the named bench at those corners, made while the lane was designed,
+and an earlier CI run repeated each of them with the same figures. The kickback over the
+crossed corners comes from `make crossed`.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | schematic, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | 313 mV (ff_cold) to 392 mV (ss_hot) | at least 80 mV | schematic, `lane` |
-| Model against transistors, eye height | 3.9 % (tt) to 7.5 % (ss_hot) | at most 20 % | model and schematic, `lane` |
-| D0 sampling instant against the eye centre | -0.8 ps (ss_hot) to +11.0 ps (ff_cold) | within 31 ps | schematic, `lane` |
-| Interpolator code and trims found by training | codes 60, 53, 11 and 3 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1, -1 | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12 | 0.110 UI (ss_hot) to 0.183 UI (ss_cold) | at least 0.1 UI | model, `model` |
-| Model eye height at an estimated 1e-12 | 167 mV (ff_cold) to 231 mV (ss_hot) | | model, `model` |
+| PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 312 mV (ff_cold) to 388 mV (ss_cold) | at least 80 mV | extracted TIA, `lane` |
+| Model against transistors, eye height | 3.4 % (tt) to 7.5 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | +2.1 ps (ss_hot) to +8.9 ps (tt) | within 31 ps | extracted TIA, `lane` |
+| Interpolator code and trims found by training | codes 59, 52, 11 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1, -1 | | RTL on the model, `lane` |
+| Timing margin at an estimated 1e-12 | 0.120 UI (ss_hot) to 0.184 UI (ss_cold) | at least 0.1 UI | model, `model` |
+| Timing margin without Cf, planted fault | 0.094 UI at ss_hot, caught | under 0.1 UI | model, fault `tia_zero` |
+| Model eye height at an estimated 1e-12 | 165 mV (ff_cold) to 234 mV (ss_cold) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.24 to 4.18 degrees | at most 15 degrees | schematic, `pi` |
 | Sampler quadrature and duty-cycle error | 5.2 to 15.8 ps and 3.7 to 18.8 ps, missed | at most 4 ps each (plan) | schematic, `pi_decision` |
 | Slicer offset after trim, 25 samples at tt | 0.125 to 1.875 mV | at most 12 mV | schematic and RTL, `slicer` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
-| Differential transimpedance | 65.2 to 67.8 dBOhm | at least 63 dBOhm | schematic, `tia_ac` |
-| Bandwidth through the input network | 1.63 to 2.36 GHz | at least 1.2 GHz | schematic, `tia_ac` |
-| Input-referred noise, 1 MHz to 2 GHz | 0.69 to 0.75 uA rms | at most 2 uA rms | schematic, `tia_noise` |
+| Differential transimpedance | 64.1 to 66.9 dBOhm | at least 63 dBOhm | extracted TIA, `tia_ac` |
+| Bandwidth through the input network | 1.39 (ss_hot) to 1.99 GHz | at least 1.2 GHz | extracted TIA, `tia_ac` |
+| TIA input, input pole and Cf zero | 239 to 330 Ohm, pole 1.18 to 2.40 GHz, zero 0.94 to 1.06 times the pole | zero within 30 % of the pole; input 400 to 800 Ohm and pole 0.45 to 0.9 GHz (plan), missed | extracted TIA, `tia_ac` |
+| Input-referred noise, 1 MHz to 2 GHz | 0.76 to 0.94 uA rms | at most 2 uA rms | extracted TIA, `tia_noise` |
 | LA chain gain and bandwidth | 21.9 dB and 2.88 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
 | Offset loop phase margin | 77.9 degrees worst | at least 60 degrees (plan) | schematic, `dcoc` |
 | Demultiplexer capture margin | 267 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 49 to 90 mV a node over the locked and crossed corners, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
-| Lane supply energy | 7.45 (ss_cold) to 9.57 pJ/bit (ff_cold), 8.67 at tt, missed | 8 pJ/bit, stretch | schematic, `lane` |
+| Lane supply energy | 7.55 (ss_cold) to 9.85 pJ/bit (ff_cold), 8.92 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 22 cases, 0 failures | 0 failures | RTL on the model, `logic` |
+| Drawn TIA | 8,452 um2, 607 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The
@@ -101,8 +107,17 @@ The tests of the project's own code (CI runs these commands):
 
     make all
 
-CI (`.ci/run`) installs what it uses, checks and builds the logic, runs the tests, then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
+generators for every device of `spice/tia.spice` and wires them. `make gds` writes
+`build/gds/tia.gds`, and `signoff run signoff/tia.toml` checks its DRC, LVS and extracted
+bandwidth. `make tia-plot` redraws `doc/plots/tia_layout.png` with the klayout module of
+`$PYTHON_EXE`.
+
+![Drawn TIA](doc/plots/tia_layout.png)
+
+CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
+runs the tests, then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
 A whole CI run on a clean clone with an empty HOME took 33 minutes on 8 cores and ended
 SIGNOFF OPEN. Its processes used 184 minutes of user time and 2 of system time, about
 11,150 CPU seconds against the plan's 11,000. Each lane run took 831 to 1,159 CPU seconds

@@ -75,8 +75,12 @@ estimated wire loads. The slicer ran with two mismatch samples at fixed seeds, b
 its rows are mismatch rows. ``make crossed`` repeats the whole set.
 
 The lane itself is not run at the crossings. The bias block has no bench of its own,
-since the ``tia_ac`` bench feeds each block from a bench current, so the bias mirror is
-simulated only inside the lane.
+since the ``tia_ac`` bench then fed each block from a bench current, so the bias mirror
+was simulated only inside the lane.
+
+These runs were made on the first TIA, before its redesign around the Cf zero and its
+layout. The TIA, ``tia_ac``, ``tia_noise`` and ``dcoc`` figures below are that TIA's and
+have not been run again at the crossings on the drawn TIA.
 
 3 Results
 =========

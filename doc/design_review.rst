@@ -238,14 +238,13 @@ belongs to the sampler and is not built yet.
    * - L6
      - The plan's CPU allowances did not close under its cap.
      - Moderate
-     - Breakpoint-free bench sources, a 30 ps step limit and a shorter deck bring the
-       transistor deck from 834 to about 400 CPU s at tt. The model part costs about 400 s
-       against 200, because the decision deck runs inside it. A clean-clone CI run took 831
-       to 866 CPU s a corner for the lane at tt, ss_hot and ss_cold, 1,159 s at ff_cold, and
-       about 11,150 CPU s in all, so the lane at ff_cold, the model bench and the whole run
-       stay over the plan.
+     - Breakpoint-free bench sources, a 30 ps step limit and a shorter deck brought the
+       transistor deck from 834 to about 400 CPU s at tt. The last clean-clone CI run took
+       682 to 999 CPU s a corner for the lane and about 8,820 CPU s in all, both within the
+       plan. The model bench took 206 to 260 CPU s a corner against 200 s, and stays over
+       the plan.
      - The ``cpu_s`` printed by the ``model`` and ``lane`` benches, and CI's measured time
-       in the README. The excesses stand in ``signoff/pending``.
+       in the README. The excess stands in ``signoff/pending``.
    * - L7
      - Trim codes 0 and -1 differ by the whole trim load, and the decision instant was
        measured at code 0 only.

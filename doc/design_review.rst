@@ -82,7 +82,7 @@ The findings of the first review are listed below with their state in the first 
      - Serious
      - TIA target 1.5 GHz at ss_hot with the Cf zero, and a crosstalk line in the budget.
      - Rows bandwidth, transimpedance and timing_margin. The TIA was redesigned around its
-       zero (L1), and reaches about 1.4 GHz at ss_hot drawn.
+       zero (L1), and reaches about 1.5 GHz at ss_hot drawn.
    * - M1
      - The LA output common mode, vdd less 80 to 120 mV, is above what an NMOS switch and a
        PMOS sense pair can take.
@@ -109,8 +109,8 @@ The findings of the first review are listed below with their state in the first 
      - The interpolator fault could not fail timing_margin.
      - Moderate
      - The interpolator fault is aimed at pi_step, and the Cf-zero fault at timing_margin.
-     - Planted faults ``pi_segment`` on pi_step (section 5) and ``tia_zero`` on
-       timing_margin (L1).
+     - Planted fault ``pi_segment`` on pi_step (section 5). The Cf-zero fault ``tia_zero``
+       on timing_margin is not caught (L1).
    * - M6
      - The lane bench's CPU time exceeded its budget.
      - Moderate
@@ -183,15 +183,17 @@ belongs to the sampler and is not built yet.
        1.552 to 1.549 GHz, because Cf was 2 fF on a node of about 10 fF and the input pole
        already sat near 2 GHz.
      - Serious
-     - The TIA was redesigned around its zero. The input is 313 Ohm at ss_hot, Mf carries
-       90 uA from izero, and a 5 x 5 um Cf puts the zero within 12 % of the input pole at
-       every corner (row tia_zero_placement). On the drawn TIA at ss_hot, deleting Cf
-       lowers the model's timing margin from 0.117 to 0.086 UI. The architecture's input
-       levels (400 to 800 Ohm, a pole of 0.45 to 0.9 GHz, Cf three quarters of its node and
-       under 1.2 GHz without Cf) are not met. Three attempts and two sweeps show that an
-       input which meets them leaves the timing margin under its row (failure note 14.4).
+     - The TIA was redesigned around its zero. The input is 295 Ohm at ss_hot, Mf carries
+       90 uA from izero, and a 5 x 5 um Cf puts the zero within 20 % of the input pole at
+       every corner (row tia_zero_placement). On the drawn TIA at ss_hot, design runs gave
+       a timing margin of 0.143 UI with Cf and 0.128 UI without it. The architecture's
+       input levels (400 to 800 Ohm, a pole of 0.45 to 0.9 GHz, Cf three quarters of its
+       node and under 1.2 GHz without Cf) are not met. Three attempts and two sweeps show
+       that an input which meets them leaves the timing margin under its row, and that a
+       313 Ohm input misses the bandwidth row at a crossed corner (failure note 14.4).
      - ``tia_ac`` printing rin_ohm, pole_ghz and zero_ghz, row tia_zero_placement, and the
-       planted fault ``tia_zero`` on timing_margin.
+       planted faults ``tia_zero_placement`` (caught) and ``tia_zero`` on timing_margin
+       (not caught, failure note 14.7).
    * - L2
      - The interpolator had no bench, and the lane's clock-path runs gave steps of 22 to
        46 ps at the wrap from 63 to 0 and 25.5 ps at mid-quadrant codes at ff_cold.

@@ -511,7 +511,8 @@ margin with Cf is under the row's 0.1 UI. The input levels, the 1.2 GHz bandwidt
 Cf and the three-quarter share of Cf are not met.
 
 After the offset loop's dark start was mended (note 14.6), three points of the feedback
-pair's width gave the margins in the table below, on the drawn TIA at ss_hot.
+pair's width gave the figures in the table below, on the drawn TIA at ss_hot and at the
+crossed corner ss_hot_lowrc (ss devices at 105 C with low R and C).
 
 .. list-table::
    :header-rows: 1
@@ -520,24 +521,29 @@ pair's width gave the margins in the table below, on the drawn TIA at ss_hot.
      - Input at ss_hot
      - Margin with Cf
      - Margin without Cf
+     - Bandwidth at ss_hot_lowrc
    * - 0.8 um
      - 295 Ohm
      - 0.143 UI
      - 0.128 UI
+     - 1.28 GHz
    * - 0.6 um
      - 305 Ohm
      - 0.119 UI
      - 0.108 UI
+     - 1.22 GHz
    * - 0.5 um
      - 313 Ohm
      - 0.117 UI
      - 0.092 UI
+     - 1.18 GHz
 
-The TIA uses the 0.5 um pair. Its margin is within 0.002 UI of the 0.6 um pair's, its
-input is the highest of the three, and its zero does the most work. The 0.8 um pair
-gives 0.026 UI more margin, with a zero worth 0.015 UI and an input further from the
-architecture's level. With gm(Mf) of 0.65 mS at ss_hot and the extracted zero at
-1.34 GHz, the zero node holds about 77 fF, of which Cf is 53 fF (0.69).
+The 0.5 um pair was chosen first, for the highest input and the zero that does the most
+work, and a CI run passed with it at the four locked corners. The crossed corners then
+gave 1.18 GHz at ss_hot_lowrc, under the 1.2 GHz row. The TIA now uses the 0.8 um pair,
+which holds 1.28 GHz there and the widest timing margin. With gm(Mf) of 0.65 mS at
+ss_hot and the extracted zero at 1.27 GHz, the zero node holds about 82 fF, of which Cf
+is 53 fF (0.65).
 
 14.5 Balance amplifier at the supply
 ------------------------------------
@@ -558,3 +564,17 @@ the loop-gain sweep at 0 A found no unity crossing. A 16 um common gate, a 32 um
 source and a balance amplifier of 16 um by 2 um pairs and 32 um by 4 um mirrors leave
 cascode_bias 0.1 V below the supply, and the dark correction is -4.5 to +3.7 uA over
 the four corners (design runs of the ``dcoc`` deck's operating point).
+
+14.7 Cf-zero fault and the timing margin
+----------------------------------------
+
+The fault ``tia_zero`` deletes Cf from the netlist and from the drawn rows. With the
+0.5 um pair it lowered the model's timing margin at ss_hot from 0.117 to 0.086 UI, and a
+CI run caught it there. With the 0.8 um pair, design runs without Cf gave 0.128 UI
+against 0.143 UI with it, so the margin row cannot refuse the fault. In the fault's own
+copy the model bench stops at ss_hot, since its pulse deck's operating point prints an
+ngspice overflow in an offset-loop resistor during gmin stepping before it converges,
+and a run with an error counts as a crash. The same patch moves the zero to 1.5 to 2.3
+times the input pole at every corner, and the fault ``tia_zero_placement`` catches it on
+row tia_zero_placement. ``tia_zero`` stays listed as not caught.
+

@@ -29,10 +29,10 @@ xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  m=20
 * ------------------------------------------------------------------------------
 
 * Output pair into the zero node
-xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  m=4
-+        ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 0.28 mS at 23 uA sets the feedback conductance and with it the input resistance
-xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  m=4
-+        ad=0.145  as=0.145  pd=1.58  ps=1.58   $ matches xpair_p
+xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
++        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ 0.33 mS at 23 uA sets the feedback conductance and with it the input resistance
+xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
++        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ matches xpair_p
 xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m=4
 +        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 50 uA copy of izero, wide units leave 0.14 V of margin at ss_cold
 
@@ -104,10 +104,10 @@ xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po_1p41 
 xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
 
 * Replica feedback
-xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  m=1
-+                      ad=0.145  as=0.145  pd=1.58  ps=1.58     $ quarter of xpair_p
-xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  m=1
-+                      ad=0.145  as=0.145  pd=1.58  ps=1.58     $ quarter of xpair_n
+xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
++                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_p
+xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
++                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_n
 xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=1
 +                      ad=1.16  as=1.16  pd=8.58  ps=8.58       $ quarter of xtail
 xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1     m=1

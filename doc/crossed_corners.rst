@@ -79,8 +79,8 @@ since the ``tia_ac`` bench then fed each block from a bench current, so the bias
 was simulated only inside the lane.
 
 These runs were made on the first TIA, before its redesign around the Cf zero and its
-layout. The TIA, ``tia_ac``, ``tia_noise`` and ``dcoc`` figures below are that TIA's and
-have not been run again at the crossings on the drawn TIA.
+layout. The drawn TIA's runs of ``tia_ac``, ``tia_noise`` and ``dcoc`` at the crossings
+are in section 6.
 
 3 Results
 =========
@@ -410,3 +410,63 @@ slicer's offset after trim is 0.125 mV in both samples at ff_hot_lv and at fs ag
 12 mV. The ff_cold case is a locked corner, and it was refused before the mend too
 (0.042 mV). The benches print these figures in mV, which the bench key ``as_printed``
 declares.
+
+6 Drawn TIA at the crossings
+============================
+
+After the TIA's redesign and layout, ``tia_ac``, ``tia_noise`` and ``dcoc`` ran again at
+the six crossings with ``signoff sim corners/crossed.toml BENCH --corner NAME`` on the
+extracted TIA. The table below gives the TIA's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transimpedance
+     - Bandwidth
+     - Input
+     - Zero over pole
+     - Noise
+   * - ss_cold_hv
+     - 66.2 dBOhm
+     - 2.39 GHz
+     - 207 Ohm
+     - 0.74
+     - 0.91 uA
+   * - ff_hot_lv
+     - 65.6 dBOhm
+     - 1.35 GHz
+     - 307 Ohm
+     - 1.36
+     - 0.83 uA
+   * - ss_hot_lowrc
+     - 65.7 dBOhm
+     - 1.28 GHz
+     - 315 Ohm
+     - 1.20
+     - 0.76 uA
+   * - ff_cold_highrc
+     - 66.4 dBOhm
+     - 2.41 GHz
+     - 210 Ohm
+     - 0.80
+     - 0.97 uA
+   * - sf
+     - 66.1 dBOhm
+     - 1.83 GHz
+     - 245 Ohm
+     - 0.93
+     - 0.88 uA
+   * - fs
+     - 66.1 dBOhm
+     - 1.70 GHz
+     - 251 Ohm
+     - 1.01
+     - 0.84 uA
+
+Every locked row holds at the crossings, and the offset loop's rows hold too. The zero
+lies 1.36 times the input pole at ff_hot_lv (1.97 against 1.45 GHz), outside the
+project row's 0.7 to 1.3. The row judges the locked corners only, and this miss stands
+in ``signoff/pending``. An earlier point with a 0.5 um feedback pair
+gave 1.18 GHz at ss_hot_lowrc, and the pair went back to 0.8 um for it
+(``doc/failures.rst`` 14.4).

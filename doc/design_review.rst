@@ -242,8 +242,8 @@ belongs to the sampler and is not built yet.
      - Moderate
      - Breakpoint-free bench sources, a 30 ps step limit and a shorter deck brought the
        transistor deck from 834 to about 400 CPU s at tt. The last clean-clone CI run took
-       682 to 999 CPU s a corner for the lane and about 8,820 CPU s in all, both within the
-       plan. The model bench took 206 to 260 CPU s a corner against 200 s, and stays over
+       635 to 929 CPU s a corner for the lane and about 8,950 CPU s in all, both within the
+       plan. The model bench took 261 to 321 CPU s a corner against 200 s, and stays over
        the plan.
      - The ``cpu_s`` printed by the ``model`` and ``lane`` benches, and CI's measured time
        in the README. The excess stands in ``signoff/pending``.

@@ -52,30 +52,30 @@ crossed corners comes from `make crossed`.
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | 313 mV (ff_cold) to 389 mV (ss_cold) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 4.1 % (tt) to 8.8 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
-| D0 sampling instant against the eye centre | -5.1 ps (ss_cold) to +8.1 ps (tt) | within 31 ps | extracted TIA, `lane` |
-| Interpolator code and trims found by training | codes 59, 52, 10 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1, -1 | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12 | 0.117 UI (ss_hot) to 0.188 UI (ss_cold) | at least 0.1 UI | model, `model` |
-| Timing margin without Cf, planted fault | 0.086 UI at ss_hot, caught | under 0.1 UI | model, fault `tia_zero` |
-| Model eye height at an estimated 1e-12 | 184 mV (ff_cold) to 251 mV (ss_hot) | | model, `model` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 312 mV (ff_cold) to 396 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
+| Model against transistors, eye height | 3.1 % (tt) to 6.6 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | -2.7 ps (tt) to +8.6 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
+| Interpolator code and trims found by training | codes 58, 52, 10 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1, -1 | | RTL on the model, `lane` |
+| Timing margin at an estimated 1e-12 | 0.143 UI (ss_hot) to 0.201 UI (ss_cold) | at least 0.1 UI | model, `model` |
+| Timing margin without Cf, planted fault | no value at ss_hot, where the fault copy's pulse deck stops on an ngspice overflow; 0.128 UI in a design run, not caught | under 0.1 UI | model, fault `tia_zero` |
+| Model eye height at an estimated 1e-12 | 177 mV (ff_cold) to 235 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.24 to 4.18 degrees | at most 15 degrees | schematic, `pi` |
 | Sampler quadrature and duty-cycle error | 5.2 to 15.8 ps and 3.7 to 18.8 ps, missed | at most 4 ps each (plan) | schematic, `pi_decision` |
 | Slicer offset after trim, 25 samples at tt | 0.125 to 1.875 mV | at most 12 mV | schematic and RTL, `slicer` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
-| Differential transimpedance | 65.4 to 67.9 dBOhm | at least 63 dBOhm | extracted TIA, `tia_ac` |
-| Bandwidth through the input network | 1.39 (ss_hot) to 2.08 GHz | at least 1.2 GHz | extracted TIA, `tia_ac` |
-| TIA input, input pole and Cf zero | 236 to 313 Ohm, pole 1.23 to 2.54 GHz, zero 0.88 to 1.09 times the pole | zero within 30 % of the pole; input 400 to 800 Ohm and pole 0.45 to 0.9 GHz (plan), missed | extracted TIA, `tia_ac` |
-| Input-referred noise, 1 MHz to 2 GHz | 0.78 to 0.92 uA rms | at most 2 uA rms | extracted TIA, `tia_noise` |
+| Differential transimpedance | 64.9 to 67.3 dBOhm | at least 63 dBOhm | extracted TIA, `tia_ac` |
+| Bandwidth through the input network | 1.49 (ss_hot) to 2.20 GHz | at least 1.2 GHz | extracted TIA, `tia_ac` |
+| TIA input, input pole and Cf zero | 223 to 295 Ohm, pole 1.29 to 2.57 GHz, zero 0.82 to 0.99 times the pole | zero within 30 % of the pole; input 400 to 800 Ohm and pole 0.45 to 0.9 GHz (plan), missed | extracted TIA, `tia_ac` |
+| Input-referred noise, 1 MHz to 2 GHz | 0.80 to 0.93 uA rms | at most 2 uA rms | extracted TIA, `tia_noise` |
 | LA chain gain and bandwidth | 21.9 dB and 2.88 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
-| Offset loop phase margin | 77.4 degrees worst | at least 60 degrees (plan) | extracted TIA, `dcoc` |
+| Offset loop phase margin | 78.4 degrees worst | at least 60 degrees (plan) | extracted TIA, `dcoc` |
 | Demultiplexer capture margin | 267 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 62 to 74 mV a node at the locked corners and up to 90 mV at the crossed ones, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
-| Lane supply energy | 7.57 (ss_cold) to 9.84 pJ/bit (ff_cold), 8.91 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
+| Lane supply energy | 7.58 (ss_cold) to 9.84 pJ/bit (ff_cold), 8.90 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 22 cases, 0 failures | 0 failures | RTL on the model, `logic` |
-| Drawn TIA | 12,495 um2, 679 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
+| Drawn TIA | 12,495 um2, 680 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The
@@ -120,9 +120,9 @@ runs the tests, then `signoff run` on each configuration in `signoff/`, and prin
 `signoff/pending`.
 A whole CI run on a clean clone with an empty HOME took 28 minutes on 8 cores and ended
 SIGNOFF OPEN for `signoff/tabrec.toml` and SIGNOFF PASS for `signoff/tia.toml`. Its
-processes used 145 minutes of user time and 2 of system time, about 8,820 CPU seconds
-against the plan's 11,000. Each lane run took 682 to 999 CPU seconds and each model run
-206 to 260 by their printed `cpu_s`. A 2-core machine should take about 75 minutes, an
+processes used 147 minutes of user time and 2 of system time, about 8,950 CPU seconds
+against the plan's 11,000. Each lane run took 635 to 929 CPU seconds and each model run
+261 to 321 by their printed `cpu_s`. A 2-core machine should take about 75 minutes, an
 estimate from those CPU seconds and not a run.
 
 ## 4 Documents

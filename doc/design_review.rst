@@ -242,11 +242,11 @@ belongs to the sampler and is not built yet.
      - Moderate
      - Breakpoint-free bench sources, a 30 ps step limit and a shorter deck brought the
        transistor deck from 834 to about 400 CPU s at tt. The last clean-clone CI run took
-       635 to 929 CPU s a corner for the lane and about 8,950 CPU s in all, both within the
-       plan. The model bench took 261 to 321 CPU s a corner against 200 s, and stays over
-       the plan.
+       494 to 763 CPU s a corner for the lane, 173 to 195 s for the model bench and about
+       6,770 CPU s in all, each within the plan. An earlier run of the same design on a
+       loaded machine took about 8,950 CPU s, and 261 to 321 s for the model bench.
      - The ``cpu_s`` printed by the ``model`` and ``lane`` benches, and CI's measured time
-       in the README. The excess stands in ``signoff/pending``.
+       in the README.
    * - L7
      - Trim codes 0 and -1 differ by the whole trim load, and the decision instant was
        measured at code 0 only.

@@ -118,12 +118,14 @@ bandwidth. `make tia-plot` redraws `doc/plots/tia_layout.png` with the klayout m
 CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
 runs the tests, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
-A whole CI run on a clean clone with an empty HOME took 28 minutes on 8 cores and ended
+A whole CI run on a clean clone with an empty HOME took 21 minutes on 8 cores and ended
 SIGNOFF OPEN for `signoff/tabrec.toml` and SIGNOFF PASS for `signoff/tia.toml`. Its
-processes used 147 minutes of user time and 2 of system time, about 8,950 CPU seconds
-against the plan's 11,000. Each lane run took 635 to 929 CPU seconds and each model run
-261 to 321 by their printed `cpu_s`. A 2-core machine should take about 75 minutes, an
-estimate from those CPU seconds and not a run.
+processes used 111 minutes of user time and 2 of system time, about 6,770 CPU seconds
+against the plan's 11,000. Each lane run took 494 to 763 CPU seconds and each model run
+173 to 195 by their printed `cpu_s`. An earlier run of the same design, made while other
+simulations shared the machine, used about 8,950 CPU seconds, so these times move by
+about a third with the load. A 2-core machine should take about 60 minutes, an estimate
+from those CPU seconds and not a run.
 
 ## 4 Documents
 

@@ -434,9 +434,8 @@ schematic with estimated wire loads.
 
 The first TIA had an input of 164 to 240 Ohm and a 2 fF Cf on a node of about 10 fF.
 Its input pole sat near 2 GHz and its zero near 4.5 GHz, so deleting Cf moved the
-bandwidth by 0.2 %. The redesign raised the input resistance to 270 to 350 Ohm, moved
-the common gate's share of the input conductance to about 60 %, and grew Cf and the
-current of Mf until the zero sat on the input pole.
+bandwidth by 0.2 %. The redesign raised the input resistance to 223 to 295 Ohm and grew
+Cf and the current of Mf until the zero sat on the input pole.
 
 14.2 Bias stand-ins hid 15 % of bandwidth
 -----------------------------------------

@@ -10,7 +10,7 @@
 
 * Common gate to outp, common source to outn
 xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  m=4
-+               ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.16 mA at tt, 2.6 mS with its body, wide for a low gate drive
++               ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.16 mA and 2.6 mS at tt, wide for a low gate drive
 xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=4
 +               ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 7.7 mS at 0.55 mA gives outn its gain, and its low gate drive leaves cascode_bias 0.1 V below vdd at ss_cold
 xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=12

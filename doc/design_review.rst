@@ -324,3 +324,24 @@ The plan's findings that waited for the logic and the model are covered as liste
 
 Each failure met while designing has a short note in ``doc/failures.rst``, and the runs
 at crossed corners are in ``doc/crossed_corners.rst``.
+
+7 Found by CI
+=============
+
+The case below was found by a clean-clone CI run, and is listed with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - CI fails rows slicer_offset and slicer_saturation when the clone's path holds
+       capital letters, because ngspice lowercases the slicer deck's co-simulation path.
+     - Serious
+     - Not mended yet (failure note 12.4). Clones under lowercase paths pass.
+     - A clean-clone CI run under a mixed-case path, which fails today.

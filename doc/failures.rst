@@ -408,6 +408,16 @@ comparator repeats its last decision over an input band of 1.3 to 1.5 mV at trim
 (tt, switching at +0.39 mV after a 0 and -1.08 mV after a 1). No row moves, and a residual
 can sit up to 0.75 mV from the band's centre. The sampler has no hysteresis figure yet.
 
+12.4 Co-simulation path lowercased
+----------------------------------
+
+A clean clone under a folder whose name holds capital letters (made by ``mktemp -d``)
+failed rows slicer_offset and slicer_saturation in every sample. ngspice lowercases the
+deck's control lines, so the check of ``$ROOT/build/cosim/slicer_cal_bench.vvp`` looked
+for a path that does not exist. Earlier clean clones lay under lowercase folders and
+passed. The check, and possibly the d_cosim model's path, must reach the image without
+spelling the project's path in the deck. This is not mended yet.
+
 13 Limiting amplifier at crossed corners
 ========================================
 

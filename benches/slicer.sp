@@ -97,10 +97,11 @@ option method=gear
 save v(vdd) v(q) v(busy) v(done) v(fail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 * ---- compiled search present and loadable
-set cosim = $ROOT/build/cosim/slicer_cal_bench.vvp
-set built = `test $cosim -nt $ROOT/rtl/slicer_cal.sv && test $cosim -nt $ROOT/benches/slicer_cal_bench.sv && vvp -n $cosim > /dev/null 2>&1 && echo 1 || echo 0`
+* ngspice lowercases control lines, so reach the sources through the image's
+* link in the run folder instead of spelling the project's path here
+set built = `readlink -f cosim[0-9]* | xargs dirname | xargs --replace=imagedir sh -c 'cd imagedir/../.. && test build/cosim/slicer_cal_bench.vvp -nt rtl/slicer_cal.sv && test build/cosim/slicer_cal_bench.vvp -nt benches/slicer_cal_bench.sv && vvp -n build/cosim/slicer_cal_bench.vvp > /dev/null 2>&1 && echo 1 || echo 0'`
 if $built = 0
-  echo Error: $cosim is missing or older than its sources or does not load (make cosim)
+  echo Error: build/cosim/slicer_cal_bench.vvp is missing or older than its sources or does not load (make cosim)
   quit 1
 end
 

@@ -343,5 +343,7 @@ The case below was found by a clean-clone CI run, and is listed with its state.
      - CI fails rows slicer_offset and slicer_saturation when the clone's path holds
        capital letters, because ngspice lowercases the slicer deck's co-simulation path.
      - Serious
-     - Not mended yet (failure note 12.4). Clones under lowercase paths pass.
-     - A clean-clone CI run under a mixed-case path, which fails today.
+     - Fixed. The deck reaches the image through its link in the run folder and spells
+       no path (failure note 12.4).
+     - The slicer bench at tt in a clone under a mixed-case path, and the final clean-clone
+       CI run, which is made under a ``mktemp -d`` folder.

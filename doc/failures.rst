@@ -415,8 +415,14 @@ A clean clone under a folder whose name holds capital letters (made by ``mktemp 
 failed rows slicer_offset and slicer_saturation in every sample. ngspice lowercases the
 deck's control lines, so the check of ``$ROOT/build/cosim/slicer_cal_bench.vvp`` looked
 for a path that does not exist. Earlier clean clones lay under lowercase folders and
-passed. The check, and possibly the d_cosim model's path, must reach the image without
-spelling the project's path in the deck. This is not mended yet.
+passed.
+
+The check now starts from the link to the image that signoff leaves in each run folder,
+follows it with ``readlink``, and runs its tests from the project's root, which it reaches
+as the image's folder two levels up. No path is spelled in the control lines. A run of the
+slicer bench at tt in a clone under ``/tmp/MixCase/Tabrec`` printed its figures. The same
+clone with the RTL touched after the image stopped with the deck's error, and with the image
+removed signoff stopped on the missing file.
 
 13 Limiting amplifier at crossed corners
 ========================================

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from tabrec.parameters import CODES, synthetic
-from tabrec.plant import CALSW_RESIDUAL, Plant
+from tabrec.plant import CALSW_RESIDUAL, CORRECTION_HIGH_UA, CORRECTION_LOW_UA, Plant
 
 UI = 500e-12
 PATTERN = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 0, 1, 0, 1, 1]
@@ -190,13 +190,14 @@ def test_bad_controls_fail():
 # ------------------------------------------------------------------------------
 
 def test_lit_start_rails_then_settles():
-    # 2 us is 500 cycles; the zeros read one while the excess passes the mean
+    # 2 us is 500 cycles from -25 uA to the 20 uA mean; the zeros read one
+    # while more than 20 uA is left, up to cycle 278
     parameters = ideal(railed_us=2.0)
     plant = Plant(parameters, noise=False, light_at=0.0, pattern=PATTERN)
     data, _, railed = stream(plant, 400)
     assert all(railed)
-    assert set(data[:8 * 150]) == {1}
-    assert data[8 * 200:] == expected(PATTERN, 8 * 200, first=8 * 200)
+    assert set(data[:8 * 270]) == {1}
+    assert data[8 * 285:] == expected(PATTERN, 8 * 115, first=8 * 285)
     data, _, railed = stream(plant, 200)
     assert all(railed[:100]) and not any(railed[100:])
     assert data == expected(PATTERN, 1600, first=8 * 400)
@@ -215,7 +216,10 @@ def test_dark_settles_quiet():
                   offsets=(1e-3, -1e-3, 1e-3, -1e-3))
     data, edge, railed = stream(plant, 1100)
     assert railed[0] and not any(railed[1000:])
-    assert set(data) == {1} and set(edge) == {0}
+
+    # The discharged capacitor leaves 25 uA, gone by the end of the settle
+    assert set(edge[:8 * 990]) == {1}
+    assert set(data) == {1} and set(edge[8 * 1000:]) == {0}
 
 
 def test_late_light():
@@ -224,6 +228,69 @@ def test_late_light():
     assert not any(railed[600:2499])
     _, _, railed = stream(plant, 300)
     assert railed[0] and not railed[-1]
+
+
+# 10 mV a uA at the slicer input for the ideal pulse
+@pytest.mark.parametrize("photocurrent, offset, railed, excess", [
+    (100.0, 24.0, False, 0.0), (100.0, 26.0, True, 1.0), (130.0, -6.0, False, 0.0), (130.0, -4.0, True, 1.0),
+    (0.0, -24.0, False, 0.0), (0.0, -26.0, True, -1.0), (0.0, 24.0, False, 0.0)])
+def test_range_ends_rail(photocurrent, offset, railed, excess):
+    plant = Plant(ideal(settle_us=1.0), noise=False, light=photocurrent > 0, light_at=-1.0,
+                  photocurrent=photocurrent, input_offset=offset)
+    stream(plant, 300)
+    flag, left = plant.loop_state(plant.time)
+    assert flag == railed
+    assert left == pytest.approx(excess * 0.01)
+    assert plant.correction == min(max(photocurrent + offset, CORRECTION_LOW_UA), CORRECTION_HIGH_UA)
+
+
+@pytest.mark.parametrize("offset, bit", [(-24.0, 1), (-26.0, 0)])
+def test_dark_excess_reaches_the_slicer(offset, bit):
+    # 5 mV comparator offsets against the 10 mV of 1 uA past the bottom
+    plant = Plant(ideal(settle_us=1.0, sampler_noise=0.0), noise=False, light=False, input_offset=offset,
+                  offsets=(5e-3,) * 4)
+    stream(plant, 300)
+    data, edge, railed = stream(plant, 10)
+    assert set(data + edge) == {bit}
+    assert set(railed) == {offset < CORRECTION_LOW_UA}
+
+
+@pytest.mark.parametrize("photocurrent, offset, cycles", [(100.0, 0.0, 1389), (20.0, -5.0, 444), (20.0, 0.0, 500)])
+def test_lit_start_slew_scales_with_distance(photocurrent, offset, cycles):
+    # 500 cycles for the 45 uA from -25 to 20 uA
+    plant = Plant(ideal(railed_us=2.0), noise=False, light_at=0.0, photocurrent=photocurrent,
+                  input_offset=offset)
+    _, _, railed = stream(plant, cycles + 20)
+    assert all(railed[:cycles]) and not any(railed[cycles:])
+
+
+def test_photocurrent_step_and_light_loss_slew():
+    plant = Plant(ideal(railed_us=2.0), noise=False, light_at=-1.0, pattern=PATTERN)
+    _, _, railed = stream(plant, 5)
+    assert not any(railed)
+    plant.photocurrent = 38.0
+    _, _, railed = stream(plant, 220)
+    assert all(railed[:200]) and not any(railed[200:])
+
+    # 38 uA sunk with no light leaves every decision low at first
+    plant.light = False
+    data, _, railed = stream(plant, 430)
+    assert all(railed[:422]) and not any(railed[422:])
+    assert set(data[:8 * 200]) == {0}
+
+
+@pytest.mark.parametrize("changes", [dict(photocurrent=-1.0), dict(photocurrent=float("nan")),
+                                     dict(photocurrent="20"), dict(photocurrent=True),
+                                     dict(input_offset=float("inf")), dict(input_offset=None)])
+def test_garbled_currents_fail(changes):
+    with pytest.raises(ValueError):
+        Plant(ideal(), **changes)
+
+
+def test_garbled_photocurrent_step_fails():
+    plant = Plant(ideal())
+    with pytest.raises(ValueError):
+        plant.photocurrent = -5.0
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,9 @@
 # plant.py    Word-level lane model around the logic
 # ------------------------------------------------------------------------------
 
+import math
+import numbers
+
 import numpy as np
 
 from tabrec.parameters import CODES
@@ -15,14 +18,28 @@ CYCLES_PER_US  = 250
 TRIM_LOW       = -32
 TRIM_HIGH      = 31
 
-# A lit start finds the offset loop's capacitor discharged and its sink off,
-# so the 10 uA fixed source adds to the uncancelled 20 uA mean. Light that
-# arrives after a dark settle finds the mean alone.
-SOURCE_END = 1.5
+# Offset loop's correction range at the TIA input (design review P2)
+CORRECTION_LOW_UA  = -25.0
+CORRECTION_HIGH_UA = 125.0
+
+SIGNAL_PP_UA    = 40.0
+PHOTOCURRENT_UA = 20.0        # PRBS mean of the 40 uA pp signal
+
+# Input-referred TIA and LA offset, assumed: no mismatch run exists on the TIA
+# and LA, so one sigma is half the spread of the dcoc bench's dark correction
+# over four corners (-4.5 to +3.7 uA).
+OFFSET_SIGMA_UA = 4.0
 
 # Closing calsw on live data leaves about 26 mV of a 200 mV level at the
 # slicer (design review R4), so a calibration with the LA on still sees data.
 CALSW_RESIDUAL = 0.13
+
+
+def microamps(value, name, low=-math.inf):
+    if isinstance(value, (bool, str)) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
+            or value < low:
+        raise ValueError(f"plant: {name} {value!r} is not a current in uA")
+    return float(value)
 
 
 def default_patterns():
@@ -34,7 +51,8 @@ class Plant:
     the front end's controls."""
 
     def __init__(self, parameters, seed=1, ppm=0.0, clock_start=0.0, light=True, light_at=0.0,
-                 pattern=None, aggressor_patterns=None, noise=True, offsets=None):
+                 pattern=None, aggressor_patterns=None, noise=True, offsets=None,
+                 photocurrent=PHOTOCURRENT_UA, input_offset=0.0):
         victim_bits, aggressor_bits = default_patterns()
         pattern = victim_bits if pattern is None else list(pattern)
         aggressor_patterns = aggressor_bits if aggressor_patterns is None else list(aggressor_patterns)
@@ -51,6 +69,8 @@ class Plant:
         self.light_at = float(light_at)
         self.noise = bool(noise)
         self.offsets = np.array(offsets, dtype=float)
+        self.photocurrent = photocurrent
+        self.input_offset = microamps(input_offset, "input offset")
 
         # Waveforms of each repeated pattern, on the pulse grid
         step, ui = parameters.step, parameters.ui
@@ -60,7 +80,7 @@ class Plant:
         self.sizes = np.array([[wave.size] for wave in waves])
         self.bases = np.array([[0], [waves[0].size], [waves[0].size + waves[1].size]])
         self.waves = np.concatenate(waves)
-        self.mean_level = 0.5 * dc_level(parameters.victim, step, ui)
+        self.volts_per_ua = dc_level(parameters.victim, step, ui) / SIGNAL_PP_UA
         self.drawn = np.empty((0, 3, 16))
 
         # Sampler instants within a clock period: D0 E90 D180 E270
@@ -73,9 +93,13 @@ class Plant:
         self.cycles = 0
         self.turns = 0
         self.code = None
-        self.loop_cycles = 0
-        self.light_mark = None
-        self.excess = SOURCE_END if self.light_at <= 0 else 1.0
+
+        # Offset loop, capacitor discharged
+        self.correction = CORRECTION_LOW_UA
+        self.target = None
+        self.travel_from = CORRECTION_LOW_UA
+        self.travel_cycles = 0
+        self.travel_left = 0
 
     # --------------------------------------------------------------------------
     # Time
@@ -99,22 +123,57 @@ class Plant:
     # Offset loop
     # --------------------------------------------------------------------------
 
+    # From a dark start the loop settles linearly in settle_us. Every other
+    # change of the correction needed slews at one rate, which takes a lit
+    # start at the default photocurrent from the bottom of the range in
+    # railed_us. Railed stands high through every slew, where the transistor
+    # flag rises only outside its steering range, and wherever the correction
+    # needed lies outside the range, whose excess stays at the slicer input.
+
+    @property
+    def photocurrent(self):
+        return self._photocurrent
+
+    @photocurrent.setter
+    def photocurrent(self, value):
+        self._photocurrent = microamps(value, "average photocurrent", low=0.0)
+
     def lit(self, now):
         return self.light and now >= self.light_at
 
     def loop_state(self, now):
-        """Railed flag and the linear offset left while the loop slews."""
-        slew = int(round(self.parameters.railed_us * CYCLES_PER_US))
-        if self.lit(now):
-            if self.light_mark is None:
-                self.light_mark = self.loop_cycles
-                if self.light_at < 0:
-                    self.light_mark -= int(-self.light_at * 1e6 * CYCLES_PER_US)
-            progress = self.loop_cycles - self.light_mark
-            if progress >= slew:
-                return False, 0.0
-            return True, self.excess * (1.0 - progress / slew) * self.mean_level
-        return self.loop_cycles < round(self.parameters.settle_us * CYCLES_PER_US), 0.0
+        """Railed flag and the linear slicer-input offset that the loop leaves."""
+        needed = self.input_offset + (self.photocurrent if self.lit(now) else 0.0)
+        target = min(max(needed, CORRECTION_LOW_UA), CORRECTION_HIGH_UA)
+        if target != self.target:
+            self.travel(target, now)
+        railed = self.travel_left > 0 or needed != target
+        return railed, (needed - self.correction) * self.volts_per_ua
+
+    def travel(self, target, now):
+        parameters = self.parameters
+        if self.target is None and not self.lit(now):
+            cycles = parameters.settle_us * CYCLES_PER_US
+        else:
+            span = PHOTOCURRENT_UA - CORRECTION_LOW_UA
+            cycles = abs(target - self.correction) / span * parameters.railed_us * CYCLES_PER_US
+        started = self.target is None
+        self.target = target
+        self.travel_from = self.correction
+        self.travel_cycles = self.travel_left = int(round(cycles))
+        self.advance(0)
+
+        # Light from before time zero has slewed for that long
+        if started and self.lit(now) and self.light_at < 0:
+            self.advance(int(-self.light_at * 1e6 * CYCLES_PER_US))
+
+    def advance(self, cycles):
+        self.travel_left = max(self.travel_left - cycles, 0)
+        if self.travel_left == 0:
+            self.correction = self.target
+        else:
+            share = self.travel_left / self.travel_cycles
+            self.correction = self.target - (self.target - self.travel_from) * share
 
     # --------------------------------------------------------------------------
     # One cycle
@@ -147,16 +206,16 @@ class Plant:
         parameters = self.parameters
         self.follow(int(code))
         start = self.time
-        railed, slewing = self.loop_state(start)
+        railed, offset = self.loop_state(start)
         jitter, noise, sampler_noise = self.draw() if self.noise else (0.0, 0.0, 0.0)
 
         instants = start + parameters.decision[self.code] + self.edges + parameters.jitter * jitter
 
         # Slicer input
         if la_en:
-            linear = parameters.noise * noise
+            linear = parameters.noise * noise + offset
             if self.lit(start):
-                linear = linear + self.level(instants) + slewing
+                linear = linear + self.level(instants)
             slicer = np.interp(linear, parameters.curve_in, parameters.curve_out)
             if cal:
                 slicer = CALSW_RESIDUAL * slicer
@@ -170,7 +229,7 @@ class Plant:
 
         self.cycles += 1
         if not hold:
-            self.loop_cycles += 1
+            self.advance(1)
 
         # D0 E90 D180 E270 in each clock: d0 e0 d1 e1, then d2 e2 d3 e3, ...
         return bits[0::2].tolist(), bits[1::2].tolist(), bool(railed)

@@ -49,6 +49,7 @@ module regs (
   input  logic               lock_timed_out,
   input  logic               signal_lost,
   input  logic               lock_lost,
+  input  logic               offset_railed,
   input  logic [5:0]         code,
   input  logic [15:0]        errors,
   input  logic signed [15:0] freq,
@@ -75,8 +76,8 @@ module regs (
   logic             trim_override;
   logic [3:0][5:0]  trim_set;
   logic [3:0][5:0]  trim_cal;
-  logic [9:0]       sticky;
-  logic [9:0]       events;
+  logic [10:0]      sticky;
+  logic [10:0]      events;
   logic [15:0]      status;
   logic [15:0]      read_value;
   logic [1:0]       trim_index;
@@ -160,22 +161,23 @@ module regs (
   // Status
   // ---------------------------------------------------------------------------
 
-  // Sticky bits 13:4 of STATUS, where 13:10 name the comparator that failed
-  assign events = {cal_failed && cal_index == 2'd3, cal_failed && cal_index == 2'd2,
+  // Sticky bits 15 and 13:4 of STATUS, where 13:10 name the comparator that failed
+  assign events = {offset_railed,
+                   cal_failed && cal_index == 2'd3, cal_failed && cal_index == 2'd2,
                    cal_failed && cal_index == 2'd1, cal_failed && cal_index == 2'd0,
                    lock_lost, lock_timed_out, cal_timed_out, cal_failed,
                    settle_timed_out, signal_lost};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      sticky <= 10'd0;
+      sticky <= 11'd0;
     else if (write && addr == STATUS)
-      sticky <= (sticky & ~wdata[13:4]) | events;
+      sticky <= (sticky & ~{wdata[15], wdata[13:4]}) | events;
     else
       sticky <= sticky | events;
   end
 
-  assign status = {1'b0, cal_busy, sticky, fault, railed, locked, ready};
+  assign status = {sticky[10], cal_busy, sticky[9:0], fault, railed, locked, ready};
 
   // ---------------------------------------------------------------------------
   // Reads

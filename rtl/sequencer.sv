@@ -6,8 +6,19 @@
 
 // Every waiting state ends on its own time-out. A time-out raises an event
 // for the status register and starts the stage again. With its retries used
-// up, the sequencer halts in FAULT, or in LOS when the PRBS lock never came.
-// Only a restart or a reset leaves FAULT and LOS.
+// up, the sequencer halts in FAULT, or goes to LOS when the PRBS lock never
+// came. Only a restart or a reset leaves FAULT. LOS keeps the CDR running and
+// the PRBS checker watching, and a lock there goes to CHECK, so the lane
+// returns to READY without a restart when the light comes back.
+//
+// SETTLE and CHECK need railed low for RAILED_LOW_WORDS words in a row. The
+// flag comes from a slow analog detector through a synchroniser, so one low
+// word on its edge proves nothing, and four words (32 ns) cost nothing
+// beside the loop's microseconds. In READY railed must stay high for
+// RAILED_HIGH_WORDS words (2 us) before the lane returns to SETTLE, so that
+// a bright input at the top of the offset loop's range, whose flag chatters,
+// keeps READY. A CHECK that times out with the lock held has waited on
+// railed, and returns to SETTLE with the same event.
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -42,7 +53,8 @@ module sequencer (
   output logic        cal_timed_out,
   output logic        lock_timed_out,
   output logic        signal_lost,
-  output logic        lock_lost
+  output logic        lock_lost,
+  output logic        offset_railed
 );
 
   localparam logic [3:0] RESET     = 4'd0;
@@ -57,11 +69,15 @@ module sequencer (
   localparam logic [3:0] FAULT     = 4'd9;
   localparam logic [3:0] LOS       = 4'd10;
 
-  localparam logic [15:0] CAL_ENTER_WORDS = 16'd8;
-  localparam logic [2:0]  RAILED_LOW_WORDS = 3'd4;
+  localparam logic [15:0] CAL_ENTER_WORDS   = 16'd8;
+  localparam logic [2:0]  RAILED_LOW_WORDS  = 3'd4;
+  localparam int          RAILED_HIGH_WORDS = 256;
 
   logic [15:0] timer;
   logic [2:0]  railed_low;
+  logic [7:0]  railed_high;
+  logic        railed_settled;
+  logic        railed_held;
   logic        pass_failed;
 
   logic [3:0]  state_next;
@@ -82,6 +98,9 @@ module sequencer (
   assign cal_finished = cal_done || cal_timeout;
   assign cal_bad      = cal_fail || cal_timeout;
 
+  assign railed_settled = !railed && railed_low >= RAILED_LOW_WORDS - 3'd1;
+  assign railed_held    = railed && railed_high == 8'(RAILED_HIGH_WORDS - 1);
+
   // ---------------------------------------------------------------------------
   // Next state
   // ---------------------------------------------------------------------------
@@ -99,6 +118,7 @@ module sequencer (
     lock_timed_out   = 1'b0;
     signal_lost      = 1'b0;
     lock_lost        = 1'b0;
+    offset_railed    = 1'b0;
     cal_load         = 1'b0;
 
     case (state)
@@ -111,7 +131,7 @@ module sequencer (
         if (timer >= bias_words) state_next = SETTLE;
 
       SETTLE:
-        if (!railed && railed_low == RAILED_LOW_WORDS - 3'd1) begin
+        if (railed_settled) begin
           retry_next = 3'd0;
           if (skip_cal) begin
             state_next = ACQUIRE;
@@ -166,9 +186,13 @@ module sequencer (
         if (timer >= acquire_words) state_next = CHECK;
 
       CHECK:
-        if (locked) begin
+        if (locked && railed_settled) begin
           retry_next = 3'd0;
           state_next = READY;
+        end else if (locked && timer >= lock_timeout) begin
+          offset_railed = 1'b1;
+          retry_next    = 3'd0;
+          state_next    = SETTLE;
         end else if (timer >= lock_timeout) begin
           lock_timed_out = 1'b1;
           if (retry < retries) begin
@@ -185,7 +209,14 @@ module sequencer (
         if (!locked) begin
           lock_lost  = 1'b1;
           state_next = ACQUIRE;
+        end else if (railed_held) begin
+          offset_railed = 1'b1;
+          retry_next    = 3'd0;
+          state_next    = SETTLE;
         end
+
+      LOS:
+        if (locked) state_next = CHECK;
 
       default: ;
     endcase
@@ -208,6 +239,7 @@ module sequencer (
       retry       <= 3'd0;
       timer       <= 16'd0;
       railed_low  <= 3'd0;
+      railed_high <= 8'd0;
       pass_failed <= 1'b0;
       cal_index   <= 2'd0;
       cdr_clear   <= 1'b0;
@@ -225,8 +257,11 @@ module sequencer (
       if (state_next != state || restart_timer) timer <= 16'd0;
       else if (timer != 16'hffff)               timer <= timer + 16'd1;
 
-      if (railed || state != SETTLE)             railed_low <= 3'd0;
-      else if (railed_low != RAILED_LOW_WORDS)   railed_low <= railed_low + 3'd1;
+      if (railed || (state != SETTLE && state != CHECK)) railed_low <= 3'd0;
+      else if (railed_low != RAILED_LOW_WORDS)           railed_low <= railed_low + 3'd1;
+
+      if (!railed || state != READY) railed_high <= 8'd0;
+      else if (!railed_held)         railed_high <= railed_high + 8'd1;
 
       cdr_clear <= clear_next;
 
@@ -241,7 +276,7 @@ module sequencer (
 
   assign cal_start  = state == CAL_START;
   assign cal_active = state == CAL_RUN;
-  assign cdr_enable = state == ACQUIRE || state == CHECK || state == READY;
+  assign cdr_enable = state == ACQUIRE || state == CHECK || state == READY || state == LOS;
   assign fault      = state == FAULT;
 
 endmodule

@@ -83,6 +83,7 @@ module tabrec_logic (
   logic               lock_timed_out;
   logic               signal_lost;
   logic               lock_lost;
+  logic               offset_railed;
 
   logic [7:0]         cal_bits;
   logic signed [5:0]  cal_trim;
@@ -242,7 +243,8 @@ module tabrec_logic (
     .cal_timed_out    (cal_timed_out),
     .lock_timed_out   (lock_timed_out),
     .signal_lost      (signal_lost),
-    .lock_lost        (lock_lost)
+    .lock_lost        (lock_lost),
+    .offset_railed    (offset_railed)
   );
 
   regs regs (
@@ -283,6 +285,7 @@ module tabrec_logic (
     .lock_timed_out   (lock_timed_out),
     .signal_lost      (signal_lost),
     .lock_lost        (lock_lost),
+    .offset_railed    (offset_railed),
     .code             (code),
     .errors           (errors),
     .freq             (freq),

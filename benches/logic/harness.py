@@ -42,9 +42,9 @@ ERRORS_CLEAR   = 1 << 4
 STATUS_BITS = {"ready": 0, "locked": 1, "railed": 2, "fault": 3, "los": 4, "settle_timeout": 5,
                "cal_fail": 6, "cal_timeout": 7, "lock_timeout": 8, "lock_lost": 9,
                "cal_fail_d0": 10, "cal_fail_e90": 11, "cal_fail_d180": 12, "cal_fail_e270": 13,
-               "cal_busy": 14}
+               "cal_busy": 14, "offset_railed": 15}
 STICKY      = ("los", "settle_timeout", "cal_fail", "cal_timeout", "lock_timeout", "lock_lost",
-               "cal_fail_d0", "cal_fail_e90", "cal_fail_d180", "cal_fail_e270")
+               "cal_fail_d0", "cal_fail_e90", "cal_fail_d180", "cal_fail_e270", "offset_railed")
 
 STATES = ("reset", "bias", "settle", "cal_enter", "cal_start", "cal_run", "acquire", "check",
           "ready", "fault", "los")
@@ -121,6 +121,16 @@ class Lane:
         self.railed_fall = None
         self.cal_begin = None
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
+        self.handles["railed_word"] = dut.railed_word
+
+        # Ready against the railed flag that the sequencer sees, in clk250 cycles
+        self.ready_seen = False
+        self.ready_rises = 0
+        self.ready_falls = 0
+        self.ready_rises_railed = 0
+        self.railed_in_ready = 0
+        self.railed_run = 0
+        self.railed_run_longest = 0
 
     # --------------------------------------------------------------------------
     # Start and reset
@@ -165,11 +175,33 @@ class Lane:
                 self.jumps += 1
             self.code = code
         self.trims = [signed6(values[name]) for name in TRIMS]
+        self.watch_ready(bool(values["ready"]), bool(values["railed_word"]))
         self.la_en = bool(values["la_en"])
         self.hold = bool(values["dcoc_hold"])
         self.cal = bool(values["cal"])
         if values["calb"] == values["cal"]:
             self.bad_calsw += 1
+
+    def watch_ready(self, ready, railed):
+        if ready and not self.ready_seen:
+            self.ready_rises += 1
+            self.ready_rises_railed += railed
+        elif self.ready_seen and not ready:
+            self.ready_falls += 1
+        self.ready_seen = ready
+        self.railed_in_ready += ready and railed
+        self.railed_run = self.railed_run + 1 if ready and railed else 0
+        self.railed_run_longest = max(self.railed_run_longest, self.railed_run)
+
+    def ready_faults(self):
+        """Ready risen with railed high, and words of railed high in ready."""
+        faults = []
+        if self.ready_rises_railed:
+            faults.append(f"ready rose {self.ready_rises_railed} times with railed high")
+        if self.railed_in_ready:
+            faults.append(f"railed high {self.railed_in_ready // 2} words in ready, "
+                          f"{self.railed_run_longest // 2} at most in a row")
+        return faults
 
     async def drive(self):
         dut = self.dut

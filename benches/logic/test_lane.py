@@ -13,6 +13,7 @@ from tabrec.plant import Plant
 
 READY_WORDS    = 8000          # reset to ready, lit start, with margin
 CLEAN_WORDS    = 512           # error-free words checked after ready
+LATE_LIGHT_WORDS = 2000        # after ready with light at 60 us
 QUADRANT_WORDS = 1300
 DRIFT          = 16 * 500e-12 * 1e-6 / (1e-9 / 64)     # codes a word for 1 ppm
 PHASES         = (0, 1, 2, 3)
@@ -222,23 +223,40 @@ async def lit_start(dut):
     record("lit_start", not faults, detail)
 
 
+async def errors_after_ready(lane, words):
+    """Faults of `words` words of PRBS7 from now: errors counted or lock lost."""
+    await lane.write(CONTROL, ERRORS_CLEAR)
+    await lane.words(words)
+    errors = await lane.read(ERRORS)
+    status = await lane.status()
+    faults = [] if errors == 0 else [f"{errors} PRBS errors in {words} words after ready"]
+    if not status["ready"] or not status["locked"]:
+        faults.append(f"ready {status['ready']} and locked {status['locked']} {words} words after ready")
+    return faults
+
+
 @cocotb.test(**TIMEOUT)
 async def late_light(dut):
-    """Light 60 us after a dark start: lock times out in the dark, then ready on a retry."""
+    """Light 60 us after a dark start, the loop slewing as lock comes: lock times
+    out in the dark, then ready on a retry once railed has fallen."""
     parameters = lane_parameters()
     lane = Lane(dut, Plant(parameters, seed=5, light_at=60e-6))
     await lane.start()
     words = await lane.until_ready(3 * READY_WORDS)
-    status = await lane.status()
 
     faults = []
     if words is None:
         faults.append("no ready")
+    else:
+        faults += await errors_after_ready(lane, LATE_LIGHT_WORDS)
+    status = await lane.status()
     wrong = set(sticky_set(status)) ^ {"lock_timeout"}
     if wrong:
         faults.append(f"sticky bits differ in {sorted(wrong)}")
+    faults += lane.ready_faults()
     faults += health(lane)
-    detail = "; ".join(faults) or f"ready after {words} words, sticky lock_timeout only"
+    detail = "; ".join(faults) or (f"ready after {words} words with railed low, railed low through "
+                                  f"ready, 0 errors in {LATE_LIGHT_WORDS} words, sticky lock_timeout only")
     record("late_light", not faults, detail)
 
 

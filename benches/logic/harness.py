@@ -193,12 +193,13 @@ class Lane:
         self.railed_run = self.railed_run + 1 if ready and railed else 0
         self.railed_run_longest = max(self.railed_run_longest, self.railed_run)
 
-    def ready_faults(self):
-        """Ready risen with railed high, and words of railed high in ready."""
+    def ready_faults(self, allowed=0):
+        """Ready risen with railed high, and railed high in ready for more
+        than `allowed` words in a row."""
         faults = []
         if self.ready_rises_railed:
             faults.append(f"ready rose {self.ready_rises_railed} times with railed high")
-        if self.railed_in_ready:
+        if self.railed_run_longest > 2 * allowed:
             faults.append(f"railed high {self.railed_in_ready // 2} words in ready, "
                           f"{self.railed_run_longest // 2} at most in a row")
         return faults

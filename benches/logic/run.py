@@ -30,7 +30,9 @@ AVERAGE_WORDS = 256
 CASES = ["slicer_cal_search", "slicer_cal_noise", "reset_unknown",
          *(f"train_{sign}100_phase{phase}" for sign in ("p", "m") for phase in range(4)),
          "quadrant_p100", "quadrant_m100", "calibration_fail", "lit_start", "late_light",
-         "no_light", "stuck_low", "reset_mid_training", "pi_decode_table", "registers", "bbpd_votes"]
+         "no_light", "stuck_low", "reset_mid_training", "pi_decode_table", "registers", "bbpd_votes",
+         "bright_start_p4sigma", "bright_start_m4sigma", "dark_offset_p4sigma", "dark_offset_m4sigma",
+         "light_loss", "railed_chatter", "railed_in_ready", "error_count", "cal_timeout"]
 
 
 class BenchError(Exception):

@@ -3,17 +3,19 @@
 # ------------------------------------------------------------------------------
 
 import cocotb
+from cocotb.handle import Force, Release
 
 from harness import (ACQUIRE, BIAS_WAIT, CAL_WINDOW, CODE_OVERRIDE, CONTROL, ERRORS, ERRORS_CLEAR,
                      FREQ, GAINS, LINE_CODES, LOCK_TIMEOUT, PHASE, PI_CODE, RESTART, RETRIES,
-                     RETRIES_DEFAULT, SETTLE_TIMEOUT, SKIP_CAL, STATUS, STATUS_BITS, STICKY,
+                     RETRIES_DEFAULT, SETTLE_TIMEOUT, SKIP_CAL, STATES, STATUS, STATUS_BITS, STICKY,
                      TRIM_D0, TRIM_OVERRIDE, TRIMS, Lane, code_distance, lane_parameters)
 from record import record
-from tabrec.plant import Plant
+from tabrec.plant import CORRECTION_LOW_UA, OFFSET_SIGMA_UA, PHOTOCURRENT_UA, Plant
 
 READY_WORDS    = 8000          # reset to ready, lit start, with margin
 CLEAN_WORDS    = 512           # error-free words checked after ready
 LATE_LIGHT_WORDS = 2000        # after ready with light at 60 us
+LOS_WORDS      = 1000          # held in loss of signal
 QUADRANT_WORDS = 1300
 DRIFT          = 16 * 500e-12 * 1e-6 / (1e-9 / 64)     # codes a word for 1 ppm
 PHASES         = (0, 1, 2, 3)
@@ -260,6 +262,28 @@ async def late_light(dut):
     record("late_light", not faults, detail)
 
 
+async def loss_of_signal(lane):
+    """Faults of a lane that should sit in LOS with its retries used, and stay."""
+    state, retry = await lane.state()
+    status = await lane.status()
+    await lane.words(LOS_WORDS)
+    still, _ = await lane.state()
+
+    faults = []
+    if state != "los":
+        faults.append(f"state {state}, not los")
+    elif still != "los":
+        faults.append(f"left los for {still} within {LOS_WORDS} words")
+    if retry != RETRIES_DEFAULT:
+        faults.append(f"{retry} retries, not {RETRIES_DEFAULT}")
+    wrong = set(sticky_set(status)) ^ {"los", "lock_timeout"}
+    if wrong:
+        faults.append(f"sticky bits differ in {sorted(wrong)}")
+    if status["ready"] or lane.ready_rises:
+        faults.append("ready")
+    return faults
+
+
 @cocotb.test(**TIMEOUT)
 async def no_light(dut):
     """No light: the offset loop settles dark, lock times out, loss of signal."""
@@ -267,22 +291,10 @@ async def no_light(dut):
     lane = Lane(dut, Plant(parameters, seed=6, light=False))
     await lane.start()
     words = await lane.until_state(("los", "fault", "ready"), 4 * READY_WORDS)
-    state, retry = await lane.state()
-    status = await lane.status()
-
-    faults = []
-    if state != "los":
-        faults.append(f"state {state}, not los")
-    if retry != RETRIES_DEFAULT:
-        faults.append(f"{retry} retries, not {RETRIES_DEFAULT}")
-    wrong = set(sticky_set(status)) ^ {"los", "lock_timeout"}
-    if wrong:
-        faults.append(f"sticky bits differ in {sorted(wrong)}")
-    if status["ready"]:
-        faults.append("ready")
+    faults = await loss_of_signal(lane)
     faults += health(lane)
-    detail = "; ".join(faults) or (f"loss of signal after {words} words with {retry} retries, "
-                                  f"sticky los and lock_timeout")
+    detail = "; ".join(faults) or (f"loss of signal after {words} words with {RETRIES_DEFAULT} retries, "
+                                  f"held {LOS_WORDS} words, sticky los and lock_timeout")
     record("no_light", not faults, detail)
 
 
@@ -301,17 +313,10 @@ async def stuck_low(dut):
     lane = Lane(dut, StuckLow(parameters, seed=11, light_at=0.0))
     await lane.start()
     words = await lane.until_state(("los", "fault", "ready"), 4 * READY_WORDS)
-    state, retry = await lane.state()
-    status = await lane.status()
-
-    faults = []
-    if state != "los":
-        faults.append(f"state {state}, not los")
-    wrong = set(sticky_set(status)) ^ {"los", "lock_timeout"}
-    if wrong:
-        faults.append(f"sticky bits differ in {sorted(wrong)}")
+    faults = await loss_of_signal(lane)
     faults += health(lane)
-    detail = "; ".join(faults) or f"loss of signal after {words} words with {retry} retries, no lock on zeros"
+    detail = "; ".join(faults) or (f"loss of signal after {words} words with {RETRIES_DEFAULT} retries, "
+                                  f"held {LOS_WORDS} words, no lock on zeros")
     record("stuck_low", not faults, detail)
 
 
@@ -513,3 +518,340 @@ async def bbpd_votes(dut):
                                   f"{counts[-OFFSET_CODES][0]} early {counts[-OFFSET_CODES][1]} late "
                                   f"in {VOTE_WORDS} words")
     record("bbpd_votes", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Offset loop near the ends of its range
+# ------------------------------------------------------------------------------
+
+BRIGHT_UA     = 100.0
+OFFSET_SIGMAS = 4
+
+
+def slew_us(parameters, photocurrent, offset):
+    """Lit-start railed time: the plant's slew from the bottom of the range."""
+    return (photocurrent + offset - CORRECTION_LOW_UA) / (PHOTOCURRENT_UA - CORRECTION_LOW_UA) * parameters.railed_us
+
+
+def railed_time_faults(lane, expected_us):
+    railed_us = lane.railed_fall * 4e-3 if lane.railed_fall is not None else None
+    if railed_us is None or not 0.95 * expected_us <= railed_us <= 1.05 * expected_us:
+        return [f"railed for {railed_us} us at the start, not {expected_us:.1f} us"]
+    return []
+
+
+@cocotb.test(**TIMEOUT)
+@cocotb.parametrize(sign=(1, -1))
+async def bright_start(dut, sign):
+    """100 uA average with the input offset at +-4 sigma: the loop slews to a
+    correction inside its range, then ready with clean PRBS7."""
+    parameters = lane_parameters()
+    offset = sign * OFFSET_SIGMAS * OFFSET_SIGMA_UA
+    name = f"bright_start_{'p' if sign > 0 else 'm'}{OFFSET_SIGMAS}sigma"
+    lane = Lane(dut, Plant(parameters, seed=13 + (sign > 0), light_at=0.0, photocurrent=BRIGHT_UA,
+                           input_offset=offset))
+    await lane.start()
+    words = await lane.until_ready(2 * READY_WORDS)
+
+    faults = []
+    if words is None:
+        faults.append("no ready")
+    else:
+        faults += await errors_after_ready(lane, CLEAN_WORDS)
+    status = await lane.status()
+    faults += [f"sticky {bit}" for bit in sticky_set(status)]
+    expected_us = slew_us(parameters, BRIGHT_UA, offset)
+    faults += railed_time_faults(lane, expected_us)
+    faults += lane.ready_faults()
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"{BRIGHT_UA + offset:.0f} uA to correct, railed {expected_us:.1f} us, "
+                                  f"ready after {words} words with railed low, "
+                                  f"0 errors in {CLEAN_WORDS} words, no sticky bit")
+    record(name, not faults, detail)
+
+
+@cocotb.test(**TIMEOUT)
+@cocotb.parametrize(sign=(1, -1))
+async def dark_offset(dut, sign):
+    """No light with the input offset at +-4 sigma: the loop settles inside its
+    range, and the lane reports loss of signal, never a settle time-out."""
+    parameters = lane_parameters()
+    offset = sign * OFFSET_SIGMAS * OFFSET_SIGMA_UA
+    name = f"dark_offset_{'p' if sign > 0 else 'm'}{OFFSET_SIGMAS}sigma"
+    lane = Lane(dut, Plant(parameters, seed=15 + (sign > 0), light=False, input_offset=offset))
+    await lane.start()
+    words = await lane.until_state(("los", "fault", "ready"), 4 * READY_WORDS)
+    faults = await loss_of_signal(lane)
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"{offset:+.0f} uA corrected in the dark, loss of signal after {words} "
+                                  f"words, held {LOS_WORDS} words, sticky los and lock_timeout")
+    record(name, not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Light lost and back
+# ------------------------------------------------------------------------------
+
+DARK_WORDS   = 500             # in LOS before the light returns
+UNLOCK_WORDS = 16              # railed may rise in ready before the lock falls
+
+
+def sequencer_state(dut):
+    return STATES[dut.sequencer.state.value.to_unsigned()]
+
+
+@cocotb.test(**TIMEOUT)
+async def light_loss(dut):
+    """After ready the light goes: lock lost, loss of signal; it returns, and
+    the lane relocks from LOS through CHECK to ready without a restart."""
+    parameters = lane_parameters()
+    plant = Plant(parameters, seed=17, light_at=0.0)
+    lane = Lane(dut, plant)
+    await lane.start()
+    words = await lane.until_ready(READY_WORDS)
+    if words is None:
+        record("light_loss", False, "; ".join(["no ready"] + health(lane)))
+        return
+    faults = await errors_after_ready(lane, CLEAN_WORDS)
+
+    # Light off
+    plant.light = False
+    lost = await lane.until_state(("acquire",), 64)
+    if lost is None:
+        faults.append("ready held 64 words after the light went")
+    dark = await lane.until_state(("los", "fault", "settle", "ready"), 3 * READY_WORDS)
+    state = sequencer_state(dut)
+    if dark is None or state != "los":
+        faults.append(f"state {state} after the light went, not los")
+    await lane.words(DARK_WORDS)
+    if sequencer_state(dut) != "los":
+        faults.append(f"left los for {sequencer_state(dut)} in the dark")
+
+    # Light back
+    plant.light = True
+    relock = await lane.until_state(("check", "reset", "bias", "settle", "cal_enter", "acquire"), READY_WORDS)
+    state = sequencer_state(dut)
+    if relock is None or state != "check":
+        faults.append(f"state {state} after the light came back, not check")
+    back = await lane.until_ready(READY_WORDS)
+    if back is None:
+        faults.append("no ready after the light came back")
+    else:
+        faults += await errors_after_ready(lane, CLEAN_WORDS)
+    status = await lane.status()
+    wrong = set(sticky_set(status)) ^ {"lock_lost", "lock_timeout", "los"}
+    if wrong:
+        faults.append(f"sticky bits differ in {sorted(wrong)}")
+    faults += lane.ready_faults(allowed=UNLOCK_WORDS)
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"ready left {lost} words after the light went, los after {lost + dark} "
+                                  f"words; light back after {DARK_WORDS} words in los, check after {relock} "
+                                  f"and ready after {relock + back} words, 0 errors in {CLEAN_WORDS} words, "
+                                  f"sticky lock_lost, lock_timeout and los")
+    record("light_loss", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Railed in ready
+# ------------------------------------------------------------------------------
+
+# Correction needed 1 uA inside and 1 uA past the top of the range, with the
+# offset at +4 sigma: each step slews 1 uA in about 30 words
+TOP_INSIDE_UA   = 108.0
+TOP_OUTSIDE_UA  = 110.0
+CHATTER_WORDS   = 200           # each half of a chatter period
+CHATTER_PERIODS = 5
+RAILED_WORDS    = 600           # past the top, beyond the 256 of the sequencer
+RAILED_LIMIT    = 256
+
+
+@cocotb.test(**TIMEOUT)
+async def railed_in_ready(dut):
+    """Bright input at the top of the offset loop's range: railed chattering
+    for fewer than 256 words at a time keeps ready; held past the top for
+    longer, it returns to SETTLE with offset_railed, and then to ready."""
+    parameters = lane_parameters()
+    offset = OFFSET_SIGMAS * OFFSET_SIGMA_UA
+    plant = Plant(parameters, seed=19, light_at=0.0, photocurrent=TOP_INSIDE_UA, input_offset=offset)
+    lane = Lane(dut, plant)
+    await lane.start()
+    words = await lane.until_ready(2 * READY_WORDS)
+    if words is None:
+        detail = "; ".join(["no ready"] + health(lane))
+        record("railed_chatter", False, detail)
+        record("railed_in_ready", False, detail)
+        return
+
+    # Chatter
+    await lane.write(CONTROL, ERRORS_CLEAR)
+    for _ in range(CHATTER_PERIODS):
+        plant.photocurrent = TOP_OUTSIDE_UA
+        await lane.words(CHATTER_WORDS)
+        plant.photocurrent = TOP_INSIDE_UA
+        await lane.words(CHATTER_WORDS)
+    errors = await lane.read(ERRORS)
+    status = await lane.status()
+    longest = lane.railed_run_longest // 2
+    faults = []
+    if lane.ready_falls or not status["ready"]:
+        faults.append(f"ready fell {lane.ready_falls} times")
+    if not CHATTER_WORDS <= longest < RAILED_LIMIT:
+        faults.append(f"railed high at most {longest} words in a row, not {CHATTER_WORDS} to {RAILED_LIMIT - 1}")
+    if errors != 0:
+        faults.append(f"{errors} PRBS errors while railed chattered")
+    faults += [f"sticky {bit}" for bit in sticky_set(status)]
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"ready after {words} words, held through {CHATTER_PERIODS} periods of "
+                                  f"railed chatter, at most {longest} words high in a row, 0 errors")
+    record("railed_chatter", not faults, detail)
+
+    # Held past the top
+    plant.photocurrent = TOP_OUTSIDE_UA
+    left = await lane.until_state(("settle", "acquire"), RAILED_WORDS)
+    state = sequencer_state(dut)
+    await lane.words(RAILED_WORDS - (left or RAILED_WORDS))
+    plant.photocurrent = TOP_INSIDE_UA
+    back = await lane.until_ready(READY_WORDS)
+
+    faults = []
+    if left is None or state != "settle":
+        faults.append(f"state {state} with railed held, not settle")
+    elif not RAILED_LIMIT <= left <= RAILED_LIMIT + 8:
+        faults.append(f"ready left {left} words after the step, not about {RAILED_LIMIT}")
+    if back is None:
+        faults.append("no ready after railed fell")
+    else:
+        faults += await errors_after_ready(lane, CLEAN_WORDS)
+    status = await lane.status()
+    wrong = set(sticky_set(status)) ^ {"offset_railed"}
+    if wrong:
+        faults.append(f"sticky bits differ in {sorted(wrong)}")
+    faults += lane.ready_faults(allowed=RAILED_LIMIT)
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"settle {left} words after the step past the top, ready again {back} words "
+                                  f"after the step back, 0 errors in {CLEAN_WORDS} words, sticky offset_railed only")
+    record("railed_in_ready", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Error counter
+# ------------------------------------------------------------------------------
+
+class Inverter(Plant):
+    """Inverts chosen data bits, and the edge bits between two of them, as
+    line errors that leave the phase detector's votes alone."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.masks = {}
+
+    def cycle(self, code, trims, la_en, hold, cal):
+        number = self.cycles
+        data, edges, railed = super().cycle(code, trims, la_en, hold, cal)
+        mask = self.masks.pop(number, 0)
+        if mask:
+            between = mask & ((mask >> 1) | (self.masks.get(number + 1, 0) & 1) << 7)
+            data = [bit ^ (mask >> n & 1) for n, bit in enumerate(data)]
+            edges = [bit ^ (between >> n & 1) for n, bit in enumerate(edges)]
+        return data, edges, railed
+
+
+# The checker predicts each bit from the bits 6 and 7 before it, so one
+# inverted bit makes three prediction errors, there and 6 and 7 bits on, and
+# an inverted run of 7 bits or more as many errors as bits. A run of 33 bits
+# keeps its errors inside 5 cycles, 3 words whatever the word boundary, and
+# 3 clean cycles hold a clean word, so the lock stays: it falls on 4 bad words.
+SINGLE_FLIPS   = 100
+SINGLE_SPACING = 16            # cycles, 8 words
+RUN_MASKS      = (0xFF, 0xFF, 0xFF, 0xFF, 0x01)
+RUN_BITS       = 33
+RUN_CYCLES     = 8
+RUN_BATCHES    = (1000, 986, 16)
+SATURATED      = 0xFFFF
+
+
+async def invert(lane, masks, period, count):
+    """Invert `masks` in consecutive cycles once every `period` cycles,
+    `count` times, and wait until the last has reached the counter."""
+    first = lane.plant.cycles + 8
+    for repeat in range(count):
+        for index, mask in enumerate(masks):
+            lane.plant.masks[first + repeat * period + index] = mask
+    await lane.words((count * period + 8) // 2 + 16)
+
+
+@cocotb.test(**TIMEOUT)
+async def error_count(dut):
+    """Known line errors after ready: the count through ERRORS, its clear, and
+    its saturation at 0xFFFF, all while the checker stays locked."""
+    parameters = lane_parameters()
+    lane = Lane(dut, Inverter(parameters, seed=21, light_at=0.0))
+    await lane.start()
+    words = await lane.until_ready(READY_WORDS)
+    if words is None:
+        record("error_count", False, "; ".join(["no ready"] + health(lane)))
+        return
+    await lane.write(CONTROL, ERRORS_CLEAR)
+    await lane.words(4)
+
+    faults = []
+    await invert(lane, (1 << 3,), SINGLE_SPACING, SINGLE_FLIPS)
+    read = await lane.read(ERRORS)
+    if read != 3 * SINGLE_FLIPS:
+        faults.append(f"ERRORS {read} after {SINGLE_FLIPS} single bits, not {3 * SINGLE_FLIPS}")
+    await lane.write(CONTROL, ERRORS_CLEAR)
+    read = await lane.read(ERRORS)
+    if read != 0:
+        faults.append(f"ERRORS {read} after its clear")
+
+    total = 0
+    for count in RUN_BATCHES:
+        await invert(lane, RUN_MASKS, RUN_CYCLES, count)
+        total += count * RUN_BITS
+        read = await lane.read(ERRORS)
+        if read != min(total, SATURATED):
+            faults.append(f"ERRORS {read} after {total} errors in runs, not {min(total, SATURATED)}")
+    status = await lane.status()
+    if not status["ready"] or not status["locked"]:
+        faults.append("ready or lock lost")
+    faults += [f"sticky {bit}" for bit in sticky_set(status)]
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"{3 * SINGLE_FLIPS} errors counted for {SINGLE_FLIPS} single bits, cleared "
+                                  f"to 0, {RUN_BATCHES[0] * RUN_BITS} for {RUN_BATCHES[0]} runs of {RUN_BITS} bits, "
+                                  f"{SATURATED:#06x} at {total - RUN_BATCHES[-1] * RUN_BITS} and at {total}, "
+                                  f"lock kept")
+    record("error_count", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Calibration that never reports
+# ------------------------------------------------------------------------------
+
+@cocotb.test(**TIMEOUT)
+async def cal_timeout(dut):
+    """slicer_cal's done held low: every search ends on the sequencer's
+    calibration time-out, and the bounded retries end in FAULT."""
+    parameters = lane_parameters()
+    lane = Lane(dut, Plant(parameters, seed=22, light_at=0.0))
+    await lane.start()
+    dut.slicer_cal.done.value = Force(0)
+    words = await lane.until_state(("fault", "ready", "los"), 2 * READY_WORDS)
+    state, retry = await lane.state()
+    status = await lane.status()
+    dut.slicer_cal.done.value = Release()
+
+    faults = []
+    if words is None or state != "fault":
+        faults.append(f"state {state} after {words or 2 * READY_WORDS} words, not fault")
+    if retry != RETRIES_DEFAULT:
+        faults.append(f"{retry} retries, not {RETRIES_DEFAULT}")
+    wanted = {"cal_timeout", "cal_fail", "cal_fail_d0", "cal_fail_e90", "cal_fail_d180", "cal_fail_e270"}
+    wrong = set(sticky_set(status)) ^ wanted
+    if wrong:
+        faults.append(f"sticky bits differ in {sorted(wrong)}")
+    if not lane.la_en or lane.cal or lane.hold:
+        faults.append("lane controls not returned to normal")
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"fault after {words} words with {retry} retries, sticky cal_timeout "
+                                  f"and cal_fail on all four comparators")
+    record("cal_timeout", not faults, detail)

@@ -726,10 +726,14 @@ async def railed_in_ready(dut):
     wrong = set(sticky_set(status)) ^ {"offset_railed"}
     if wrong:
         faults.append(f"sticky bits differ in {sorted(wrong)}")
+    await lane.write(STATUS, 1 << STATUS_BITS["offset_railed"])
+    if sticky_set(await lane.status()):
+        faults.append("offset_railed not cleared by a write of 1")
     faults += lane.ready_faults(allowed=RAILED_LIMIT)
     faults += health(lane)
     detail = "; ".join(faults) or (f"settle {left} words after the step past the top, ready again {back} words "
-                                  f"after the step back, 0 errors in {CLEAN_WORDS} words, sticky offset_railed only")
+                                  f"after the step back, 0 errors in {CLEAN_WORDS} words, sticky offset_railed "
+                                  f"only, cleared by a write of 1")
     record("railed_in_ready", not faults, detail)
 
 
@@ -739,7 +743,7 @@ async def railed_in_ready(dut):
 
 class Inverter(Plant):
     """Inverts chosen data bits, and the edge bits between two of them, as
-    line errors that leave the phase detector's votes alone."""
+    line errors that leave the phase detector's votes alone inside a run."""
 
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)

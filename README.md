@@ -74,7 +74,7 @@ crossed corners comes from `make crossed`.
 | Demultiplexer capture margin | 267 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 62 to 74 mV a node at the locked corners and up to 90 mV at the crossed ones, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
 | Lane supply energy | 7.58 (ss_cold) to 9.84 pJ/bit (ff_cold), 8.90 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
-| Logic bench | 22 cases, 0 failures | 0 failures | RTL on the model, `logic` |
+| Logic bench | 31 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 | Drawn TIA | 12,495 um2, 680 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's

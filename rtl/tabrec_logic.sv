@@ -45,12 +45,13 @@ module tabrec_logic (
   logic               railed_word;
 
   logic [15:0]        edges;
-  logic [4:0]         early;
-  logic [4:0]         late;
+  logic               vote_up;
+  logic               vote_down;
   logic [15:0]        phase_read;
   logic signed [15:0] freq;
   logic [5:0]         code;
-  logic [5:0]         code_next;
+  logic               code_up;
+  logic               code_down;
   logic               locked;
   logic [15:0]        errors;
 
@@ -130,12 +131,12 @@ module tabrec_logic (
   );
 
   bbpd bbpd (
-    .clk   (clk125),
-    .rst_n (rst125_n),
-    .data  (word),
-    .edges (edges),
-    .early (early),
-    .late  (late)
+    .clk       (clk125),
+    .rst_n     (rst125_n),
+    .data      (word),
+    .edges     (edges),
+    .vote_up   (vote_up),
+    .vote_down (vote_down)
   );
 
   cdr_filter cdr_filter (
@@ -143,8 +144,8 @@ module tabrec_logic (
     .rst_n         (rst125_n),
     .enable        (cdr_enable),
     .clear         (cdr_clear),
-    .early         (early),
-    .late          (late),
+    .vote_up       (vote_up),
+    .vote_down     (vote_down),
     .kp            (kp),
     .ki            (ki),
     .override      (code_override),
@@ -152,17 +153,20 @@ module tabrec_logic (
     .phase_read    (phase_read),
     .freq          (freq),
     .code          (code),
-    .code_next     (code_next)
+    .code_up       (code_up),
+    .code_down     (code_down)
   );
 
   // Lines change with the code, from a register beside nothing else
   pi_decode pi_decode (
-    .clk   (clk125),
-    .rst_n (rst125_n),
-    .code  (code_next),
-    .signi (pi_signi),
-    .signq (pi_signq),
-    .therm (pi_therm)
+    .clk       (clk125),
+    .rst_n     (rst125_n),
+    .code      (code),
+    .code_up   (code_up),
+    .code_down (code_down),
+    .signi     (pi_signi),
+    .signq     (pi_signq),
+    .therm     (pi_therm)
   );
 
   prbs7_check prbs7_check (

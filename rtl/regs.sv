@@ -72,6 +72,14 @@ module regs (
   localparam logic [4:0] FREQ           = 5'h10;
   localparam logic [4:0] PHASE          = 5'h11;
 
+  // Loop gains, clamped on write to the range of design review P4. Steps over
+  // 1/16 LSB (KP < 4) or 2^-12 LSB (KI < 12) exceed the 1.2 LSB dither budget.
+  // KI = 15 turns the integral path off, a first-order loop. KP = 15 reads as
+  // 14, because the integral path alone is a double integrator with no damping.
+  localparam logic [3:0] KP_LOW         = 4'd4;
+  localparam logic [3:0] KP_HIGH        = 4'd14;
+  localparam logic [3:0] KI_LOW         = 4'd12;
+
   logic             trim_override;
   logic [3:0][5:0]  trim_set;
   logic [3:0][5:0]  trim_cal;
@@ -100,8 +108,8 @@ module regs (
       code_override  <= 1'b0;
       errors_clear   <= 1'b0;
       code_set       <= 6'd0;
-      kp             <= 4'd4;
-      ki             <= 4'd12;
+      kp             <= KP_LOW;
+      ki             <= KI_LOW;
       bias_words     <= 16'd128;
       settle_timeout <= 16'd8192;
       cal_window     <= 12'd32;
@@ -122,7 +130,11 @@ module regs (
             errors_clear  <= wdata[4];
           end
           PI_CODE:        code_set       <= wdata[5:0];
-          GAINS:          {ki, kp}       <= wdata[7:0];
+          GAINS: begin
+            kp <= (wdata[3:0] < KP_LOW)  ? KP_LOW  :
+                  (wdata[3:0] > KP_HIGH) ? KP_HIGH : wdata[3:0];
+            ki <= (wdata[7:4] < KI_LOW)  ? KI_LOW  : wdata[7:4];
+          end
           BIAS_WAIT:      bias_words     <= wdata;
           SETTLE_TIMEOUT: settle_timeout <= wdata;
           CAL_WINDOW:     cal_window     <= wdata[11:0];

@@ -387,6 +387,10 @@ RESET_VALUES = {CONTROL: 0x0000, GAINS: 0x00C4, BIAS_WAIT: 128, SETTLE_TIMEOUT: 
                 TRIM_D0: 0, TRIM_D0 + 1: 0, TRIM_D0 + 2: 0, TRIM_D0 + 3: 0}
 OVERRIDES    = (-5, 7, -32, 31)
 
+# GAINS clamps kp to 4 to 14 and ki to 12 to 15 on write: in range, ki below,
+# kp below, and kp's 15 with ki's 15 (integral path off)
+GAIN_WRITES  = ((0x00D5, 0x00D5), (0x00A4, 0x00C4), (0x00D1, 0x00D4), (0x00FF, 0x00FE))
+
 
 @cocotb.test(**TIMEOUT)
 async def registers(dut):
@@ -401,9 +405,11 @@ async def registers(dut):
         read = await lane.read(address)
         if read != value:
             faults.append(f"register {address:#04x} reads {read} after reset, not {value}")
-    await lane.write(GAINS, 0x00A4)
-    if await lane.read(GAINS) != 0x00A4:
-        faults.append("GAINS does not read back")
+    for written, expected in GAIN_WRITES:
+        await lane.write(GAINS, written)
+        read = await lane.read(GAINS)
+        if read != expected:
+            faults.append(f"GAINS reads {read} after writing {written:#06x}, not {expected:#06x}")
     await lane.write(GAINS, 0x00C4)
 
     # Trims from the override registers, no calibration
@@ -445,7 +451,7 @@ async def registers(dut):
     if lane.trims != list(OVERRIDES):
         faults.append(f"trims {lane.trims} after training with override")
     faults += health(lane)
-    detail = "; ".join(faults) or ("reset values, read-back, trim override, settle time-out and its clear, "
+    detail = "; ".join(faults) or ("reset values, read-back, gain clamp, trim override, settle time-out and its clear, "
                                   f"restart to ready in {words} words")
     record("registers", not faults, detail)
 

@@ -10,11 +10,19 @@ import numpy as np
 from tabrec.parameters import CODES
 from tabrec.plant import Plant
 
-FRACTION = 14                # fractional bits of phase and frequency
-KP       = 4                 # proportional step 2^-KP LSB a word
-KI       = 12                # integral step 2^-KI LSB a word, per word
-LATENCY  = 3                 # words from a sample to its new PI code
-WRAP     = CODES << FRACTION
+FRACTION   = 14              # fractional bits of phase and frequency
+KP         = 4               # proportional step 2^-KP LSB a word
+KI         = 12              # integral step 2^-KI LSB a word, per word
+KP_RANGE   = (4, 14)         # regs clamps the gains to these on write
+KI_RANGE   = (12, 15)        # KI = 15 turns the integral path off
+FREQ_LIMIT = 4095            # 2^-FRACTION LSB a word, about 1/4 LSB
+WRAP       = CODES << FRACTION
+
+# Words from a word's samples to the PI code that its vote sets, counted
+# through the bench harness: the plant's demultiplexer and deser to the word
+# register (two), bbpd's vote register (one), and the phase register, whose
+# interpolator lines load on the same edge (one)
+LATENCY    = 4
 
 
 def vote(data, edge):
@@ -32,17 +40,23 @@ def vote(data, edge):
 
 
 class Filter:
-    """The RTL's cdr_filter in integers of 2^-FRACTION LSB."""
+    """The RTL's cdr_filter in integers of 2^-FRACTION LSB. update() takes the
+    vote of bbpd's register: the phase adds the registered frequency and the
+    proportional step, and the frequency takes the integral step, which so
+    reaches the phase one word later."""
 
     def __init__(self, code, kp=KP, ki=KI):
+        if not KP_RANGE[0] <= kp <= KP_RANGE[1] or not KI_RANGE[0] <= ki <= KI_RANGE[1]:
+            raise ValueError(f"CDR gains kp {kp}, ki {ki} lie outside the register's "
+                             f"{KP_RANGE} and {KI_RANGE}")
         self.phase = (code << FRACTION) + (1 << (FRACTION - 1))
         self.frequency = 0
         self.proportional = 1 << (FRACTION - kp)
-        self.integral = 1 << (FRACTION - ki)
+        self.integral = 0 if ki == 15 else 1 << (FRACTION - ki)
 
     def update(self, direction):
-        self.frequency += direction * self.integral
-        self.phase = (self.phase + direction * self.proportional + self.frequency) % WRAP
+        self.phase = (self.phase + self.frequency + direction * self.proportional) % WRAP
+        self.frequency = min(max(self.frequency + direction * self.integral, -FREQ_LIMIT), FREQ_LIMIT)
         return self.phase >> FRACTION
 
 
@@ -68,8 +82,9 @@ def start_code(parameters, delay):
 
 def track(parameters, ppm, delay, warm=4000, words=16000, seed=1, kp=KP, ki=KI, latency=LATENCY):
     """Run the loop on the plant at `ppm` from the code nearest `delay`, then
-    record the D0 sampling error of each word."""
-    plant = Plant(parameters, seed=seed, ppm=ppm, light_at=-1.0)
+    record the D0 sampling error of each word. Every sample draws the plant's
+    input noise, comparator noise and random jitter, so the votes carry both."""
+    plant = Plant(parameters, seed=seed, ppm=ppm, light_at=-1.0, noise=True)
     code = start_code(parameters, delay)
     loop = Filter(code, kp, ki)
     pending = collections.deque([code] * latency)

@@ -6,6 +6,7 @@ import dataclasses
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from tabrec import budget
 from tabrec.parameters import synthetic
@@ -38,6 +39,54 @@ def corner(**changes):
                                          ((0, 2, 10, 2), 8), ((0, -3, 0, -3), 3)])
 def test_skew_error(skew, error):
     assert budget.skew_error(tuple(1e-12 * value for value in skew)) == pytest.approx(1e-12 * error)
+
+
+# ------------------------------------------------------------------------------
+# Dither
+# ------------------------------------------------------------------------------
+
+def normal_words(count, sigma, mean=0.0):
+    """Errors placed at the normal distribution's quantiles, a known tail."""
+    return mean + sigma * norm.ppf((np.arange(count) + 0.5) / count)
+
+
+def test_dither_at_its_probability():
+    # 1e-4 of a normal tail lies beyond 3.719 sigma
+    errors = normal_words(200000, 2e-12)
+    assert budget.dither_quantile(errors) == pytest.approx(3.719 * 2e-12, rel=0.005)
+    assert budget.dither_quantile(errors, 1e-3) == pytest.approx(3.090 * 2e-12, rel=0.005)
+
+
+@pytest.mark.parametrize("mean", [1e-12, -1e-12])
+def test_dither_takes_the_wider_side(mean):
+    errors = normal_words(200000, 2e-12, mean)
+    assert budget.dither_quantile(errors) == pytest.approx(3.719 * 2e-12 + 1e-12, rel=0.005)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dither_tails_of_unequal_width(sign):
+    # a wide tail on one side and a narrow one on the other, in both orders
+    errors = np.concatenate([np.abs(normal_words(100000, 3e-12)), -np.abs(normal_words(100000, 1e-12))])
+    assert budget.dither_quantile(sign * errors) == pytest.approx(3.719 * 3e-12, rel=0.005)
+
+
+def test_dither_ignores_a_word_past_its_probability():
+    errors = normal_words(200000, 2e-12)
+    errors[0] = -50e-12
+    assert budget.dither_quantile(errors) == pytest.approx(3.719 * 2e-12, rel=0.005)
+
+
+def test_dither_needs_words_beyond_it():
+    # 32,000 words leave 3.2 beyond 1e-4, 20,000 only 2
+    budget.dither_quantile(normal_words(32000, 2e-12))
+    with pytest.raises(ValueError, match="3 needed"):
+        budget.dither_quantile(normal_words(20000, 2e-12))
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12] * 39999 + [float("nan")]])
+def test_dither_of_missing_or_garbled_errors_fails(errors):
+    with pytest.raises(ValueError, match="missing or not finite"):
+        budget.dither_quantile(errors)
 
 
 # ------------------------------------------------------------------------------

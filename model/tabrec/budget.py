@@ -10,10 +10,15 @@ from tabrec import cdr, pda
 from tabrec.pda import Q_1E12
 from tabrec.prbs import prbs
 
-ASSUMED_NOISE = 2e-6         # A rms at the photodiode
-APERTURE      = 10e-12       # slicer aperture and setup, per side
-PPM           = 100.0
-FULL          = 40e-6
+ASSUMED_NOISE      = 2e-6    # A rms at the photodiode
+APERTURE           = 10e-12  # slicer aperture and setup, per side
+PPM                = 100.0
+FULL               = 40e-6
+
+# Dither: the tracking error that one word in 10,000 passes on a side, the
+# rarest level that the two 16,000-word runs resolve (3.2 words beyond it)
+DITHER_PROBABILITY = 1e-4
+RESOLVED_WORDS     = 3       # words a quantile needs beyond it
 
 
 def skew_error(skew):
@@ -24,12 +29,29 @@ def skew_error(skew):
     return max(abs(edges), abs(d180 - edges))
 
 
+def dither_quantile(errors, probability=DITHER_PROBABILITY):
+    """Tracking error passed with `probability` per word: the larger of the
+    late (positive) and early (negative) one-sided quantiles."""
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("dither: tracking errors missing or not finite")
+    if not 0 < probability < 0.5:
+        raise ValueError(f"dither: probability {probability} is not between 0 and 0.5")
+    if errors.size * probability < RESOLVED_WORDS:
+        raise ValueError(f"dither: {errors.size} words leave {errors.size * probability:.1f} beyond "
+                         f"the {probability:g} quantile, {RESOLVED_WORDS} needed")
+    late = np.quantile(errors, 1.0 - probability)
+    early = -np.quantile(errors, probability)
+    return float(max(late, early))
+
+
 def dither(parameters, delay):
-    """Worst D0 tracking error of the loop at +100 and -100 ppm, and both
-    runs. The static skew is kept out here and budgeted on its own."""
+    """D0 tracking error of the loop at the dither probability over the runs
+    at +100 and -100 ppm together. The static skew is kept out here and
+    budgeted on its own."""
     centred = dataclasses.replace(parameters, skew=(0.0, 0.0, 0.0, 0.0))
     runs = [cdr.track(centred, ppm, delay) for ppm in (PPM, -PPM)]
-    return max(run.worst for run in runs), runs
+    return dither_quantile(np.concatenate([run.errors for run in runs])), runs
 
 
 def timing(parameters, delay, tracking):
@@ -86,6 +108,8 @@ def figures(parameters):
         "eye_pda_mv":       1e3 * pda.eye_at(parameters, delay, 0.0, 0.0, q=0.0),
         "eye_window_mv":    eye_window(parameters, delay),
         "tracking_mean_ps": 1e12 * max((abs(run.errors.mean()) for run in runs)),
+        "tracking_worst_ui": max(run.worst for run in runs) / ui,
+        "dither_probability": DITHER_PROBABILITY,
         "ppm":              PPM,
     }
     result.update(voltage(parameters, delay))

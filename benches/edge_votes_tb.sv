@@ -6,14 +6,15 @@
 
 // Each line of +words is {data, edges} of one 16-bit word, bit 0 oldest. The
 // first word only loads the detector's last bit, so its votes are not counted.
+// The counts are read inside bbpd, ahead of its registered vote.
 module edge_votes_tb;
 
   logic        clk   = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic [15:0] data  = '0;
   logic [15:0] edges = '0;
-  logic [4:0]  early;
-  logic [4:0]  late;
+  logic        vote_up;
+  logic        vote_down;
 
   logic [31:0] words [0:1023];
   integer      count;
@@ -22,7 +23,8 @@ module edge_votes_tb;
   integer      total_late;
   string       path;
 
-  bbpd detector (.clk(clk), .rst_n(rst_n), .data(data), .edges(edges), .early(early), .late(late));
+  bbpd detector (.clk(clk), .rst_n(rst_n), .data(data), .edges(edges),
+                 .vote_up(vote_up), .vote_down(vote_down));
 
   initial begin
     if (!$value$plusargs("words=%s", path)) $fatal(1, "no +words file");
@@ -34,14 +36,16 @@ module edge_votes_tb;
 
     total_early = 0;
     total_late  = 0;
-    #2 rst_n = 1'b1;
+    // A falling reset, so the detector's flops start known
+    #1 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
     for (n = 0; n < count; n++) begin
       {data, edges} = words[n];
       #1;
-      if ($isunknown({early, late})) $fatal(1, "unknown vote at word %0d", n);
+      if ($isunknown({detector.early, detector.late})) $fatal(1, "unknown vote at word %0d", n);
       if (n > 0) begin
-        total_early += early;
-        total_late  += late;
+        total_early += detector.early;
+        total_late  += detector.late;
       end
       #1 clk = 1'b1;
       #2 clk = 1'b0;

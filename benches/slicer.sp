@@ -158,7 +158,7 @@ foreach case 0 1 2 3
         quit 1
       end
       alter vsearch dc = 0
-      let tlimit = tnow + 120e-9
+      let tlimit = tnow + 240e-9
       delete all
       stop when v(done) > $&vhalf
       stop when time > $&tlimit

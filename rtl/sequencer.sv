@@ -74,6 +74,7 @@ module sequencer (
   localparam int          RAILED_HIGH_WORDS = 256;
 
   logic [15:0] timer;
+  logic [15:0] cal_limit;
   logic [2:0]  railed_low;
   logic [7:0]  railed_high;
   logic        railed_settled;
@@ -86,14 +87,11 @@ module sequencer (
   logic        pass_failed_next;
   logic        restart_timer;
   logic        clear_next;
-  logic [15:0] cal_limit;
   logic        cal_timeout;
   logic        cal_finished;
   logic        cal_bad;
   logic        calibrating;
 
-  // A search takes 6 x (window + settle) words
-  assign cal_limit    = {1'b0, cal_window, 3'b000} + 16'd64;
   assign cal_timeout  = timer >= cal_limit;
   assign cal_finished = cal_done || cal_timeout;
   assign cal_bad      = cal_fail || cal_timeout;
@@ -248,6 +246,7 @@ module sequencer (
       cal         <= 1'b0;
       calb        <= 1'b1;
       ready       <= 1'b0;
+      cal_limit   <= 16'd64;
     end else begin
       state       <= state_next;
       retry       <= retry_next;
@@ -271,6 +270,10 @@ module sequencer (
       cal       <= calibrating;
       calb      <= !calibrating;
       ready     <= state_next == READY;
+
+      // A search takes 6 x (window + settle + 2) words. The limit follows a
+      // write of the window one word later.
+      cal_limit <= {1'b0, cal_window, 3'b000} + 16'd64;
     end
   end
 

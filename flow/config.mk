@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# config.mk    Tabrec logic through the OpenROAD flow on sky130hd
+# ------------------------------------------------------------------------------
+
+TABREC_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+TABREC_ROOT := $(patsubst %/,%,$(dir $(TABREC_FLOW)))
+CELL_LIBS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+export DESIGN_NAME        = tabrec_logic
+export PLATFORM           = sky130hd
+
+export VERILOG_FILES      = $(sort $(wildcard $(TABREC_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(TABREC_FLOW)/tabrec_logic.sdc
+
+# The flow unsets SDC_FILE before the clock tree, so post_cts.tcl reads this
+export TABREC_SDC         = $(SDC_FILE)
+
+# Without -noabc, Yosys maps the adders on sky130hd as slow ripple chains
+export SYNTH_ARGS         = -noabc
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(CELL_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+
+export CORE_UTILIZATION   = 40
+export CORE_ASPECT_RATIO  = 1
+export CORE_MARGIN        = 4
+export PLACE_DENSITY      = 0.60
+
+# ------------------------------------------------------------------------------
+# Timing repair
+# ------------------------------------------------------------------------------
+
+# Repair after the clock tree runs in post_cts.tcl, with the SDC read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(TABREC_FLOW)/post_cts.tcl
+
+export HOLD_SLACK_MARGIN      = 0.1
+export TNS_END_PERCENT        = 100
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+export OR_SEED                = 42
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+
+export POST_FINAL_REPORT_TCL  = $(TABREC_FLOW)/final_report.tcl

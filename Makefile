@@ -11,7 +11,7 @@ CROSSED         := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_lowrc,ff_cold_highrc,sf,fs
 CROSSED_BENCHES := channel tia_ac tia_noise la_ac la_dc calsw dcoc strongarm_cm pi demux
 
-.PHONY: all test logic-check logic cosim lane bench crossed lane-parameters plots signoff clean
+.PHONY: all test logic-check logic flow cosim lane bench crossed lane-parameters plots signoff clean
 
 all: logic-check cosim gds test
 
@@ -28,6 +28,10 @@ logic-check:
 
 logic:
 	$(PYTHON) benches/logic/run.py
+
+# The logic through the OpenROAD flow on sky130hd, into build/flow
+flow:
+	tclsh flow/run.tcl
 
 # slicer_cal under ngspice's d_cosim in the slicer bench
 cosim: $(COSIM)

@@ -23,6 +23,12 @@ export TABREC_SDC         = $(SDC_FILE)
 # Without -noabc, Yosys maps the adders on sky130hd as slow ripple chains
 export SYNTH_ARGS         = -noabc
 
+# Keep popcounts and sums out of sky130's full-adder cells, whose chains cost
+# slicer_cal about 3 ns at the slow corner, and keep the modules apart through
+# synthesis, which gained it another 0.9 ns
+export ADDER_MAP_FILE    :=
+export SYNTH_HIERARCHICAL = 1
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------

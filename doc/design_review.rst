@@ -295,8 +295,9 @@ The plan's findings that waited for the logic and the model are covered as liste
        (1,300 words past lock at each ppm sign).
    * - R6
      - cdr_filter is a phase accumulator with a 1/16 LSB proportional step, a 2^-12 LSB
-       integral step, 14 fractional bits and 3 words of latency. tabrec.cdr runs the same
-       loop in integers on the plant's decisions.
+       integral step, 14 fractional bits and 4 words of latency since the retiming of
+       section 8 (T1). tabrec.cdr runs the same pipeline in integers on the plant's
+       decisions.
      - ``tests/test_cdr.py``, the logic bench's trainings at +100 and -100 ppm, and the
        model's ``dither_ui`` inside row timing_margin.
    * - R8
@@ -347,3 +348,159 @@ The case below was found by a clean-clone CI run, and is listed with its state.
        no path (failure note 12.4).
      - The slicer bench at tt in a clone under a mixed-case path, and the final clean-clone
        CI run, which is made under a ``mktemp -d`` folder.
+
+8 Findings of the review of the logic, the model and the drawn TIA
+==================================================================
+
+The landed lane was read again with its logic, its model and the drawn TIA, and its benches
+were rerun on scratch copies. The findings are listed below with their state. Cases T5 to
+T11 belong to the TIA, the samplers and the sampling clocks, which are not rebuilt yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The CDR update was one combinational cone in one clk125 cycle, from the phase
+       detector's popcount through the vote, both sums, the code and pi_decode to the
+       interpolator's line flops. Synthesised and repaired on an unplaced netlist at
+       ss_100C_1v60 with a 5 % late derate it needed 22.1 ns against 7.6 ns.
+     - Serious
+     - bbpd registers its vote. cdr_filter adds the registered frequency to the phase, so
+       phase, frequency and proportional step form one three-input add beside the
+       frequency's own sum, and the code moves by the fraction's carries. pi_decode decodes
+       the code and both neighbours while the loop adds, and its lines still come straight
+       from flops. The latency from sample to code is 4 words, and tabrec.cdr runs the
+       same pipeline (failure note 15.1).
+     - Rows setup_slack and hold_slack (``flow`` bench), ``tests/test_cdr.py`` (the code
+       sequence after one vote, which fails on the old pipeline), the logic bench's ppm and
+       quadrant cases, and the model's ``dither_ui`` inside row timing_margin.
+   * - T2
+     - deser's toggle_seen, launched on the falling clk250 edge, reached the load enable of
+       32 flip-flops through an XOR by the next rising edge, -0.91 ns before wires.
+     - Serious
+     - The load enable is a flip-flop on the rising clk250 edge, set one cycle ahead, so the
+       32 flip-flops have the whole 4 ns. The only half-cycle paths left are the single
+       toggle samples on the falling edge (failure note 15.2).
+     - Row setup_slack (``flow`` bench), and the logic bench's cases at the four word
+       clock phases.
+   * - T3
+     - Copies of the RTL whose PRBS error counter never counts, or whose calibration
+       time-out is tied low, passed all 22 cases of the logic bench, because every case
+       expected 0 errors and every search finished.
+     - Moderate
+     - Case error_count inverts known bits after ready and reads 300 errors for 100 single
+       bits, clears the count, and drives it to saturation at 0xFFFF with the lock kept.
+       Case cal_timeout holds slicer_cal's done output low from the bench and expects
+       cal_timeout and FAULT after two retries.
+     - Planted faults ``prbs_count`` and ``cal_timeout`` on row logic_failures, each caught
+       by its case alone in a scratch run of the bench.
+   * - T4
+     - In the late_light setup READY rose with the offset loop still railed, stayed up while
+       railed was high for 986 words, and 3 errors followed, because the sequencer read
+       railed only in SETTLE.
+     - Serious
+     - CHECK needs railed low for 4 words before READY. Railed held high for 256 words in
+       READY returns the lane to SETTLE with the sticky bit offset_railed (STATUS bit 15),
+       and shorter chatter leaves READY alone. A CHECK that times out with the lock held
+       has waited on railed and returns to SETTLE with the same bit (failure note 15.3).
+     - Logic bench cases late_light, railed_in_ready and railed_chatter.
+   * - T5
+     - The model budgets the mean skew over the codes and lines the aggressors up with the
+       victim.
+     - Moderate
+     - Not built yet.
+     - Row timing_margin.
+   * - T6
+     - Skew and duty error move with the code, and no loop can correct the ck0 to ck180
+       spacing.
+     - Serious
+     - Not built yet. Rows clock_skew and clock_duty stand in ``signoff/pending``.
+     - Rows clock_skew and clock_duty.
+   * - T7
+     - Kickback is mostly common mode, and its differential part lands on the
+       complementary sampler.
+     - Moderate
+     - Not built yet. Row sampler_kickback stands in ``signoff/pending``.
+     - Row sampler_kickback and the four-sampler bus rows, not written yet.
+   * - T8
+     - The trim load moves the decision by 2.25 ps between codes 0 and -1.
+     - Moderate
+     - Not built yet.
+     - ``pi_decision`` (``trim_shift_ps``).
+   * - T9
+     - The Cf zero adds no bandwidth, because a loop gain near 0.8 leaves the common gate
+       setting the input.
+     - Serious
+     - Not built yet. Fault ``tia_zero`` on timing_margin stands in ``signoff/pending``.
+     - ``tia_ac`` and fault ``tia_zero``.
+   * - T10
+     - The input pole and zero come from an ill-conditioned split at one frequency.
+     - Moderate
+     - Not built yet.
+     - Row tia_zero_placement and its fault.
+   * - T11
+     - The balance amplifier's output device is in triode at ss_cold, and the model bench
+       crashes on the Cf-less copy.
+     - Moderate
+     - Not built yet.
+     - The dcoc and TIA rows at ss_cold, and fault ``tia_zero`` at every corner.
+
+9 Findings of the review of the revised plan
+============================================
+
+A further reading of the revised plan found the cases below. Cases P1, P3 and P5 belong
+to the TIA and the sampling clocks, which are not rebuilt yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The revised TIA rules contradicted each other, and no loop met them all.
+     - Serious
+     - Not built yet.
+     - ``tia_ac`` and fault ``tia_zero``.
+   * - P2
+     - With a correction range of -10 to +100 uA, a bright input sits at the top of the
+       offset loop's range and railed, so with READY needing railed low it never trains,
+       and a dark offset beyond -10 uA reports an offset time-out instead of loss of
+       signal.
+     - Serious
+     - The logic side is built. The plant's offset loop corrects -25 to +125 uA, with an
+       average photocurrent and an assumed input offset of 4 uA sigma, and READY leaves
+       only on railed held for 256 words. The circuit's range is not widened yet.
+     - Logic bench cases bright_start_p4sigma, bright_start_m4sigma, dark_offset_p4sigma
+       and dark_offset_m4sigma. The dcoc rows at 0 and 100 uA with offsets are not written
+       yet.
+   * - P3
+     - A duty corrector on one clock pair cannot see the delay between ck0 and ck180.
+     - Serious
+     - Not built yet.
+     - Rows clock_skew and clock_duty.
+   * - P4
+     - The allowed CDR gains exceeded the dither budget, and the dither was the worst word
+       of a short run.
+     - Moderate
+     - GAINS clamps the proportional step to at most 1/16 LSB and the integral step to at
+       most 2^-12 LSB on write. The model takes its dither from the tracking errors of both
+       ppm runs at a stated probability of 1e-4 a word (32,000 words, about 3 beyond it a
+       side), with vote jitter from the 2 uA rms input noise, the comparators' noise and
+       3 ps rms RJ.
+     - The logic bench's registers case (the clamp), ``tests/test_budget.py`` (the
+       quantile on a known distribution), and row timing_margin.
+   * - P5
+     - Settled clock loops at every code would break the CPU budget.
+     - Moderate
+     - Not built yet.
+     - Each bench's printed ``cpu_s``.

@@ -593,3 +593,80 @@ and a run with an error counts as a crash. The same patch moves the zero to 1.5 
 times the input pole at every corner, and the fault ``tia_zero_placement`` catches it on
 row tia_zero_placement. ``tia_zero`` stays listed as not caught.
 
+
+15 Logic timing and sequencing
+==============================
+
+15.1 CDR update in one word cycle
+---------------------------------
+
+The first cdr_filter took the phase detector's counts, the vote, the frequency's sum and
+limit, the phase's sum, the proportional step and pi_decode in one clk125 cycle. Yosys and
+OpenSTA on an unplaced netlist at ss_100C_1v60 with a 5 % late derate and ideal clocks gave
+-14.5 ns of setup slack on the interpolator's line flops. The vote is now a flip-flop in
+bbpd, the phase adds the registered frequency and the proportional step in one three-input
+sum, and pi_decode decodes the code and both neighbours in parallel with the sum. The same
+check then gave +0.22 ns on the line flops and +1.0 to +1.3 ns on the filter and the vote
+with the module hierarchy kept, and -1.7 ns on the filter when flattened, where ABC slowed
+every path towards the design's worst. The routed logic closes it (note 15.6). The latency
+from sample to code rose from 3 to 4 words.
+The model's CDR follows the new pipeline, and its dither at ss_hot is 0.0353 UI at 1e-4 a
+word, against 0.0412 UI as the worst word of the old pipeline on the same parameters
+(design runs of the ``model`` bench at ss_hot).
+
+15.2 Half-cycle load enable in deser
+------------------------------------
+
+deser compared the falling-edge sample of the clk125 toggle with its last value and fed
+the result to the load enable of 32 flip-flops on the next rising clk250 edge, which left
+2 ns and gave -0.91 ns in the same check. The enable is now a flip-flop on the rising edge,
+set one cycle ahead from the toggle's two earlier samples, and the 32 flip-flops have a
+whole clk250 cycle.
+
+15.3 READY with the offset loop railed
+--------------------------------------
+
+With light arriving 60 us after a dark start, the sequencer reached READY while the
+offset loop was still slewing with railed high, and the first errors followed, because it
+read railed only in its offset settle. CHECK now needs railed low for four words, and
+railed held for 256 words in READY returns the lane to the offset settle with the sticky
+bit offset_railed. With the old sequencer and the plant's new offset range the late_light
+case reports READY once with railed high and 294 words of railed in READY.
+
+15.4 Logic bench blind to its error counter
+-------------------------------------------
+
+Every case of the first logic bench expected 0 errors after lock, and every calibration
+search finished, so a copy whose PRBS error counter never counted and a copy whose
+calibration time-out was tied low each passed all 22 cases. Cases error_count and
+cal_timeout now count injected errors to saturation and hold a search open, and both
+copies are planted faults on row logic_failures.
+
+15.5 Calibration search and error count in one word cycle
+---------------------------------------------------------
+
+The first routed run of the retimed logic still missed setup at the slow corner. The
+sequencer's comparator index selected the calibration bits through a 4-way multiplexer,
+and slicer_cal counted their ones, added them to the window's sum, compared the sum with
+half the decisions and chose the next trial in the same clk125 cycle (-1.33 ns with the
+flow's final settings, -5.3 to -6.1 ns before them). The PRBS checker's 16-bit error count,
+its 17-bit sum and the saturation sat in one cycle too (-3.71 ns). slicer_cal now registers
+the selected bits and their count of ones, counts the window down from half the decisions
+and judges the last word against what is left, so no compare follows the sum. Each trial
+waits two words more inside the module, so it counts the same decisions, and an Icarus
+comparison with the old module over 400 searches gave the same trims and fail flags. The
+checker registers each half word's error count, so the count lands one word later. The
+sequencer's calibration limit is registered from the window. Training reaches READY 48
+words later than before.
+
+15.6 Ripple adders and unbalanced clock trees in the flow
+---------------------------------------------------------
+
+With the kit's full-adder cells Yosys mapped the loop's sums and the popcounts as ripple
+chains of about 1 ns a cell at the slow corner, and the first routed run of the retimed
+logic gave -5.28 ns. Synthesis without the full-adder map gave -2.22 ns, and synthesis
+module by module gave -1.33 ns, the path of note 15.5. The clock trees are built apart,
+and the tree of clk125's four hundred flip-flops ended about 1 ns after the tree of
+clk250's sixty, which took the half-cycle toggle sample in deser to -0.42 ns. The flow's
+post-CTS hook now adds six clkbuf_2 on the clk250 port, which brings the two trees within
+0.09 ns at the slow corner, inside the 0.2 ns that the SDC charges between them.

@@ -75,6 +75,10 @@ crossed corners comes from `make crossed`.
 | Sampler kickback | 62 to 74 mV a node at the locked corners and up to 90 mV at the crossed ones, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
 | Lane supply energy | 7.58 (ss_cold) to 9.84 pJ/bit (ff_cold), 8.90 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 31 cases, 0 failures | 0 failures | RTL on the model, `logic` |
+| Logic setup slack, routed | +0.145 ns (slow), +1.455 ns (fast) | at least 0 | routed logic, `flow` |
+| Logic hold slack, routed | +0.146 ns (slow), +0.152 ns (fast) | at least 0 | routed logic, `flow` |
+| Routing DRC and antenna violations | 0 and 0 | 0 | routed logic, `flow` |
+| Logic cells, area and utilisation | 4,879 cells, 40,048 um2 of cells, 47.9 % of the core | | routed logic, `flow` |
 | Drawn TIA | 12,495 um2, 680 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
@@ -106,6 +110,15 @@ The lane at tt, printing its errors, bits, eyes and the code that training found
 The tests of the project's own code (CI runs these commands):
 
     make all
+
+The logic goes through the stock OpenROAD flow on sky130hd with `make flow`, which runs
+`flow/run.tcl` into `build/flow`. Synthesis reads the SystemVerilog through slang, module by
+module and without the kit's full-adder cells. The flow repairs timing after the clock tree
+at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate both
+ways, after its hook has balanced the clk125 and clk250 trees at their ports. The run prints
+the worst setup and hold slack of each corner, the routing DRC and antenna counts, and the
+cell count, area and utilisation, read from the flow's final metrics by `flow/metrics.tcl`.
+It took 15.6 minutes and 2,376 CPU seconds on 4 cores.
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
 generators for every device of `spice/tia.spice` and wires them. `make gds` writes

@@ -377,9 +377,11 @@ T11 belong to the TIA, the samplers and the sampling clocks, which are not rebui
        the code and both neighbours while the loop adds, and its lines still come straight
        from flops. The latency from sample to code is 4 words, and tabrec.cdr runs the
        same pipeline (failure note 15.1).
-     - Rows setup_slack and hold_slack (``flow`` bench), ``tests/test_cdr.py`` (the code
-       sequence after one vote, which fails on the old pipeline), the logic bench's ppm and
-       quadrant cases, and the model's ``dither_ui`` inside row timing_margin.
+     - Rows setup_slack and hold_slack (``flow`` bench, +0.145 ns and +0.146 ns at the slow
+       corner routed, in the clean-clone CI run), ``tests/test_cdr.py`` (the code sequence
+       after one vote, which fails on the old pipeline), the logic bench's ppm and quadrant
+       cases, and the model's ``dither_ui`` inside row timing_margin (0.149 to 0.212 UI in
+       the same run).
    * - T2
      - deser's toggle_seen, launched on the falling clk250 edge, reached the load enable of
        32 flip-flops through an XOR by the next rising edge, -0.91 ns before wires.
@@ -399,7 +401,7 @@ T11 belong to the TIA, the samplers and the sampling clocks, which are not rebui
        Case cal_timeout holds slicer_cal's done output low from the bench and expects
        cal_timeout and FAULT after two retries.
      - Planted faults ``prbs_count`` and ``cal_timeout`` on row logic_failures, each caught
-       by its case alone in a scratch run of the bench.
+       in the clean-clone CI run by its own case alone.
    * - T4
      - In the late_light setup READY rose with the offset loop still railed, stayed up while
        railed was high for 986 words, and 3 errors followed, because the sequencer read

@@ -13,9 +13,8 @@
 // regs holds KP to 4 to 14 and KI to 12 to 15, where 15 turns the integral
 // path off. freq is held to 1/4 LSB a word (500 ppm), so with KP >= 4 the code
 // moves at most one step a word, and code_up and code_down tell the
-// interpolator's decoder which way. An override walks the
-// code one step a word the short way round to its target, so the
-// interpolator never jumps.
+// interpolator's decoder which way. An override walks the code one step a
+// word the short way round to its target, so the interpolator never jumps.
 module cdr_filter (
   input  logic               clk,
   input  logic               rst_n,

@@ -43,8 +43,9 @@ come from that netlist with every other block as a schematic. Figures marked sch
 from transistors with junction areas and estimated wire loads, and figures marked model
 come from the peak-distortion model, which takes its pulses, limiting curve and decision
 phases from transistor runs at the same corner, the drawn TIA included. The lane's, the
-model's and the TIA's figures come from one whole CI run on a clean clone (`signoff run`
-at the four corners tt, ss_hot, ss_cold and ff_cold). The other blocks' figures come from
+model's, the logic's, the flow's and the TIA's figures come from one whole CI run on a
+clean clone (`signoff run` at the four corners tt, ss_hot, ss_cold and ff_cold), made on
+the retimed logic. The other blocks' figures come from
 `signoff sim` runs of the named bench at those corners, made while the lane was designed,
 and the same CI run repeated each of them with the same figures. The kickback over the
 crossed corners comes from `make crossed`.
@@ -53,10 +54,10 @@ crossed corners comes from `make crossed`.
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
 | Slicer-input eye over 0.55 UI, 40 uA pp | 312 mV (ff_cold) to 396 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 3.1 % (tt) to 6.6 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
-| D0 sampling instant against the eye centre | -2.7 ps (tt) to +8.6 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
-| Interpolator code and trims found by training | codes 58, 52, 10 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1, -1 | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12 | 0.143 UI (ss_hot) to 0.201 UI (ss_cold) | at least 0.1 UI | model, `model` |
+| Model against transistors, eye height | 3.1 % (tt) to 6.7 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | -2.7 ps (tt) to +8.9 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
+| Interpolator code and trims found by training | codes 58, 52, 10 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
+| Timing margin at an estimated 1e-12 | 0.149 UI (ss_hot) to 0.212 UI (ss_cold), with 0.029 to 0.036 UI of dither | at least 0.1 UI | model, `model` |
 | Timing margin without Cf, planted fault | no value at ss_hot, where the fault copy's pulse deck stops on an ngspice overflow; 0.128 UI in a design run, not caught | under 0.1 UI | model, fault `tia_zero` |
 | Model eye height at an estimated 1e-12 | 177 mV (ff_cold) to 235 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
@@ -73,7 +74,7 @@ crossed corners comes from `make crossed`.
 | Offset loop phase margin | 78.4 degrees worst | at least 60 degrees (plan) | extracted TIA, `dcoc` |
 | Demultiplexer capture margin | 267 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 62 to 74 mV a node at the locked corners and up to 90 mV at the crossed ones, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
-| Lane supply energy | 7.58 (ss_cold) to 9.84 pJ/bit (ff_cold), 8.90 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
+| Lane supply energy | 7.56 (ss_cold) to 9.82 pJ/bit (ff_cold), 8.89 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 31 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 | Logic setup slack, routed | +0.145 ns (slow), +1.455 ns (fast) | at least 0 | routed logic, `flow` |
 | Logic hold slack, routed | +0.146 ns (slow), +0.152 ns (fast) | at least 0 | routed logic, `flow` |
@@ -84,7 +85,10 @@ crossed corners comes from `make crossed`.
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The
 timing margin and the model's eye at 1e-12 are estimates that assume 2 uA rms input noise,
-3 ps rms random jitter, +-100 ppm and the interpolator's measured phases. The interpolator
+3 ps rms random jitter, +-100 ppm and the interpolator's measured phases. The dither is the
+D0 tracking error that 1e-4 of the words exceed in the model's CDR runs at +100 and
+-100 ppm (32,000 words, with vote jitter from that noise, the comparators' noise and the
+jitter), and the CDR runs the RTL's four-word pipeline. The interpolator
 code and the four trims of each lane run are those that the RTL finds when it trains on the
 model at exactly 0 ppm with the deck's own bits. The lane's benches at six crossed corners
 are in `doc/crossed_corners.rst`. What is still open stands in `signoff/pending`.
@@ -118,7 +122,8 @@ at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % de
 ways, after its hook has balanced the clk125 and clk250 trees at their ports. The run prints
 the worst setup and hold slack of each corner, the routing DRC and antenna counts, and the
 cell count, area and utilisation, read from the flow's final metrics by `flow/metrics.tcl`.
-It took 15.6 minutes and 2,376 CPU seconds on 4 cores.
+It took 15.6 minutes and 2,376 CPU seconds on 4 cores in a design run. Under `signoff run`
+the bench has one core, and the CI run's flow took 41 minutes with the same figures.
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
 generators for every device of `spice/tia.spice` and wires them. `make gds` writes
@@ -131,14 +136,19 @@ bandwidth. `make tia-plot` redraws `doc/plots/tia_layout.png` with the klayout m
 CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
 runs the tests, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
-A whole CI run on a clean clone with an empty HOME took 21 minutes on 8 cores and ended
-SIGNOFF OPEN for `signoff/tabrec.toml` and SIGNOFF PASS for `signoff/tia.toml`. Its
-processes used 111 minutes of user time and 2 of system time, about 6,770 CPU seconds
-against the plan's 11,000. Each lane run took 494 to 763 CPU seconds and each model run
-173 to 195 by their printed `cpu_s`. An earlier run of the same design, made while other
-simulations shared the machine, used about 8,950 CPU seconds, so these times move by
-about a third with the load. A 2-core machine should take about 60 minutes, an estimate
-from those CPU seconds and not a run.
+A whole CI run on a clean clone with an empty HOME took 74 minutes on 8 cores and ended
+SIGNOFF OPEN for `signoff/tabrec.toml` and SIGNOFF PASS for `signoff/tia.toml`. In
+`signoff/tabrec.toml` 51 of 54 spec items passed, and the three that failed (clock_skew,
+clock_duty, sampler_kickback) stand in `signoff/pending`. Five of the six planted faults
+were caught (cdr_sign with 17 failed cases, prbs_count and cal_timeout with one each,
+pi_segment and tia_zero_placement), and tia_zero stands in `signoff/pending`. Its
+processes used 297 minutes of user time and 3 of system time, about 18,050 CPU seconds
+against the plan's 11,000. The flow bench ran on one core for 41 minutes and set the
+wall time. Each lane run took 964 to 1,325 CPU seconds and each model run 484 to 567 by
+their printed `cpu_s`, against 494 to 763 and 173 to 195 in the run before the logic was
+retimed. A 2-core machine was not tried. Spread over two cores the same CPU seconds would
+take about 150 minutes, past the CI limit of 120 minutes, an estimate from this run and
+not a run.
 
 ## 4 Documents
 

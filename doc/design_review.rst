@@ -401,7 +401,8 @@ T11 belong to the TIA, the samplers and the sampling clocks, which are not rebui
        Case cal_timeout holds slicer_cal's done output low from the bench and expects
        cal_timeout and FAULT after two retries.
      - Planted faults ``prbs_count`` and ``cal_timeout`` on row logic_failures, each caught
-       in the clean-clone CI run by its own case alone.
+       in the clean-clone CI run with one failed case each (error_count and cal_timeout in
+       the scratch runs made while they were written).
    * - T4
      - In the late_light setup READY rose with the offset loop still railed, stayed up while
        railed was high for 986 words, and 3 errors followed, because the sequencer read

@@ -669,4 +669,5 @@ module by module gave -1.33 ns, the path of note 15.5. The clock trees are built
 and the tree of clk125's four hundred flip-flops ended about 1 ns after the tree of
 clk250's sixty, which took the half-cycle toggle sample in deser to -0.42 ns. The flow's
 post-CTS hook now adds six clkbuf_2 on the clk250 port, which brings the two trees within
-0.09 ns at the slow corner, inside the 0.2 ns that the SDC charges between them.
+0.09 ns at the slow corner, inside the 0.2 ns that the SDC charges between them. These
+figures come from design runs of ``flow/run.tcl`` at 4 cores.

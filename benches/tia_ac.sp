@@ -159,11 +159,17 @@ meas tran v_final avg vd from=1.9n to=2.2n
 
 let step     = (vd - v_start)/(v_final - v_start)
 let settling = abs(step - 1)
-meas tran step_peak max step from=200p to=2.2n
-meas tran t_settle when settling=0.02 cross=last
+meas tran step_peak  max step from=200p to=2.2n
+meas tran t_settle   when settling=0.02 cross=last
+meas tran tail_error max settling from=1.9n to=2.2n
 
-let overshoot_pct = 100*(step_peak - 1)
-let settle_ps     = 1e12*(t_settle - 200p)
+* A step still moving in the window that sets its final value puts the last
+* crossing inside that window. Leave both figures undefined when the window
+* strays by a quarter of the band, so that their echo fails the run.
+if tail_error < 0.005
+  let overshoot_pct = 100*(step_peak - 1)
+  let settle_ps     = 1e12*(t_settle - 200p)
+end
 
 echo "overshoot_pct = $&overshoot_pct"
 echo "settle_ps = $&settle_ps"

@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import shutil
 import subprocess
 
 import numpy as np
@@ -27,25 +28,105 @@ def deck_text(title, header, netlist, body, includes=()):
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Rerun a deck whose only failures lie in a transient's operating point, each
+# retry after the one before failed there too. The direct Newton attempt can
+# overflow a poly resistor's voltage term in a high-gain loop, so the first
+# retry skips it and keeps ngspice's gmin and source stepping, which reach the
+# same point.
+RETRIES = [("gmin and source stepping alone", "noopiter"),
+           ("source stepping alone", "noopiter gminsteps=0")]
+
+# Line-buffered, so that stderr messages land in order
+LAUNCH = ["stdbuf", "-oL", "ngspice", "-b"]
+
+
+def failures(text):
+    """Indices and text of a log's failure lines."""
+    found = []
+    for index, line in enumerate(text.splitlines()):
+        if (line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+                or "timestep too small" in line.lower()):
+            found.append((index, line))
+    return found
+
+
+def operating_point_lines(text):
+    """Indices of the lines between the start of each analysis and its initial
+    transient solution. An analysis that prints none has no span."""
+    inside, start = set(), None
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("Doing analysis at TEMP"):
+            start = index
+        elif line.startswith("Initial Transient Solution") and start is not None:
+            inside.update(range(start, index))
+            start = None
+    return inside
+
+
+def in_operating_point(text, failed):
+    """True when every failure line lies in a transient's operating point."""
+    span = operating_point_lines(text)
+    return bool(failed) and all(index in span for index, _ in failed)
+
+
+def with_options(deck, options):
+    """The deck with an .option line before its closing .end."""
+    lines = deck.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise SimulationError("the deck has no .end line for a retry's options")
+    lines.insert(ends[-1], f".option {options}")
+    return "\n".join(lines) + "\n"
+
+
+def attempt(folder, deck, name, timeout):
+    """One ngspice run: its log and failure lines."""
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(LAUNCH + [f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment, timeout=timeout)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    failed = failures(text)
+    if result.returncode != 0:
+        failed.append((-1, f"ngspice exited with {result.returncode}"))
+    return text, failed
+
+
 def run(folder, deck, name="run", timeout=1800):
-    """Run one deck in its own folder; any ngspice error fails the run."""
+    """Run one deck in its own folder; any ngspice error fails the run. A run
+    that failed only in its operating point is rerun with the next of RETRIES,
+    with a note on stdout, and its deck and log are kept as NAME.attemptN."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
+    if shutil.which(LAUNCH[0]) is None:
+        raise SimulationError(f"{LAUNCH[0]} is not on PATH")
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment, timeout=timeout)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"{folder / name}.sp failed: " + "; ".join(failed[:3]))
+    text, failed = attempt(folder, deck, name, timeout)
+    history = []
+    for number, (label, options) in enumerate(RETRIES, start=1):
+        if not in_operating_point(text, failed):
+            break
+        for suffix in ("sp", "log"):
+            (folder / f"{name}.{suffix}").replace(folder / f"{name}.attempt{number}.{suffix}")
+        history.append(f"attempt {number}: {failed[0][1]}")
+        print(f"note: {folder / name}.sp failed in its operating point ({failed[0][1].strip()}), "
+              f"rerun with {label} (.option {options})", flush=True)
+        text, failed = attempt(folder, with_options(deck, options), name, timeout)
+    if failed:
+        lines = history + [line for _, line in failed[:3]]
+        raise SimulationError(f"{folder / name}.sp failed: " + "; ".join(lines))
     return text
 
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
 
 def figures(text):
     """Lines `name = number` of a log, as a dict of floats."""

@@ -451,7 +451,9 @@ T11 belong to the TIA, the samplers and the sampling clocks, which are not rebui
      - The balance amplifier's output device is in triode at ss_cold, and the model bench
        crashes on the Cf-less copy.
      - Moderate
-     - Not built yet.
+     - A deck that fails only in its operating point reruns without the direct attempt,
+       and the Cf-less copy gives a margin at every corner (failure note 10.5). The
+       balance amplifier's headroom is not rebuilt yet.
      - The dcoc and TIA rows at ss_cold, and fault ``tia_zero`` at every corner.
 
 9 Findings of the review of the revised plan

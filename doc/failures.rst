@@ -373,6 +373,60 @@ both ppm signs and its quadrant cases still pass with it. The model bench then g
 0.110 UI at ss_hot, 0.148 at tt, 0.183 at ss_cold and 0.165 at ff_cold, with a dither of
 0.040 to 0.046 UI.
 
+10.5 Overflow in the direct operating-point attempt
+---------------------------------------------------
+
+Without Cf the model bench stopped at ss_hot. In both front-end decks, pulses and
+sweep, ngspice's direct Newton attempt at the operating point drove aggressor 1's offset
+loop so far that the kit's poly resistor ``xrsteer`` overflowed its squared voltage term
+(``6.37223e+259, 2 out of range for ^``). Gmin stepping then found the point and the
+transient ran, but the error line voids the run. Small changes to a deck move the
+attempt's path. Short probe transients of the same two decks met no overflow at any of
+the four corners with Cf, with a 7 x 7 um Cf, a steering resistor a third longer, half
+the integrator capacitor or a sink of 15 units, nor without Cf at the other three corners.
+
+A deck whose only failure lines lie between the start of an analysis and its initial
+transient solution is now rerun with ``.option noopiter``. That skips the direct attempt
+and keeps ngspice's gmin stepping, source stepping and transient operating point in
+their order. In the ss_hot pulse deck the rerun's initial transient solution matched the
+first run's at every node to the six printed digits. A second failure there brings a
+last rerun with source stepping alone. Each rerun prints a note line in the bench's
+output and keeps the failed deck and log as ``run.attemptN``. A failure anywhere else,
+or in the last rerun, still fails the run. ngspice runs under ``stdbuf -oL``, so that
+its messages land in order with the analysis lines.
+
+A nodeset of the settled loops from a smaller deck was not taken, because it names the
+loops' inner nets and adds a deck that can fail the same way. The direct attempt
+succeeds on the design with Cf, whose model bench gave 0.1488 UI at ss_hot both before
+and after the change, with every figure the same. Without Cf the bench gives the
+timing margins in the table below (design runs of the ``model`` bench on the fault's
+copy), and at ss_hot both decks rerun once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Timing margin without Cf
+     - Reruns
+     - CPU s
+   * - tt
+     - 0.165 UI
+     - none
+     - 438
+   * - ss_hot
+     - 0.132 UI
+     - pulses and sweep
+     - 550
+   * - ss_cold
+     - 0.206 UI
+     - none
+     - 421
+   * - ff_cold
+     - 0.168 UI
+     - none
+     - 471
+
+
 11 Logic
 ========
 
@@ -587,11 +641,11 @@ The fault ``tia_zero`` deletes Cf from the netlist and from the drawn rows. With
 0.5 um pair it lowered the model's timing margin at ss_hot from 0.117 to 0.086 UI, and a
 CI run caught it there. With the 0.8 um pair, design runs without Cf gave 0.128 UI
 against 0.143 UI with it, so the margin row cannot refuse the fault. In the fault's own
-copy the model bench stops at ss_hot, since its pulse deck's operating point prints an
-ngspice overflow in an offset-loop resistor during gmin stepping before it converges,
-and a run with an error counts as a crash. The same patch moves the zero to 1.5 to 2.3
-times the input pole at every corner, and the fault ``tia_zero_placement`` catches it on
-row tia_zero_placement. ``tia_zero`` stays listed as not caught.
+copy the model bench stopped at ss_hot on an ngspice overflow in the direct attempt at
+the operating point (note 10.5). With those decks rerun, the fault's copy gives 0.132 UI
+at ss_hot and 0.165 to 0.206 UI at the other corners. The same patch moves the zero to
+1.5 to 2.3 times the input pole at every corner, and the fault ``tia_zero_placement``
+catches it on row tia_zero_placement. ``tia_zero`` stays listed as not caught.
 
 
 15 Logic timing and sequencing

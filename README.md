@@ -58,7 +58,7 @@ crossed corners comes from `make crossed`.
 | D0 sampling instant against the eye centre | -2.7 ps (tt) to +8.9 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
 | Interpolator code and trims found by training | codes 58, 52, 10 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
 | Timing margin at an estimated 1e-12 | 0.149 UI (ss_hot) to 0.212 UI (ss_cold), with 0.029 to 0.036 UI of dither | at least 0.1 UI | model, `model` |
-| Timing margin without Cf, planted fault | no value at ss_hot, where the fault copy's pulse deck stops on an ngspice overflow; 0.128 UI in a design run, not caught | under 0.1 UI | model, fault `tia_zero` |
+| Timing margin without Cf, planted fault | 0.132 UI (ss_hot) to 0.206 UI (ss_cold) in design runs, not caught | under 0.1 UI | model, fault `tia_zero` |
 | Model eye height at an estimated 1e-12 | 177 mV (ff_cold) to 235 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.24 to 4.18 degrees | at most 15 degrees | schematic, `pi` |

@@ -97,7 +97,7 @@ The findings of the first review are listed below with their state in the first 
    * - M3
      - A dark start leaves the offset loop railed and unreported.
      - Moderate
-     - A fixed 10 uA source under the sink, a clamped error amplifier and a railed flag.
+     - A fixed 30 uA source under the sink, a clamped error amplifier and a railed flag.
      - ``dcoc`` bench at every corner, rows dcoc_dark_start, dcoc_railed_high and
        dcoc_railed_low, and the logic bench's late_light case.
    * - M4
@@ -480,12 +480,14 @@ to the TIA and the sampling clocks, which are not rebuilt yet.
        and a dark offset beyond -10 uA reports an offset time-out instead of loss of
        signal.
      - Serious
-     - The logic side is built. The plant's offset loop corrects -25 to +125 uA, with an
-       average photocurrent and an assumed input offset of 4 uA sigma, and READY leaves
-       only on railed held for 256 words. The circuit's range is not widened yet.
-     - Logic bench cases bright_start_p4sigma, bright_start_m4sigma, dark_offset_p4sigma
-       and dark_offset_m4sigma. The dcoc rows at 0 and 100 uA with offsets are not written
-       yet.
+     - The offset loop corrects about -30 to +133 uA with a 170 uA sink and a 30 uA
+       source, and railed rises only beyond -26 and +125 uA. The plant's loop corrects
+       -25 to +125 uA, with an average photocurrent and an assumed input offset of 4 uA
+       sigma, and READY leaves only on railed held for 256 words.
+     - ``dcoc`` rows dcoc_range_sink and dcoc_range_source, the error and quiet rows at 0
+       and 100 uA with +16 and -16 uA of input offset, and logic bench cases
+       bright_start_p4sigma, bright_start_m4sigma, dark_offset_p4sigma and
+       dark_offset_m4sigma.
    * - P3
      - A duty corrector on one clock pair cannot see the delay between ck0 and ck180.
      - Serious

@@ -171,6 +171,18 @@ error at ss_hot.
 A 0.5 MHz sense pole gave 175 kHz and 68 degrees at ss_cold. Halving the sense resistor
 and doubling the degeneration give 127 kHz and 81 degrees.
 
+5.7 Top of the wider range at ss_hot
+------------------------------------
+
+The range of -30 to +133 uA came from a 170 uA sink and a 30 uA source. A 24 kOhm
+steering resistor held the loop gain, with the steering reference at half the supply,
+and left 7.28 mV at the slicer input at ss_hot with 100 uA and a +16 uA offset, against
+5 mV. The integrator sat at 1.14 V there, where the output's PMOS cascode had 76 mV
+across it and the high clamp leaked. Without the clamp the error was 3.9 mV. A
+reference at 0.45 of the supply lowers the operating band by about 80 mV and leaves
+2.49 mV. It also left the steering tails at 0.10 V at ss_cold, below their 0.11 V
+saturation, and the unity gain rose to 186 kHz. A 22 pF integrator brings it to 169 kHz.
+
 6 Sampler
 =========
 

@@ -24,10 +24,12 @@ xnthrhi  dethi   ib      vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=5.25 
 * Reference ladder
 * ------------------------------------------------------------------------------
 
-* taps at 0.8, 0.5 and 0.2 of vdd, 5 uA
+* Taps at 0.8, 0.45 and 0.2 of vdd, 5 uA. The steering reference sits below
+* mid-supply, so the integrator at the top of the operating band stays below
+* the edge of its output cascode, near 1.1 V at ss_hot.
 xrltop   vdd     vhigh   vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=18                                              $ 72 kOhm
-xrlhigh  vhigh   vref    vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=27                                              $ 108 kOhm
-xrllow   vref    vlow    vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=27                                              $ 108 kOhm
+xrlhigh  vhigh   vref    vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=31.5                                            $ 126 kOhm
+xrllow   vref    vlow    vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=22.5                                            $ 90 kOhm
 xrlbot   vlow    vss     vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=18                                              $ 72 kOhm
 
 * ------------------------------------------------------------------------------
@@ -56,7 +58,7 @@ cw_senn  senn    vss     10f                                                    
 * ------------------------------------------------------------------------------
 
 * The 400 kOhm degeneration sets the integrator's time constant with the
-* 20 pF below and keeps the pair linear over the LA's full output swing.
+* 22 pF below and keeps the pair linear over the LA's full output swing.
 xeapos   eaup    filtp   easp    vss  sky130_fd_pr__nfet_01v8     w=1    l=3    m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ high vgs keeps 0.2 V drain room at 1.85 V input
 xeaneg   eadown  filtn   easn    vss  sky130_fd_pr__nfet_01v8     w=1    l=3    m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ high vgs keeps 0.2 V drain room at 1.85 V input
 xrdegen  easp    easn    vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=100                                             $ 400 kOhm, 1 uS with the mirrors below
@@ -96,7 +98,7 @@ xholdp   holdb   hold    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 
 xholdn   holdb   hold    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ minimum inverter
 xswn     eaout   holdb   vcap    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  m=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ long channel, low leakage
 xswp     eaout   hold    vcap    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ long channel, low leakage
-xcint    vcap    vss                  sky130_fd_pr__cap_mim_m3_1  w=30   l=33   m=10                                       $ 20 pF, loop unity gain near 100 kHz
+xcint    vcap    vss                  sky130_fd_pr__cap_mim_m3_1  w=30   l=33   m=11                                       $ 22 pF, unity gain under 175 kHz at ss_cold
 
 * ------------------------------------------------------------------------------
 * Steering pair
@@ -105,7 +107,7 @@ xcint    vcap    vss                  sky130_fd_pr__cap_mim_m3_1  w=30   l=33   
 * The pair splits a 10 uA tail, so the correction stops by itself at both ends.
 xsteera  steera  vcap    steersa vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    m=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion, 5 uA a side
 xsteerb  steerb  vref    steersb vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    m=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion, 5 uA a side
-xrsteer  steersa steersb vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=3.75                                            $ 15 kOhm, full steer near 0.25 V
+xrsteer  steersa steersb vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=6                                               $ 24 kOhm, keeps the loop gain with the 17-unit sink
 xtaila   steersa ib      vss     vss  sky130_fd_pr__nfet_01v8     w=2    l=2    m=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 uA tail
 xtailb   steersb ib      vss     vss  sky130_fd_pr__nfet_01v8     w=2    l=2    m=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 uA tail
 xloada   steera  steera  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    m=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 10 uA load
@@ -115,11 +117,16 @@ xloadb   steerb  steerb  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    
 * Correction current
 * ------------------------------------------------------------------------------
 
+* The 170 uA sink less the fixed 30 uA source corrects about -30 to +133 uA,
+* and railed rises beyond -26 and +125 uA at every corner, outside the 0 to
+* 100 uA mean photocurrent with 16 uA (4 sigma) of TIA and LA offset either way.
 xcopya   sinkg   steera  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    m=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ copy of side a
-xsinkd   sinkg   sinkg   vss     vss  sky130_fd_pr__nfet_01v8     w=1.2  l=2    m=1   ad=0.35  as=0.35  pd=2.98  ps=2.98   $ 0.3 V overdrive at full scale
-xsink    icor    sinkg   vss     vss  sky130_fd_pr__nfet_01v8     w=1.2  l=2    m=13  ad=0.35  as=0.35  pd=2.98  ps=2.98   $ 130 uA full scale, few fF on the TIA input
+xsinkd   sinkg   sinkg   vss     vss  sky130_fd_pr__nfet_01v8     w=0.6  l=1    m=1   ad=0.17  as=0.17  pd=1.78  ps=1.78   $ 0.3 V overdrive at full scale
+xsink    icor    sinkg   vss     vss  sky130_fd_pr__nfet_01v8     w=0.6  l=1    m=17  ad=0.17  as=0.17  pd=1.78  ps=1.78   $ 170 uA full scale, short for few fF on the TIA input
 xcsink   sinkg   vss                  sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                              $ 1 pF, keeps mirror noise out of the TIA
-xsource  icor    pref    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    m=4   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ fixed 10 uA under the sink
+xnsource srcg    ib      vss     vss  sky130_fd_pr__nfet_01v8     w=2    l=2    m=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 uA into the source diode
+xpsource srcg    srcg    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.5 V overdrive, small source for its current
+xsource  icor    srcg    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m=6   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ fixed 30 uA under the sink, few fF on the TIA input
 cw_icor  icor    vss     10f                                                                                               $ estimated wire load
 
 * ------------------------------------------------------------------------------

@@ -41,13 +41,13 @@ rhold   holdsrc hold     1k
 * 30 uA source.
 iph2    0  j2  dc 20u pwl(0 20u 120u 20u 120.1u 0 200u 0 200.1u 100u 280u 100u 280.1u 0
 +                         362u 0 362.1u 10u 380u 10u 380.1u 160u 460u 160u 460.1u -50u 600u -50u
-+                         600.1u 0 700u 0 700.1u 100u 780u 100u)
++                         600.1u 0 720u 0 720.1u 100u 840u 100u)
 iph1    0  j1  dc 0
 iph3    0  j3  dc 0
 
 * TIA and LA offset at 4 sigma of the logic plant's 4 uA, +16 uA and -16 uA
 * in the dark, then -16 uA and +16 uA at full scale
-ioffset 0  pad2  dc 0 pwl(0 0 600u 0 600.1u 16u 660u 16u 660.1u -16u 740u -16u 740.1u 16u 780u 16u)
+ioffset 0  pad2  dc 0 pwl(0 0 600u 0 600.1u 16u 660u 16u 660.1u -16u 780u -16u 780.1u 16u 840u 16u)
 
 * ------------------------------------------------------------------------------
 * Input network, pads and TIAs
@@ -170,7 +170,7 @@ echo "supply_ua = $&supply_ua"
 * Steps from a discharged capacitor
 * ------------------------------------------------------------------------------
 
-tran 200n 780u
+tran 200n 840u
 
 let offset = v(slp) - v(sln)
 let level  = v(railed) / v(vdd)
@@ -230,11 +230,11 @@ echo "icor_max_ua = $&icor_max_ua"
 echo "icor_source_ua = $&icor_source_ua"
 
 * Settled error and railed flag with the input offset, each over the last
-* 20 us of its step. The first step leaves the bottom clamp, so it runs 60 us.
+* 20 us of its 60 us step
 meas tran dark_positive find offset at=659u
-meas tran dark_negative find offset at=699u
-meas tran full_negative find offset at=739u
-meas tran full_positive find offset at=779u
+meas tran dark_negative find offset at=719u
+meas tran full_negative find offset at=779u
+meas tran full_positive find offset at=839u
 let err0_positive_mv   = 1e3 * abs(dark_positive)
 let err0_negative_mv   = 1e3 * abs(dark_negative)
 let err100_negative_mv = 1e3 * abs(full_negative)
@@ -245,9 +245,9 @@ echo "err100_negative_mv = $&err100_negative_mv"
 echo "err100_positive_mv = $&err100_positive_mv"
 
 meas tran railed_dark_positive max level from=640u to=659u
-meas tran railed_dark_negative max level from=680u to=699u
-meas tran railed_full_negative max level from=720u to=739u
-meas tran railed_full_positive max level from=760u to=779u
+meas tran railed_dark_negative max level from=700u to=719u
+meas tran railed_full_negative max level from=760u to=779u
+meas tran railed_full_positive max level from=820u to=839u
 let railed0_positive   = railed_dark_positive
 let railed0_negative   = railed_dark_negative
 let railed100_negative = railed_full_negative

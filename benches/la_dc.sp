@@ -45,7 +45,7 @@ rtian  tn  inn  {rout_tia}
 * Chain and slicer-input loads
 * ------------------------------------------------------------------------------
 
-x1  inp  inn  a1p  a1n  en  ib1  vdd1  vss  la_stage  wneg=2.5
+x1  inp  inn  a1p  a1n  en  ib1  vdd1  vss  la_stage  wneg=2.5 wn=20 nfn=4 lload=1.7
 x2  a1p  a1n  a2p  a2n  en  ib2  vdd2  vss  la_stage
 x3  a2p  a2n  outp outn en  ib3  vdd3  vss  la_stage  wload=2.85 lload=0.94 mtail=16 wneg=2
 

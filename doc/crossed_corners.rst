@@ -414,9 +414,10 @@ declares.
 6 Drawn TIA at the crossings
 ============================
 
-After the TIA's redesign and layout, ``tia_ac``, ``tia_noise`` and ``dcoc`` ran again at
-the six crossings with ``signoff sim corners/crossed.toml BENCH --corner NAME`` on the
-extracted TIA. The table below gives the TIA's figures.
+After the TIA's loop was rebuilt (``doc/failures.rst`` 14.8), ``tia_ac``, ``tia_noise``
+and ``dcoc`` ran again at the six crossings with ``signoff sim corners/crossed.toml
+BENCH --corner NAME -j 2`` on the extracted TIA, in design runs before the clean-clone CI
+run. The table below gives the TIA's figures.
 
 .. list-table::
    :header-rows: 1
@@ -424,49 +425,67 @@ extracted TIA. The table below gives the TIA's figures.
    * - Corner
      - Transimpedance
      - Bandwidth
-     - Input
-     - Zero over pole
+     - Loop gain
+     - Input pole
+     - Lag over pole
+     - Peaking
      - Noise
    * - ss_cold_hv
-     - 66.2 dBOhm
-     - 2.39 GHz
-     - 207 Ohm
-     - 0.74
-     - 0.91 uA
+     - 64.3 dBOhm
+     - 3.07 GHz
+     - 3.13
+     - 1.78 GHz
+     - 1.90
+     - 3.50 dB
+     - 0.96 uA
    * - ff_hot_lv
      - 65.6 dBOhm
-     - 1.35 GHz
-     - 307 Ohm
-     - 1.36
-     - 0.83 uA
+     - 1.16 GHz
+     - 2.08
+     - 0.81 GHz
+     - 6.17
+     - 0.33 dB
+     - 0.78 uA
    * - ss_hot_lowrc
-     - 65.7 dBOhm
-     - 1.28 GHz
-     - 315 Ohm
-     - 1.20
-     - 0.76 uA
+     - 66.2 dBOhm
+     - 1.10 GHz
+     - 2.13
+     - 0.74 GHz
+     - 5.00
+     - 0.33 dB
+     - 0.70 uA
    * - ff_cold_highrc
-     - 66.4 dBOhm
-     - 2.41 GHz
-     - 210 Ohm
-     - 0.80
+     - 64.5 dBOhm
+     - 3.16 GHz
+     - 3.28
+     - 1.73 GHz
+     - 2.80
+     - 2.01 dB
      - 0.97 uA
    * - sf
-     - 66.1 dBOhm
-     - 1.83 GHz
-     - 245 Ohm
-     - 0.93
-     - 0.88 uA
+     - 64.7 dBOhm
+     - 2.21 GHz
+     - 2.54
+     - 1.33 GHz
+     - 3.01
+     - 0.52 dB
+     - 0.90 uA
    * - fs
-     - 66.1 dBOhm
-     - 1.70 GHz
-     - 251 Ohm
-     - 1.01
-     - 0.84 uA
+     - 65.3 dBOhm
+     - 1.97 GHz
+     - 2.73
+     - 1.16 GHz
+     - 3.71
+     - 0.48 dB
+     - 0.85 uA
 
-Every locked row holds at the crossings, and the offset loop's rows hold too. The zero
-lies 1.36 times the input pole at ff_hot_lv (1.97 against 1.45 GHz), outside the
-project row's 0.7 to 1.3. The row judges the locked corners only, and this miss stands
-in ``signoff/pending``. An earlier point with a 0.5 um feedback pair
-gave 1.18 GHz at ss_hot_lowrc, and the pair went back to 0.8 um for it
-(``doc/failures.rst`` 14.4).
+The transimpedance, the input noise and every row of the offset loop hold at the
+crossings. The bandwidth misses the specification's 1.2 GHz at ss_hot_lowrc (1.10 GHz)
+and ff_hot_lv (1.16 GHz). At both the loads are low poly, so the forward gain, the
+feedback conductance and with them the input pole fall, and the MIM and wiring are low,
+so the lag lies 5 to 6 times the pole and lifts nothing. The first drawn TIA, with its
+common gate setting the input, held 1.28 GHz at ss_hot_lowrc. The misses stand in
+``signoff/pending`` as tia_bandwidth_crossed, and ``doc/failures.rst`` 14.9 gives the
+cause and the fix not yet built. ss_cold_hv peaks by 3.5 dB and settles in 818 ps, like
+ss_cold. The loop-gain, pole, lag, peaking and settling rows miss at some crossings as
+they do at the locked corners.

@@ -354,7 +354,7 @@ The case below was found by a clean-clone CI run, and is listed with its state.
 
 The landed lane was read again with its logic, its model and the drawn TIA, and its benches
 were rerun on scratch copies. The findings are listed below with their state. Cases T5 to
-T11 belong to the TIA, the samplers and the sampling clocks, which are not rebuilt yet.
+T8 belong to the samplers and the sampling clocks, which are not rebuilt yet.
 
 .. list-table::
    :header-rows: 1
@@ -440,27 +440,48 @@ T11 belong to the TIA, the samplers and the sampling clocks, which are not rebui
      - The Cf zero adds no bandwidth, because a loop gain near 0.8 leaves the common gate
        setting the input.
      - Serious
-     - Not built yet. Fault ``tia_zero`` on timing_margin stands in ``signoff/pending``.
-     - ``tia_ac`` and fault ``tia_zero``.
+     - A copy of the zero node's source returns the feedback current to the input, so the
+       common gate carries about 45 uA and the loop gain is 2.5 to 3.1 (2.7 at ss_hot).
+       Stage 1 of the LA has a lighter input, so the outputs' pole rose from 2.5 to
+       3.1 GHz at ss_hot. The drawn TIA gives 1.65 GHz, 0.39 dB of peaking and 658 ps of
+       settling at ss_hot. At ss_cold it peaks by 2.6 dB, and the outputs' pole misses
+       4 GHz at every corner (failure notes 14.8 and 14.9). Without Cf the margin falls by
+       about 0.03 UI, not under the row, so fault ``tia_zero`` stays in
+       ``signoff/pending`` and fault ``la_miller`` is planted on the same row
+       (note 14.10).
+     - ``tia_ac`` rows tia_loop_gain, tia_bandwidth_target, tia_input_pole,
+       tia_output_pole, tia_peaking and tia_settling, row timing_margin, and faults
+       ``tia_zero`` and ``la_miller``.
    * - T10
      - The input pole and zero come from an ill-conditioned split at one frequency.
      - Moderate
-     - Not built yet.
-     - Row tia_zero_placement and its fault.
+     - ``tia_ac`` reads the input conductance at 10 MHz with and without the zero node held
+       at AC ground, and the input capacitance at 200 MHz with it held, so no figure
+       divides by a small difference. It prints the loop gain, the pole, the lag, the
+       outputs' pole, the group-delay spread and the step's overshoot and settling.
+       ``tests/test_tia_ac.py`` runs the bench's own measurement on an ideal loop with an
+       output pole, wiring on the zero node and a lag behind the feedback gate. The old
+       split read 2.03 mS and 472 fF there against 1.0 mS and 400 fF, the bench reads
+       both within 0.1 %.
+     - Row tia_zero_placement, now aimed at 1.6 to 3 and missed at tt, ss_hot and
+       ff_cold, and ``tests/test_tia_ac.py``.
    * - T11
      - The balance amplifier's output device is in triode at ss_cold, and the model bench
        crashes on the Cf-less copy.
      - Moderate
      - A deck that fails only in its operating point reruns without the direct attempt,
        and the Cf-less copy gives a margin at every corner (failure note 10.5). The
-       balance amplifier's headroom is not rebuilt yet.
-     - The dcoc and TIA rows at ss_cold, and fault ``tia_zero`` at every corner.
+       balance amplifier's PMOS devices are 32 by 2 um, and the lighter common gate leaves
+       cascode_bias at 1.58 V at ss_cold, so xamp_out has 134 mV across it against a
+       saturation voltage of 95 mV (schematic operating point).
+     - The dcoc and TIA rows at ss_cold, ``tests/test_ngspice.py``, and fault
+       ``tia_zero`` at every corner.
 
 9 Findings of the review of the revised plan
 ============================================
 
-A further reading of the revised plan found the cases below. Cases P1, P3 and P5 belong
-to the TIA and the sampling clocks, which are not rebuilt yet.
+A further reading of the revised plan found the cases below. Cases P3 and P5 belong to
+the sampling clocks, which are not rebuilt yet.
 
 .. list-table::
    :header-rows: 1
@@ -474,8 +495,12 @@ to the TIA and the sampling clocks, which are not rebuilt yet.
    * - P1
      - The revised TIA rules contradicted each other, and no loop met them all.
      - Serious
-     - Not built yet.
-     - ``tia_ac`` and fault ``tia_zero``.
+     - The TIA is built to the new levels where the drawn circuit reaches them. Loop gain,
+       bandwidth at ss_hot and transimpedance rows are met. The input pole (0.91 GHz at
+       ss_hot), the outputs' pole, peaking and settling at ss_cold, the lag's place at
+       ff_cold, tt and ss_hot, and Cf's share of its node (about 0.43) are missed and
+       stand in ``signoff/pending`` (failure notes 14.8 to 14.10).
+     - ``tia_ac`` rows and fault ``tia_zero``.
    * - P2
      - With a correction range of -10 to +100 uA, a bright input sits at the top of the
        offset loop's range and railed, so with READY needing railed low it never trains,

@@ -660,6 +660,72 @@ at ss_hot and 0.165 to 0.206 UI at the other corners. The same patch moves the z
 catches it on row tia_zero_placement. ``tia_zero`` stays listed as not caught.
 
 
+14.8 A loop that sets the input
+-------------------------------
+
+The first drawn TIA had a loop gain near 0.7, measured with the zero node held at AC
+ground, so its common gate set the input and Cf moved the bandwidth by 0.3 %. The loop
+was rebuilt so that the feedback sets the input. A PMOS copy of the zero node's source
+now returns the feedback device's current to the input, so the common gate carries only
+about 45 uA and 0.56 mS, a third of the feedback conductance at ss_hot. The pair's tail
+went from 50 to 150 uA and Mf from 95 to 220 uA. The attempts below were run with
+``tia_ac`` and the model bench on the extracted TIA at ss_hot unless named otherwise.
+
+1. A 150 uA pair, 0.96 kOhm loads and a 4.5 x 4.5 um Cf gave a loop gain of 3.7, an
+   input pole of 0.84 GHz and the lag at 2.2 times it. The outputs' pole was 2.5 GHz,
+   so the loop peaked by 1.5 dB and overshot 17 %, and by 3.7 dB at ss_cold. An earlier
+   drawing of the same circuit, with 1.36 GHz of bandwidth, left a timing margin of
+   0.074 UI.
+2. Loads cut to 0.73 kOhm with a 200 uA pair and a 3 x 3 um Cf gave a loop gain of 2.3,
+   a pole of 1.15 GHz, 1.83 GHz of bandwidth and a margin of 0.186 UI. The
+   transimpedance fell to 62.3 dBOhm at ss_cold and 61.0 dBOhm at ff_cold, under the
+   63 dBOhm row, since a strong loop's transimpedance is near the inverse of the pair's
+   conductance, and that rises at cold and fast corners.
+3. The common gate's current set as a difference of NMOS copies, 0.96 kOhm loads and the
+   150 uA pair held the transimpedance at 62.7 dBOhm at ff_cold, still under its row,
+   and left 1.49 GHz and a margin of 0.129 UI.
+
+In each attempt the outputs' pole, 2.3 to 2.8 GHz drawn against the plan's 4 GHz, set
+the peaking. Each output carried about 86 fF single-ended, of which the first LA stage's
+30 um pair was the largest share and the drawn wiring 15 to 19 fF. The fix was on the
+load. Stage 1 of the LA now has a 20 um pair with 0.73 kOhm loads, which cuts its input
+load from 23 to 6 fF and holds the chain's gain at 105 C with low R (16.5 dB). The
+outputs got their own tracks beside their rows, and the PMOS sources fewer, wider
+fingers, which cut the wiring on outp from 27 to 19 fF. With the 150 uA pair and 45 uA in
+the common gate the design gives the figures of the README at 63.9 dBOhm or more.
+
+14.9 Loop gain over temperature
+-------------------------------
+
+The pole of a strong loop moves with the pair's and the common source's conductance,
+which rise by about a third from ss_hot to ss_cold, while the lag moves with Mf alone.
+The loop gain is 2.7 at ss_hot and 3.1 at ss_cold, the pole 0.91 and 1.62 GHz, and the
+lag 3.2 and 2.1 times the pole. At ss_cold the TIA peaks by 2.6 dB and overshoots 26 %,
+with 2.9 GHz of bandwidth, and the model's margin there is lower than with the first
+drawn TIA (figures in the README). At ff_cold, with low R and a small MIM, the lag lies
+4.5 times the pole, so no Cf places it within 1.6 to 3 times the pole at all four
+corners. The feedback conductance also scales with the poly loads, so at 105 C with low R and C
+the pole falls to 0.74 GHz and the bandwidth to 1.10 GHz (ss_hot_lowrc) and 1.16 GHz
+(ff_hot_lv), under the specification's 1.2 GHz, where the first drawn TIA held 1.28 GHz
+(``doc/crossed_corners.rst`` 6). The common source and the pair biased at constant
+transconductance, from currents set by a resistor of the loads' poly, would hold the
+forward gain, the loop gain and the pole's place over temperature and process. That bias
+is not built, and rows tia_zero_placement, tia_peaking and tia_output_pole and the
+crossed bandwidth stand in ``signoff/pending``.
+
+14.10 Cf fault on the new loop
+------------------------------
+
+On the drawn TIA the zero node carries about 28 fF of wiring besides Mf, the feedback
+device's gate and the sources' drains, about 49 fF in all at ss_hot by gm(Mf) over the
+lag, of which Cf is 21 fF. A larger Cf pulls the lag toward the pole and lowers the
+margin (3.5 x 3.5 um gave 0.145 UI against 0.149 UI in the same pair of runs). Without
+Cf the lag moves out and the margin falls by about 0.03 UI, so the model's row does not
+refuse fault ``tia_zero``. That fault stays listed as not caught, and fault
+``la_miller``, LA neutralising capacitors wired to the opposite phase, is caught on
+the same row instead.
+
+
 15 Logic timing and sequencing
 ==============================
 

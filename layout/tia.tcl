@@ -11,11 +11,11 @@ set output  [file join $root build gds tia.gds]
 # capacitor beside the rows straddles the channel's right end. The anchors of
 # the two rows share a left edge, so the devices of in and feedback meet there.
 set rows {
-    above {xzero_source xcf xcommon_gate xpair_p xtail xload_p xbleed
-           xsource_diode xsource_sink xizero xib xamp_tail xmatch xmatch_source
-           xreplica_sink xreplica_feedback xreplica_zero xreplica_zero_source
-           xreplica_match_source xreplica_match xamp_p xamp_n xamp_diode
-           xamp_out}
+    above {xinput_source xzero_source xcf xcommon_gate xpair_p xload_p xbleed
+           xtail xsource_diode xsource_sink xizero xib xamp_tail xmatch
+           xmatch_source xreplica_sink xreplica_feedback xreplica_input_source
+           xreplica_zero xreplica_zero_source xreplica_match_source
+           xreplica_match xamp_p xamp_n xamp_diode xamp_out}
     below {xload_n xcascode xpair_n xzero xfeedback xcommon_source xsink
            xreplica_common_source xreplica_cascode xreplica_load_n1
            xreplica_load_n2 xreplica_load_n3 xreplica_load_n4 xreplica_pair_n
@@ -34,6 +34,8 @@ set track_gap    0.3
 set track_width  0.4
 set rail_width   1.0
 set rails        {vdd vss}
+set near_below   {outn}
+set near_above   {outp}
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -515,13 +517,14 @@ tech unlock *
 # Channel: metal 2 tracks, drops on metal 3 from above and metal 1 from below
 # ------------------------------------------------------------------------------
 
-# Nets whose spans lie apart share a track, the rails have their own
+# Nets whose spans lie apart share a track, the rails have their own. The
+# outputs get their own tracks beside their row, so their drops stay short.
 set track_ends {}
 set track_of   [dict create]
 foreach net [lsort -command {apply {{a b} {
         expr {[lindex [dict get $::span $a] 0] < [lindex [dict get $::span $b] 0] ? -1 : 1}
     }}} [dict keys $span]] {
-    if {$net in $rails} continue
+    if {$net in $rails || $net in $near_below || $net in $near_above} continue
     set low [lindex [dict get $span $net] 0]
     set index 0
     while {$index < [llength $track_ends] && [lindex $track_ends $index] > $low - 1.4} {
@@ -530,6 +533,19 @@ foreach net [lsort -command {apply {{a b} {
     set high [lindex [dict get $span $net] 1]
     if {$index == [llength $track_ends]} { lappend track_ends $high } else { lset track_ends $index $high }
     dict set track_of $net $index
+}
+
+set shared [llength $track_ends]
+dict for {net index} $track_of {
+    dict set track_of $net [expr {$index + [llength $near_below]}]
+}
+foreach net $near_below {
+    dict set track_of $net [lsearch $near_below $net]
+    lappend track_ends [lindex [dict get $span $net] 1]
+}
+foreach net $near_above {
+    dict set track_of $net [expr {$shared + [llength $near_below] + [lsearch $near_above $net]}]
+    lappend track_ends [lindex [dict get $span $net] 1]
 }
 
 # Track heights, vss at the bottom and vdd at the top

@@ -16,7 +16,7 @@
 xbias  iref ib_tia izero ib_dcoc ib_la1 ib_la2 ib_la3 ib_pi vdd vss       bias
 xpad   in   vdd  vss                                                    esd_pad
 xtia   in   tiap tian izero ib_tia vdd vss                              tia
-xla1   tiap tian la1p la1n la_en ib_la1 vdd vss                         la_stage wneg=2.5
+xla1   tiap tian la1p la1n la_en ib_la1 vdd vss                         la_stage wneg=2.5 wn=20 nfn=4 lload=1.7
 xla2   la1p la1n la2p la2n la_en ib_la2 vdd vss                         la_stage
 xla3   la2p la2n slp  sln  vdd   ib_la3 vdd vss                         la_stage wload=2.85 lload=0.94 mtail=16 wneg=2
 xcal   slp  sln  cal  calb vdd vss                                      calsw

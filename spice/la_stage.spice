@@ -4,7 +4,9 @@
 
 * The defaults size stage 2. Stage 1 takes wneg=2.5, so that its input
 * stays capacitive and its step stays damped from a source of up to
-* 3 kOhm. Stage 3 sets the slicer level with wload=2.85 lload=0.94
+* 3 kOhm, and a 20 um pair with 0.73 kOhm loads (wn=20 nfn=4 lload=1.7),
+* which holds its gain and cuts its input load from 23 to 6 fF at ss_hot
+* (la_ac). Stage 3 sets the slicer level with wload=2.85 lload=0.94
 * mtail=16 wneg=2.
 
 * The 0.6 kOhm loads of stages 1 and 2 keep the chain above 16 dB at

@@ -9,52 +9,59 @@
 * ------------------------------------------------------------------------------
 
 * Common gate to outp, common source to outn
-xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  m=4
-+               ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.16 mA and 2.6 mS at tt, wide for a low gate drive
+xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=4
++               ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 45 uA, 0.56 mS at ss_hot, a third of the feedback conductance
 xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=4
-+               ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 7.7 mS at 0.55 mA gives outn its gain, and its low gate drive leaves cascode_bias 0.1 V below vdd at ss_cold
-xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=12
-+               ad=0.435  as=0.435  pd=3.58  ps=3.58   $ narrow units keep the drain load on outn small, the cascode node stays below 0.8 V
++               ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 7.3 mS at 0.52 mA gives the loop its gain, a low gate drive keeps the input near 0.7 V
+xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=8
++               ad=0.435  as=0.435  pd=3.58  ps=3.58   $ eight units keep the drain load on outn small, 0.13 V of margin on vdsat at ss_cold
 
 * Loads
-xload_p  vdd  outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ 0.96 kOhm drops 0.55 V at 0.56 mA and centres the output common mode
+xload_p  vdd  outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ 0.96 kOhm drops 0.5 V at 0.52 mA and centres the output common mode
 xload_n  vdd  outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ matches xload_p
 
 * outp would carry only the common-gate current, so a fixed sink adds the rest
-xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.5  m=20
-+       ad=0.145  as=0.145  pd=1.58  ps=1.58   $ 20 x 20 uA brings outp to the outn current, small units for a light outp
+xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5  m=12
++       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.48 mA brings outp to the outn current, few units for a light outp
 
 * ------------------------------------------------------------------------------
 * Feedback and zero
 * ------------------------------------------------------------------------------
 
-* Output pair into the zero node
-xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
-+        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ 0.33 mS at 23 uA sets the feedback conductance and with it the input resistance
-xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=0.8  l=0.15  m=4
-+        ad=0.232  as=0.232  pd=2.18  ps=2.18   $ matches xpair_p
-xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m=4
-+        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 50 uA copy of izero, wide units leave 0.14 V of margin at ss_cold
+* Output pair into the zero node. Its conductance times the forward gain and
+* the mirror sets the feedback conductance, 2.9 times the common gate's at ss_hot.
+xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
++        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ 1.0 mS at 70 uA, wide fingers for a short outp wire
+xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
++        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ matches xpair_p
+xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m=12
++        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 150 uA copy of izero, 0.2 V of margin on vdsat at ss_cold
 
 * Sources into the zero node and its matching load
-xzero_source   feedback        source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  m=10
-+              ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.12 mA, so Mf keeps 95 uA at balance
-xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  m=10
-+              ad=0.29  as=0.29  pd=2.58  ps=2.58   $ matches xzero_source
+xzero_source   feedback        source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=12
++              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.29 mA, so Mf keeps 0.22 mA at balance
+xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=12
++              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xzero_source
 
 * Mf and the feedback transistor
 xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, 0.84 mS at 95 uA sets the zero with Cf, izero moves it
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, 1.2 mS at 0.22 mA sets the lag with Cf, izero moves it
 xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
 +          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ copy of Mf holds both pair drains at one level
-xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=12
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ 1.5 Mf, 0.13 mA and 1.2 mS into the input at tt
+xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=8
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ 1:1 copy of Mf, so its gate adds no more than Mf to the zero node
 
-* The zero gm(Mf)/Cf sits on the input pole. Its lag turns the feedback into
-* an inductor at the input that resonates the input capacitance. A larger MIM
-* adds peaking faster than bandwidth, because the loop's other lags add to its
-* own. Drawn, the zero node carries about 26 fF of wiring.
-xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=5  l=5   $ 53 fF, the zero lands within 10 % of the input pole at ss_hot
+* A copy of the zero node's source feeds the input, so the feedback device's
+* current returns there and the common gate carries only xsink less half the
+* tail, a difference of NMOS copies that holds over the corners.
+xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=12
++              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xzero_source
+
+* The lag gm(Mf)/C of the zero node lies above the closed-loop input pole and
+* puts a zero into the response that lifts it. Drawn, the node carries about
+* 28 fF of wiring beside Mf, the feedback gate and the sources' drains, so a
+* larger MIM pulls the lag toward the pole and the response peaks.
+xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=3  l=3   $ 21 fF, the lag at 3.4 times the pole at ss_hot with the drawn wiring
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -69,8 +76,8 @@ xsource_diode  source_gate  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  
 
 xib    ib  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=2
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ ib termination, 25 uA units
-xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4  m=4
-+      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 26 uA more through the common gate, long units keep its noise low
+xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=6
++      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.14 mA, less the 70 uA of the pair's feedback half, leaves 45 uA in the common gate
 
 * ------------------------------------------------------------------------------
 * Replica and balance amplifier
@@ -82,16 +89,16 @@ xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4  m=4
 * and its feedback is balanced, and the stage copies that balance.
 
 * Replica input stage
-xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  m=1
-+                       ad=1.16  as=1.16  pd=8.58  ps=8.58   $ quarter of xcommon_gate
+xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=1
++                       ad=0.58  as=0.58  pd=4.58  ps=4.58   $ quarter of xcommon_gate
 xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=1
 +                       ad=2.32  as=2.32  pd=16.58  ps=16.58   $ quarter of xcommon_source
-xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1     l=4     m=1
+xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.5   l=1     m=1
 +                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xsink
-xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=3
+xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=2
 +                       ad=0.435  as=0.435  pd=3.58  ps=3.58   $ quarter of xcascode
-xreplica_bleed          replica_outp     ib            vss              vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.5   m=5
-+                       ad=0.145  as=0.145  pd=1.58  ps=1.58   $ quarter of xbleed
+xreplica_bleed          replica_outp     ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5   m=3
++                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xbleed
 
 * Replica loads, four in series
 xreplica_load_p1  vdd         replica_p1    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
@@ -104,22 +111,24 @@ xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po_1p41 
 xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
 
 * Replica feedback
-xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
+xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=3
 +                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_p
-xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=1
+xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=3
 +                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_n
-xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=1
+xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=3
 +                      ad=1.16  as=1.16  pd=8.58  ps=8.58       $ quarter of xtail
-xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1     m=1
-+                      ad=0.725  as=0.725  pd=5.58  ps=5.58       $ quarter of xzero_source
-xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=1     m=1
-+                      ad=0.725  as=0.725  pd=5.58  ps=5.58       $ quarter of xmatch_source
+xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
++                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xzero_source
+xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
++                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xmatch_source
 xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=2
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xzero
 xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=2
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xmatch
-xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
+xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=2
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xfeedback
+xreplica_input_source  replica_in        source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
++                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xinput_source
 
 * Balance amplifier
 xamp_tail   amp_tail      ib            vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1
@@ -128,9 +137,9 @@ xamp_p      amp_mirror    replica_outn  amp_tail  vss  sky130_fd_pr__nfet_01v8_l
 +           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ weak inversion for gain, low Vt leaves the tail room at ss_hot
 xamp_n      cascode_bias  replica_outp  amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=2
 +           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ matches xamp_p
-xamp_diode  amp_mirror    amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=4
-+           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ wide and long, so cascode_bias can rise to 0.1 V below vdd at ss_cold
-xamp_out    cascode_bias  amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=4
+xamp_diode  amp_mirror    amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=2
++           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ wide for a low vdsat, xamp_out keeps 50 mV over it at ss_cold
+xamp_out    cascode_bias  amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=2
 +           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ matches xamp_diode
 
 xbias_hold  cascode_bias  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30   $ 1.9 pF holds the common gates still at signal frequencies and sets the loop's dominant pole

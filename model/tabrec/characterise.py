@@ -32,7 +32,7 @@ JITTER        = 3e-12        # rms random jitter of the specification
 TRIM_STEP     = 2e-3         # StrongARM trim step, design target
 SAMPLER_NOISE = 0.5e-3       # StrongARM input noise
 RAILED_US     = 11.0         # lit start, capacitor slew from the clamp (design review L8)
-SETTLE_US     = 36.0         # dark start within 5 mV, dcoc bench at tt (36.1 us)
+SETTLE_US     = 27.7         # dark start within 5 mV, dcoc bench at tt (27.7 us)
 
 LEVELS   = ["spice/front.spice", "benches/fixtures/network.spice", "benches/fixtures/aggressor.spice"]
 DECISION = ROOT / "benches/pi_decision.sp"

@@ -43,44 +43,49 @@ come from that netlist with every other block as a schematic. Figures marked sch
 from transistors with junction areas and estimated wire loads, and figures marked model
 come from the peak-distortion model, which takes its pulses, limiting curve and decision
 phases from transistor runs at the same corner, the drawn TIA included. The lane's, the
-model's, the logic's, the flow's and the TIA's figures come from one whole CI run on a
-clean clone (`signoff run` at the four corners tt, ss_hot, ss_cold and ff_cold), made on
-the retimed logic. The other blocks' figures come from
-`signoff sim` runs of the named bench at those corners, made while the lane was designed,
-and the same CI run repeated each of them with the same figures. The kickback over the
-crossed corners comes from `make crossed`.
+model's, the TIA's, the LA's and the offset loop's figures come from `signoff sim` design
+runs of the named bench at the four corners tt, ss_hot, ss_cold and ff_cold on the
+rebuilt TIA loop, and the logic's and the flow's from the last whole CI run on a clean
+clone. The other blocks' figures come from `signoff sim` runs made while the lane was
+designed, which that CI run repeated with the same figures. The kickback and the TIA's
+bandwidth over the crossed corners come from `signoff sim corners/crossed.toml`.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | 312 mV (ff_cold) to 396 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 3.1 % (tt) to 6.7 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
-| D0 sampling instant against the eye centre | -2.7 ps (tt) to +8.9 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
-| Interpolator code and trims found by training | codes 58, 52, 10 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12 | 0.149 UI (ss_hot) to 0.212 UI (ss_cold), with 0.029 to 0.036 UI of dither | at least 0.1 UI | model, `model` |
-| Timing margin without Cf, planted fault | 0.132 UI (ss_hot) to 0.206 UI (ss_cold) in design runs, not caught | under 0.1 UI | model, fault `tia_zero` |
-| Model eye height at an estimated 1e-12 | 177 mV (ff_cold) to 235 mV (ss_hot) | | model, `model` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 310 mV (ff_cold) to 402 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
+| Model against transistors, eye height | 3.8 % (tt) to 8.1 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | +3.0 ps (ss_cold) to +9.7 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
+| Interpolator code and trims found by training | codes 58, 52, 9 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
+| Timing margin at an estimated 1e-12 | 0.159 UI (ss_hot) to 0.218 UI (tt), 0.179 UI at ss_cold, with 0.031 to 0.043 UI of dither | at least 0.1 UI | model, `model` |
+| Timing margin without Cf, planted fault | 0.145 UI at ss_hot in a design run, not caught | under 0.1 UI | model, fault `tia_zero` |
+| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.12 UI at ss_hot in a design run with the former stage 1 sizes, caught | under 0.1 UI | model, fault `la_miller` |
+| Model eye height at an estimated 1e-12 | 154 mV (ff_cold) to 233 mV (ss_cold) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.24 to 4.18 degrees | at most 15 degrees | schematic, `pi` |
 | Sampler quadrature and duty-cycle error | 5.2 to 15.8 ps and 3.7 to 18.8 ps, missed | at most 4 ps each (plan) | schematic, `pi_decision` |
 | Slicer offset after trim, 25 samples at tt | 0.125 to 1.875 mV | at most 12 mV | schematic and RTL, `slicer` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
-| Differential transimpedance | 64.9 to 67.3 dBOhm | at least 63 dBOhm | extracted TIA, `tia_ac` |
-| Bandwidth through the input network | 1.49 (ss_hot) to 2.20 GHz | at least 1.2 GHz | extracted TIA, `tia_ac` |
-| TIA input, input pole and Cf zero | 223 to 295 Ohm, pole 1.29 to 2.57 GHz, zero 0.82 to 0.99 times the pole | zero within 30 % of the pole; input 400 to 800 Ohm and pole 0.45 to 0.9 GHz (plan), missed | extracted TIA, `tia_ac` |
-| Input-referred noise, 1 MHz to 2 GHz | 0.80 to 0.93 uA rms | at most 2 uA rms | extracted TIA, `tia_noise` |
-| LA chain gain and bandwidth | 21.9 dB and 2.88 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
-| Offset loop phase margin | 78.4 degrees worst | at least 60 degrees (plan) | extracted TIA, `dcoc` |
+| Differential transimpedance | 63.9 (ff_cold) to 66.9 dBOhm (ss_hot) | at least 63 dBOhm, 65 dBOhm design target missed at tt, ss_cold and ff_cold | extracted TIA, `tia_ac` |
+| Bandwidth through the input network | 1.65 (ss_hot) to 2.90 GHz | at least 1.2 GHz; 1.5 GHz at ss_hot (plan) | extracted TIA, `tia_ac` |
+| Bandwidth at the crossed corners | 1.10 GHz (ss_hot_lowrc) and 1.16 GHz (ff_hot_lv) to 3.16 GHz, missed | at least 1.2 GHz | extracted TIA, `tia_ac`, design runs outside CI |
+| TIA loop gain and input pole | loop gain 2.5 to 3.1, 2.7 at ss_hot; pole 0.91 GHz at ss_hot, missed, to 1.62 GHz | 2.5 and 0.95 GHz at ss_hot (plan) | extracted TIA, `tia_ac` |
+| Lag of the zero node over the input pole | 2.10 (ss_cold) to 4.50 (ff_cold), missed at tt, ss_hot and ff_cold | 1.6 to 3 (plan) | extracted TIA, `tia_ac` |
+| TIA outputs' pole, peaking and 2 % settling | 3.10 to 3.63 GHz; 0.39 to 0.50 dB and 2.55 dB at ss_cold; 465 to 708 ps | 4 GHz, 0.5 dB and 700 ps (plan), missed | extracted TIA, `tia_ac` |
+| Input-referred noise, 1 MHz to 2 GHz | 0.80 to 0.91 uA rms | at most 2 uA rms | extracted TIA, `tia_noise` |
+| LA chain gain and bandwidth | 21.5 dB, 16.5 dB at 105 C with low R, and 3.02 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
+| Offset loop correction range | -29.7 to +132.6 uA worst | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
+| Offset loop phase margin | 79.2 degrees worst | at least 60 degrees (plan) | extracted TIA, `dcoc` |
 | Demultiplexer capture margin | 267 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 62 to 74 mV a node at the locked corners and up to 90 mV at the crossed ones, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
-| Lane supply energy | 7.56 (ss_cold) to 9.82 pJ/bit (ff_cold), 8.89 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
+| Lane supply energy | 8.21 (ss_cold) to 10.44 pJ/bit (ff_cold), 9.54 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 31 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 | Logic setup slack, routed | +0.145 ns (slow), +1.455 ns (fast) | at least 0 | routed logic, `flow` |
 | Logic hold slack, routed | +0.146 ns (slow), +0.152 ns (fast) | at least 0 | routed logic, `flow` |
 | Routing DRC and antenna violations | 0 and 0 | 0 | routed logic, `flow` |
 | Logic cells, area and utilisation | 4,879 cells, 40,048 um2 of cells, 47.9 % of the core | | routed logic, `flow` |
-| Drawn TIA | 12,495 um2, 680 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
+| Drawn TIA | 13,175 um2, 738 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The

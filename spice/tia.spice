@@ -10,11 +10,11 @@
 
 * Common gate to outp, common source to outn
 xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=4
-+               ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 45 uA, 0.56 mS at ss_hot, a third of the feedback conductance
++               ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 45 uA at tt, 0.56 mS at ss_hot, a third of the feedback conductance
 xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=4
 +               ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 7.3 mS at 0.52 mA gives the loop its gain, a low gate drive keeps the input near 0.7 V
 xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=8
-+               ad=0.435  as=0.435  pd=3.58  ps=3.58   $ eight units keep the drain load on outn small, 0.13 V of margin on vdsat at ss_cold
++               ad=0.435  as=0.435  pd=3.58  ps=3.58   $ eight units keep the drain load on outn small
 
 * Loads
 xload_p  vdd  outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ 0.96 kOhm drops 0.5 V at 0.52 mA and centres the output common mode
@@ -29,7 +29,7 @@ xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5  m=12
 * ------------------------------------------------------------------------------
 
 * Output pair into the zero node. Its conductance times the forward gain and
-* the mirror sets the feedback conductance, 2.9 times the common gate's at ss_hot.
+* the mirror sets the feedback conductance, 2.7 times the common gate's at ss_hot.
 xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
 +        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ 1.0 mS at 70 uA, wide fingers for a short outp wire
 xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
@@ -61,7 +61,7 @@ xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w
 * puts a zero into the response that lifts it. Drawn, the node carries about
 * 28 fF of wiring beside Mf, the feedback gate and the sources' drains, so a
 * larger MIM pulls the lag toward the pole and the response peaks.
-xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=3  l=3   $ 21 fF, the lag at 3.4 times the pole at ss_hot with the drawn wiring
+xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=3  l=3   $ 21 fF, the lag at 3.2 times the pole at ss_hot with the drawn wiring
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -77,7 +77,7 @@ xsource_diode  source_gate  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  
 xib    ib  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=2
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ ib termination, 25 uA units
 xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=6
-+      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.14 mA, less the 70 uA of the pair's feedback half, leaves 45 uA in the common gate
++      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.14 mA, so the common gate keeps about 45 uA at tt
 
 * ------------------------------------------------------------------------------
 * Replica and balance amplifier
@@ -138,7 +138,7 @@ xamp_p      amp_mirror    replica_outn  amp_tail  vss  sky130_fd_pr__nfet_01v8_l
 xamp_n      cascode_bias  replica_outp  amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=16     l=2
 +           ad=4.64  as=4.64  pd=32.58  ps=32.58     $ matches xamp_p
 xamp_diode  amp_mirror    amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=2
-+           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ wide for a low vdsat, xamp_out keeps 50 mV over it at ss_cold
++           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ wide for a low vdsat, xamp_out keeps 40 mV over it at ss_cold
 xamp_out    cascode_bias  amp_mirror    vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=2
 +           ad=9.28  as=9.28  pd=64.58  ps=64.58     $ matches xamp_diode
 

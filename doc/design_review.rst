@@ -444,11 +444,12 @@ T8 belong to the samplers and the sampling clocks, which are not rebuilt yet.
        common gate carries about 45 uA and the loop gain is 2.5 to 3.1 (2.7 at ss_hot).
        Stage 1 of the LA has a lighter input, so the outputs' pole rose from 2.5 to
        3.1 GHz at ss_hot. The drawn TIA gives 1.65 GHz, 0.39 dB of peaking and 658 ps of
-       settling at ss_hot. At ss_cold it peaks by 2.6 dB, and the outputs' pole misses
-       4 GHz at every corner (failure notes 14.8 and 14.9). Without Cf the margin falls by
-       about 0.03 UI, not under the row, so fault ``tia_zero`` stays in
-       ``signoff/pending`` and fault ``la_miller`` is planted on the same row
-       (note 14.10).
+       settling at ss_hot. At ss_cold it peaks by 2.6 dB, the outputs' pole misses 4 GHz
+       at every corner, and at ss_hot_lowrc and ff_hot_lv the bandwidth falls to 1.10
+       and 1.16 GHz, under the specification's 1.2 GHz (failure notes 14.8 and 14.9).
+       Without Cf the margin at ss_hot falls from 0.159 to 0.145 UI, not under the row,
+       so fault ``tia_zero`` stays in ``signoff/pending`` and fault ``la_miller`` is
+       planted on the same row (note 14.10).
      - ``tia_ac`` rows tia_loop_gain, tia_bandwidth_target, tia_input_pole,
        tia_output_pole, tia_peaking and tia_settling, row timing_margin, and faults
        ``tia_zero`` and ``la_miller``.
@@ -461,8 +462,8 @@ T8 belong to the samplers and the sampling clocks, which are not rebuilt yet.
        outputs' pole, the group-delay spread and the step's overshoot and settling.
        ``tests/test_tia_ac.py`` runs the bench's own measurement on an ideal loop with an
        output pole, wiring on the zero node and a lag behind the feedback gate. The old
-       split read 2.03 mS and 472 fF there against 1.0 mS and 400 fF, the bench reads
-       both within 0.1 %.
+       split read 2.03 mS and 472 fF there against 1.0 mS and 400 fF, and the bench
+       reads both within 0.1 %.
      - Row tia_zero_placement, now aimed at 1.6 to 3 and missed at tt, ss_hot and
        ff_cold, and ``tests/test_tia_ac.py``.
    * - T11

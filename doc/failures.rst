@@ -701,8 +701,8 @@ The pole of a strong loop moves with the pair's and the common source's conducta
 which rise by about a third from ss_hot to ss_cold, while the lag moves with Mf alone.
 The loop gain is 2.7 at ss_hot and 3.1 at ss_cold, the pole 0.91 and 1.62 GHz, and the
 lag 3.2 and 2.1 times the pole. At ss_cold the TIA peaks by 2.6 dB and overshoots 26 %,
-with 2.9 GHz of bandwidth, and the model's margin there is lower than with the first
-drawn TIA (figures in the README). At ff_cold, with low R and a small MIM, the lag lies
+with 2.9 GHz of bandwidth, and the model's margin there is 0.179 UI against 0.212 UI
+with the first drawn TIA. At ff_cold, with low R and a small MIM, the lag lies
 4.5 times the pole, so no Cf places it within 1.6 to 3 times the pole at all four
 corners. The feedback conductance also scales with the poly loads, so at 105 C with low R and C
 the pole falls to 0.74 GHz and the bandwidth to 1.10 GHz (ss_hot_lowrc) and 1.16 GHz
@@ -720,8 +720,8 @@ On the drawn TIA the zero node carries about 28 fF of wiring besides Mf, the fee
 device's gate and the sources' drains, about 49 fF in all at ss_hot by gm(Mf) over the
 lag, of which Cf is 21 fF. A larger Cf pulls the lag toward the pole and lowers the
 margin (3.5 x 3.5 um gave 0.145 UI against 0.149 UI in the same pair of runs). Without
-Cf the lag moves out and the margin falls by about 0.03 UI, so the model's row does not
-refuse fault ``tia_zero``. That fault stays listed as not caught, and fault
+Cf the lag moves out and the margin at ss_hot falls from 0.159 to 0.145 UI, so the
+model's row does not refuse fault ``tia_zero``. That fault stays listed as not caught, and fault
 ``la_miller``, LA neutralising capacitors wired to the opposite phase, is caught on
 the same row instead.
 

@@ -399,6 +399,12 @@ is unrelated to the LA loads and stays pending. At the other three corners the c
 31 or 32 codes, about one UI, from the one chosen before, so the two data samplers trade
 places.
 
+Stage 1 later took a 20 um pair with 0.73 kOhm loads, which cuts its input load on the
+TIA's outputs (``doc/failures.rst`` 14.8). With it the chain gives 21.5 to 27.4 dB at the
+locked corners and 16.3 dB at ss_hot_lowrc, its lowest crossing, in design runs of
+``la_ac`` with ``signoff sim``. That is 0.3 dB over the row, about the margin that was
+judged too small for the 1.3 um loads above, and it stands in ``signoff/pending``.
+
 5 Unit check on small figures
 =============================
 

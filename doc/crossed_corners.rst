@@ -403,7 +403,8 @@ Stage 1 later took a 20 um pair with 0.73 kOhm loads, which cuts its input load 
 TIA's outputs (``doc/failures.rst`` 14.8). With it the chain gives 21.5 to 27.4 dB at the
 locked corners and 16.3 dB at ss_hot_lowrc, its lowest crossing, in design runs of
 ``la_ac`` with ``signoff sim``. That is 0.3 dB over the row, about the margin that was
-judged too small for the 1.3 um loads above, and it stands in ``signoff/pending``.
+judged too small for the 1.3 um loads above. No mismatch or extracted LA run has been
+made at that crossing.
 
 5 Unit check on small figures
 =============================

@@ -448,8 +448,9 @@ T8 belong to the samplers and the sampling clocks, which are not rebuilt yet.
        at every corner, and at ss_hot_lowrc and ff_hot_lv the bandwidth falls to 1.10
        and 1.16 GHz, under the specification's 1.2 GHz (failure notes 14.8 and 14.9).
        Without Cf the margin at ss_hot falls from 0.159 to 0.145 UI, not under the row,
-       so fault ``tia_zero`` stays in ``signoff/pending`` and fault ``la_miller`` is
-       planted on the same row (note 14.10).
+       so fault ``tia_zero`` stays in ``signoff/pending``. Fault ``la_miller`` is
+       planted on the same row instead, and the clean-clone CI run caught it at every
+       corner (-1.12 to 0.099 UI, note 14.10).
      - ``tia_ac`` rows tia_loop_gain, tia_bandwidth_target, tia_input_pole,
        tia_output_pole, tia_peaking and tia_settling, row timing_margin, and faults
        ``tia_zero`` and ``la_miller``.

@@ -45,9 +45,10 @@ come from the peak-distortion model, which takes its pulses, limiting curve and 
 phases from transistor runs at the same corner, the drawn TIA included. The lane's, the
 model's, the TIA's, the LA's and the offset loop's figures come from `signoff sim` design
 runs of the named bench at the four corners tt, ss_hot, ss_cold and ff_cold on the
-rebuilt TIA loop, and the logic's and the flow's from the last whole CI run on a clean
-clone. The other blocks' figures come from `signoff sim` runs made while the lane was
-designed, which that CI run repeated with the same figures. The kickback and the TIA's
+rebuilt TIA loop, and one whole CI run on a clean clone of the same design (`signoff run`
+at those corners) gave the same lane and model figures. The logic's and the flow's
+figures come from that CI run. The other blocks' figures come from `signoff sim` runs
+made while the lane was designed, which the CI run repeated. The kickback and the TIA's
 bandwidth over the crossed corners come from `signoff sim corners/crossed.toml`.
 
 | Figure | Value | Limit | Source and run |
@@ -58,8 +59,8 @@ bandwidth over the crossed corners come from `signoff sim corners/crossed.toml`.
 | D0 sampling instant against the eye centre | +3.0 ps (ss_cold) to +9.7 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
 | Interpolator code and trims found by training | codes 58, 52, 9 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
 | Timing margin at an estimated 1e-12 | 0.159 UI (ss_hot) to 0.218 UI (tt), 0.179 UI at ss_cold, with 0.031 to 0.043 UI of dither | at least 0.1 UI | model, `model` |
-| Timing margin without Cf, planted fault | 0.145 UI at ss_hot in a design run, not caught | under 0.1 UI | model, fault `tia_zero` |
-| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.12 UI at ss_hot in a design run with the former stage 1 sizes, caught | under 0.1 UI | model, fault `la_miller` |
+| Timing margin without Cf, planted fault | 0.145 UI (ss_hot) to 0.207 UI (tt), not caught | under 0.1 UI | model, fault `tia_zero` in the CI run |
+| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.12 UI (ss_hot) to 0.099 UI (ff_cold), caught at every corner | under 0.1 UI | model, fault `la_miller` in the CI run |
 | Model eye height at an estimated 1e-12 | 154 mV (ff_cold) to 233 mV (ss_cold) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.24 to 4.18 degrees | at most 15 degrees | schematic, `pi` |
@@ -85,7 +86,7 @@ bandwidth over the crossed corners come from `signoff sim corners/crossed.toml`.
 | Logic hold slack, routed | +0.146 ns (slow), +0.152 ns (fast) | at least 0 | routed logic, `flow` |
 | Routing DRC and antenna violations | 0 and 0 | 0 | routed logic, `flow` |
 | Logic cells, area and utilisation | 4,879 cells, 40,048 um2 of cells, 47.9 % of the core | | routed logic, `flow` |
-| Drawn TIA | 13,175 um2, 738 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
+| Drawn TIA | 13,636 um2, 738 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The
@@ -141,19 +142,21 @@ bandwidth. `make tia-plot` redraws `doc/plots/tia_layout.png` with the klayout m
 CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
 runs the tests, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
-A whole CI run on a clean clone with an empty HOME took 74 minutes on 8 cores and ended
-SIGNOFF OPEN for `signoff/tabrec.toml` and SIGNOFF PASS for `signoff/tia.toml`. In
-`signoff/tabrec.toml` 51 of 54 spec items passed, and the three that failed (clock_skew,
-clock_duty, sampler_kickback) stand in `signoff/pending`. Five of the six planted faults
-were caught (cdr_sign with 17 failed cases, prbs_count and cal_timeout with one each,
-pi_segment and tia_zero_placement), and tia_zero stands in `signoff/pending`. Its
-processes used 297 minutes of user time and 3 of system time, about 18,050 CPU seconds
-against the plan's 11,000. The flow bench ran on one core for 41 minutes and set the
-wall time. Each lane run took 964 to 1,325 CPU seconds and each model run 484 to 567 by
-their printed `cpu_s`, against 494 to 763 and 173 to 195 in the run before the logic was
-retimed. A 2-core machine was not tried. Spread over two cores the same CPU seconds would
-take about 150 minutes, past the CI limit of 120 minutes, an estimate from this run and
-not a run.
+A whole CI run on a clean clone with an empty HOME, made on the rebuilt TIA loop, took 89
+minutes on 8 cores and ended SIGNOFF OPEN for `signoff/tabrec.toml` and SIGNOFF PASS for
+`signoff/tia.toml`. In `signoff/tabrec.toml` 62 of 71 spec items passed, and the nine
+that failed (clock_skew, clock_duty, sampler_kickback and six of the TIA's own rows on
+its loop) stand in `signoff/pending`. Five of the seven planted faults were caught
+(cdr_sign with 17 failed cases, prbs_count and cal_timeout with one each, pi_segment,
+and la_miller at every corner). tia_zero was not caught, and tia_zero_placement cannot
+catch anything while its row fails on the design itself, and both stand in
+`signoff/pending`. Its processes used 410 minutes of user time and 4 of system time,
+about 24,800 CPU seconds against the plan's 11,000. The flow bench ran on one core for
+about 45 minutes and 2,591 CPU seconds, and set the wall time with the planted faults
+after it. Each lane run took 1,074 to 1,528 CPU seconds and each model run 528 to 613 by
+their printed `cpu_s`. A 2-core machine was not tried. Spread over two cores the same CPU
+seconds would take about 210 minutes, past the CI limit of 120 minutes, an estimate from
+this run and not a run.
 
 ## 4 Documents
 

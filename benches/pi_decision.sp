@@ -477,6 +477,22 @@ while code lt 64
   end
   let code = code + 1
 end
+let code = 0
+while code lt 64
+  let e90  = error_e90[code]
+  let d180 = error_d180[code]
+  let e270 = error_e270[code]
+  if code lt 10
+    echo "error_e90_ps_0$&code = $&e90"
+    echo "error_d180_ps_0$&code = $&d180"
+    echo "error_e270_ps_0$&code = $&e270"
+  else
+    echo "error_e90_ps_$&code = $&e90"
+    echo "error_d180_ps_$&code = $&d180"
+    echo "error_e270_ps_$&code = $&e270"
+  end
+  let code = code + 1
+end
 echo "unbracketed = $&unbracketed"
 echo "skew_e90_ps = $&skew_e90_ps"
 echo "skew_d180_ps = $&skew_d180_ps"

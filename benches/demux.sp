@@ -121,6 +121,9 @@ xd0     sd0   ck0   ck180 frame    frame180 d0 d2 d4 d6 vdd vss         demux14
 xe90    se90  ck90  ck270 frame    frame270 e0 e2 e4 e6 vdd vss         demux14
 xd180   sd180 ck180 ck0   frame180 last180  d1 d3 d5 d7 vdd vss         demux14
 xe270   se270 ck270 ck90  frame270 last270  e1 e3 e5 e7 vdd vss         demux14
+xidle90  vss   ck90  idle90  vdd vss  dff  m=4
+xidle180 vss   ck180 idle180 vdd vss  dff  m=4
+xidle270 vss   ck270 idle270 vdd vss  dff  m=4
 
 * Start the divider one ck0 cycle before clk250 rises. The control section
 * reads the phase back from clk250 and does not assume it.

@@ -86,14 +86,15 @@ xe90     slp sln ck90  se90  se90b  vss vss vss vss vss vss  vdd vss  strongarm
 xd180    slp sln ck180 sd180 sd180b vss vss vss vss vss vss  vdd vss  strongarm
 xe270    slp sln ck270 se270 se270b vss vss vss vss vss vss  vdd vss  strongarm
 
-* Flip-flop clock pins as in lane.spice and demux14.spice: ck0 clocks the D0
-* shift register and load (5), the D180 retime, frame and word stages (6) and
-* the divider (4); every other phase clocks 5 + 6. Each group is one instance
-* with its data held, which leaves its clock-pin load unchanged.
+* Flip-flop clock pins as in lane.spice and demux14.spice: every phase clocks
+* one shift register and load (5) and another stream's retime, frame and word
+* stages (6), and ck0 the divider (4), against four idle flip-flops on each
+* other phase. Each group is one instance with its data held, which leaves its
+* clock-pin load unchanged.
 xff0     vss      ck0    ff0    vdd    vss    dff  m=15
-xff90    vss      ck90   ff90   vdd    vss    dff  m=11
-xff180   vss      ck180  ff180  vdd    vss    dff  m=11
-xff270   vss      ck270  ff270  vdd    vss    dff  m=11
+xff90    vss      ck90   ff90   vdd    vss    dff  m=15
+xff180   vss      ck180  ff180  vdd    vss    dff  m=15
+xff270   vss      ck270  ff270  vdd    vss    dff  m=15
 
 cw_ck0   ck0      vss    15f                                 $ estimated wire load, clock route
 cw_ck90  ck90     vss    15f                                 $ estimated wire load, clock route

@@ -38,6 +38,12 @@ xde90   se90  ck90  ck270 frame    frame270 e0 e2 e4 e6 vdd vss         demux14
 xdd180  sd180 ck180 ck0   frame180 last180  d1 d3 d5 d7 vdd vss         demux14
 xde270  se270 ck270 ck90  frame270 last270  e1 e3 e5 e7 vdd vss         demux14
 
+* The divider's four clock pins hang on ck0 only, so the other three phases
+* carry four idle flip-flops each. Equal loads keep the phases equally late.
+xidle90  vss   ck90  idle90  vdd vss  dff  m=4                          $ as xdiv on ck0
+xidle180 vss   ck180 idle180 vdd vss  dff  m=4                          $ as xdiv on ck0
+xidle270 vss   ck270 idle270 vdd vss  dff  m=4                          $ as xdiv on ck0
+
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------

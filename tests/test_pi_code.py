@@ -110,4 +110,9 @@ def test_decks_hold_the_generated_lines(deck, codes, start, hold, delays):
                   for pair in zip(codes, codes[1:])]
     text = (ROOT / "benches" / deck).read_text().splitlines()
     for entry in line_sources(codes, start, hold, 50e-12, delays):
+        if deck == "pi_decision.sp" and entry.startswith("xr"):
+            # the decision deck steps each line to its held codes through a series source
+            line = entry.split()[2]
+            entry = entry.replace(f"{line}_drive", f"{line}_held")
+            assert f"vh{line:<6} {line}_held {line}_drive dc 0" in text
         assert entry in text

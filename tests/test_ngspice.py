@@ -170,3 +170,33 @@ def test_missing_launcher_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "LAUNCH", ["nolauncher_here", "ngspice", "-b"])
     with pytest.raises(SimulationError, match="nolauncher_here"):
         run(tmp_path, STEEP_DECK)
+
+
+# ------------------------------------------------------------------------------
+# CPU time of a run
+# ------------------------------------------------------------------------------
+
+BUSY_DECK = """busy rc
+v1 a 0 sin(0 1 1g)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1p {stop} 0 1p
+.endc
+.end
+"""
+
+
+def test_run_reports_its_own_cpu_time(tmp_path):
+    # a run 100 times longer costs far more, and the CPU of a run beside it is not counted
+    short, long = {}, {}
+    run(tmp_path / "short", BUSY_DECK.format(stop="2n"), usage=short)
+    run(tmp_path / "long", BUSY_DECK.format(stop="200n"), usage=long)
+    assert 0 < short["cpu_s"] < 0.3 < long["cpu_s"]
+    assert long["cpu_s"] > 10 * short["cpu_s"]
+
+
+def test_run_past_its_time_limit_stops(tmp_path):
+    import subprocess
+    with pytest.raises(subprocess.TimeoutExpired):
+        run(tmp_path, BUSY_DECK.format(stop="20u"), timeout=1)

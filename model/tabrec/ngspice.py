@@ -6,6 +6,7 @@ import os
 import pathlib
 import shutil
 import subprocess
+import threading
 
 import numpy as np
 
@@ -84,30 +85,43 @@ def with_options(deck, options):
 
 
 def attempt(folder, deck, name, timeout):
-    """One ngspice run: its log and failure lines."""
+    """One ngspice run: its log, failure lines and CPU seconds."""
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(LAUNCH + [f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment, timeout=timeout)
+        process = subprocess.Popen(LAUNCH + [f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+
+        # Reap it here, not through Popen, to keep its own CPU time apart from
+        # the decks that run beside it
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if timer.finished.is_set() and process.returncode < 0:
+            raise subprocess.TimeoutExpired(LAUNCH + [f"{name}.sp"], timeout)
     text = (folder / f"{name}.log").read_text(errors="replace")
     failed = failures(text)
-    if result.returncode != 0:
-        failed.append((-1, f"ngspice exited with {result.returncode}"))
-    return text, failed
+    if process.returncode != 0:
+        failed.append((-1, f"ngspice exited with {process.returncode}"))
+    return text, failed, usage.ru_utime + usage.ru_stime
 
 
-def run(folder, deck, name="run", timeout=1800):
+def run(folder, deck, name="run", timeout=1800, usage=None):
     """Run one deck in its own folder; any ngspice error fails the run. A run
     that failed only in its operating point is rerun with the next of RETRIES,
-    with a note on stdout, and its deck and log are kept as NAME.attemptN."""
+    with a note on stdout, and its deck and log are kept as NAME.attemptN.
+    A dict given as usage gets the CPU seconds of every attempt as cpu_s."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     if shutil.which(LAUNCH[0]) is None:
         raise SimulationError(f"{LAUNCH[0]} is not on PATH")
 
-    text, failed = attempt(folder, deck, name, timeout)
+    text, failed, cpu = attempt(folder, deck, name, timeout)
     history = []
     for number, (label, options) in enumerate(RETRIES, start=1):
         if not in_operating_point(text, failed):
@@ -117,7 +131,10 @@ def run(folder, deck, name="run", timeout=1800):
         history.append(f"attempt {number}: {failed[0][1]}")
         print(f"note: {folder / name}.sp failed in its operating point ({failed[0][1].strip()}), "
               f"rerun with {label} (.option {options})", flush=True)
-        text, failed = attempt(folder, with_options(deck, options), name, timeout)
+        text, failed, more = attempt(folder, with_options(deck, options), name, timeout)
+        cpu += more
+    if usage is not None:
+        usage["cpu_s"] = cpu
     if failed:
         lines = history + [line for _, line in failed[:3]]
         raise SimulationError(f"{folder / name}.sp failed: " + "; ".join(lines))

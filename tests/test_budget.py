@@ -25,7 +25,7 @@ def corner(**changes):
     curve_in = np.linspace(-2, 2, 401)
     values = dict(step=STEP, victim=triangle(0.4), aggressors=(triangle(0.04), np.zeros(600)),
                   curve_in=curve_in, curve_out=curve_in, noise=0.01, jitter=3e-12,
-                  skew=(0.0, 0.0, 0.0, 0.0), trim_shift=2e-12)
+                  skew=np.zeros((64, 4)), trim_shift=2e-12)
     values.update(changes)
     return dataclasses.replace(synthetic(), **values)
 
@@ -39,6 +39,38 @@ def corner(**changes):
                                          ((0, 2, 10, 2), 8), ((0, -3, 0, -3), 3)])
 def test_skew_error(skew, error):
     assert budget.skew_error(tuple(1e-12 * value for value in skew)) == pytest.approx(1e-12 * error)
+
+
+def code_table(rows):
+    """Skews of every code at (0, 1, 0, 1) ps but the codes given."""
+    skews = np.tile([0.0, 1e-12, 0.0, 1e-12], (64, 1))
+    for code, row in rows.items():
+        skews[code] = 1e-12 * np.array(row)
+    return skews
+
+
+@pytest.mark.parametrize("rows, error, code", [
+    ({5: (0, 4, 0, 4), 50: (0, 0, 6, 0)}, 6, 50),
+    ({5: (0, 0, 6, 0), 50: (0, 4, 0, 4)}, 6, 5),
+    ({12: (0, -7, 0, -7), 13: (0, 2, 10, 2)}, 8, 13),
+    ({12: (0, 2, 10, 2), 13: (0, -7, 0, -7)}, 8, 12),
+    ({}, 1, 0)])
+def test_worst_skew_takes_the_worst_code(rows, error, code):
+    assert budget.worst_skew(code_table(rows)) == (pytest.approx(1e-12 * error), code)
+
+
+def test_worst_code_sets_the_skew_term():
+    # the mean of codes 5 and 50 would give 0.5 ps a side, the worst code 6 ps
+    skews = code_table({5: (0, 0, 6, 0), 50: (0, 0, -6, 0)})
+    terms = budget.timing(corner(skew=skews), UI, 10e-12)
+    assert terms["skew_ui"] == pytest.approx(6e-12 / UI)
+
+
+@pytest.mark.parametrize("skews", [np.zeros((64, 3)), np.zeros((0, 4)), np.zeros(4),
+                                   code_table({9: (0, float("nan"), 0, 0)})])
+def test_worst_skew_of_a_garbled_table_fails(skews):
+    with pytest.raises(ValueError):
+        budget.worst_skew(skews)
 
 
 # ------------------------------------------------------------------------------
@@ -95,7 +127,7 @@ def test_dither_of_missing_or_garbled_errors_fails(errors):
 
 def test_timing_terms():
     # triangle 0.4 with a 0.04 triangle aggressor: half width 0.5 - 0.05 - Q sigma / h
-    parameters = corner(skew=(0.0, 4e-12, 0.0, 4e-12))
+    parameters = corner(skew=np.tile([0.0, 4e-12, 0.0, 4e-12], (64, 1)))
     terms = budget.timing(parameters, UI, 10e-12)
     half = 0.5 - 0.05 - Q_1E12 * 0.01 / 0.4
     assert terms["half_width_ui"] == pytest.approx(half, abs=0.002)

@@ -13,6 +13,10 @@ UI = ch.UI
 
 def decision_log(**changes):
     values = {f"decision_ps_{code:02d}": f"{(180 + 15.625 * code) % 1000:.3f}" for code in range(64)}
+    for code in range(64):
+        values[f"error_e90_ps_{code:02d}"] = "1.5"
+        values[f"error_d180_ps_{code:02d}"] = "-2.0"
+        values[f"error_e270_ps_{code:02d}"] = "0.5"
     values.update(skew_e90_ps="1.5", skew_d180_ps="-2.0", skew_e270_ps="0.5", trim_shift_ps="3.25",
                   inl_deg="4.1")
     values.update(changes)
@@ -29,7 +33,24 @@ def test_decision_figures_read():
     found = ch.decision_figures(decision_log())
     assert found["decision_ps_00"] == 180.0
     assert found["decision_ps_63"] == pytest.approx((180 + 15.625 * 63) % 1000, abs=1e-3)
-    assert found["skew_d180_ps"] == -2.0 and found["inl_deg"] == 4.1
+    assert found["error_d180_ps_17"] == -2.0 and found["inl_deg"] == 4.1
+
+
+def test_every_code_keeps_its_own_errors():
+    # one code's errors apart from the rest, each sampler's in its own column
+    found = ch.decision_figures(decision_log(error_e90_ps_40="6.0", error_d180_ps_41="-7.5",
+                                             error_e270_ps_00="9.25"))
+    skews = ch.code_skews(found)
+    assert skews.shape == (64, 4) and not skews[:, 0].any()
+    assert skews[40] == pytest.approx([0.0, 6e-12, -2e-12, 0.5e-12])
+    assert skews[41] == pytest.approx([0.0, 1.5e-12, -7.5e-12, 0.5e-12])
+    assert skews[0] == pytest.approx([0.0, 1.5e-12, -2e-12, 9.25e-12])
+    assert skews[63] == pytest.approx([0.0, 1.5e-12, -2e-12, 0.5e-12])
+
+
+def test_mean_skews_are_not_needed():
+    found = ch.decision_figures(decision_log(skew_e90_ps=None, skew_d180_ps=None, skew_e270_ps=None))
+    assert found["error_e90_ps_00"] == 1.5
 
 
 def test_measure_lines_with_more_words_read():
@@ -38,17 +59,20 @@ def test_measure_lines_with_more_words_read():
 
 
 @pytest.mark.parametrize("changes", [{"decision_ps_17": None}, {"inl_deg": None}, {"decision_ps_05": "abc"},
-                                     {"skew_e90_ps": "nan"}, {"decision_ps_00": "1000.5"},
-                                     {"decision_ps_01": "-3"}, {"trim_shift_ps": ""}])
+                                     {"decision_ps_00": "1000.5"}, {"decision_ps_01": "-3"},
+                                     {"trim_shift_ps": ""}, {"error_e90_ps_00": None},
+                                     {"error_d180_ps_63": None}, {"error_e270_ps_31": "x1"},
+                                     {"error_e90_ps_12": "nan"}, {"error_d180_ps_07": "600"},
+                                     {"error_e270_ps_40": ""}])
 def test_missing_or_garbled_decision_line_fails(changes):
     with pytest.raises(ValueError):
         ch.decision_figures(decision_log(**changes))
 
 
 def test_repeated_decision_line_must_agree():
-    log = decision_log() + "decision_ps_03 = 240.0\n"
-    with pytest.raises(ValueError):
-        ch.decision_figures(log)
+    for line in ("decision_ps_03 = 240.0", "error_e270_ps_03 = 0.75"):
+        with pytest.raises(ValueError):
+            ch.decision_figures(decision_log() + line + "\n")
     assert ch.decision_figures(decision_log() + "inl_deg = 4.1\n")["inl_deg"] == 4.1
 
 

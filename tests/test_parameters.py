@@ -20,7 +20,7 @@ def test_round_trip(tmp_path):
     assert again.victim == pytest.approx(parameters.victim, rel=1e-6, abs=1e-12)
     assert again.aggressors[1] == pytest.approx(parameters.aggressors[1], rel=1e-6, abs=1e-12)
     assert again.decision == pytest.approx(parameters.decision, rel=1e-6)
-    assert again.skew == parameters.skew and again.provenance == parameters.provenance
+    assert np.array_equal(again.skew, parameters.skew) and again.provenance == parameters.provenance
 
 
 def fields():
@@ -29,7 +29,10 @@ def fields():
 
 @pytest.mark.parametrize("name, value", [("noise", "abc"), ("noise", None), ("victim", "abc"),
                                          ("decision", [1e-10] * 63), ("decision", [1.5e-9] * 64),
-                                         ("skew", [0.0, 0.0, 0.0]), ("curve_in", [0.0] * 401),
+                                         ("skew", [0.0, 0.0, 0.0]), ("skew", [0.0, 0.0, 0.0, 0.0]),
+                                         ("skew", [[0.0, 1e-12, 0.0, 0.0]] * 63),
+                                         ("skew", [[1e-12, 0.0, 0.0, 0.0]] * 64),
+                                         ("skew", [[0.0, 0.0, 0.0]] * 64), ("curve_in", [0.0] * 401),
                                          ("corner", 3), ("provenance", ""), ("step", 7e-12),
                                          ("aggressors", [[0.0] * 10, [0.0] * 10]),
                                          ("trim_step", True)])

@@ -79,6 +79,49 @@ def test_aggressors_in_either_order_and_sign(first, second):
     assert pda.half_width(parameters, UI, 0.0, aggressors=False) == pytest.approx(0.5 * UI, abs=1e-12)
 
 
+def spikes(*points, size=600):
+    """An aggressor pulse of single table points, (delay, height) each."""
+    pulse = np.zeros(size)
+    for delay, height in points:
+        pulse[int(round(delay / STEP))] = height
+    return pulse
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03), (-0.05, 0.03), (0.03, -0.05)])
+def test_crosstalk_at_the_worst_phase(first, second):
+    # peaks at 35 and 265 ps into the UI, each with a smaller cursor a UI later
+    pulse = spikes((35e-12, first), (535e-12, 0.01), (265e-12 + UI, second), (265e-12 + 2 * UI, -0.01))
+    level, delay = pda.crosstalk(pulse, STEP, UI)
+    assert level == pytest.approx(0.5 * (max(abs(first), abs(second)) + 0.01))
+    assert delay == pytest.approx(35e-12 if abs(first) > abs(second) else 265e-12)
+
+
+def test_crosstalk_grid_finds_a_narrow_peak():
+    # one table point at 35 ps, which a 10 ps grid from 0 would step over
+    pulse = spikes((35e-12, 0.04))
+    assert pda.crosstalk(pulse, STEP, UI) == pytest.approx((0.02, 35e-12))
+    assert pda.crosstalk(pulse, STEP, UI, resolution=1e-12) == pytest.approx((0.02, 35e-12))
+    with pytest.raises(ValueError):
+        pda.crosstalk(pulse, STEP, UI, resolution=10e-12)
+
+
+def test_aggressor_phase_costs_width_away_from_its_aligned_cursor():
+    # a bit-aligned aggressor's spike at 35 ps never meets a lock at one UI,
+    # at its worst phase it takes 0.02 off every delay: 0.05 UI of a side
+    for aggressors in ((spikes((35e-12, 0.04)), np.zeros(600)), (np.zeros(600), spikes((35e-12, -0.04)))):
+        parameters = corner(triangle(0.4), aggressors)
+        assert pda.crosstalk_at(aggressors[0] + aggressors[1], STEP, UI, UI) == 0.0
+        assert pda.half_width(parameters, UI, 0.0) == pytest.approx(0.45 * UI, abs=1e-12)
+        assert pda.openings(parameters, [UI])[0] == pytest.approx(0.18)
+        assert pda.aggressor_spread(parameters) == pytest.approx(0.02)
+
+
+def test_both_aggressors_at_their_own_worst_phase():
+    parameters = corner(triangle(0.4), (spikes((35e-12, 0.04)), spikes((400e-12, 0.02))))
+    assert pda.aggressor_spread(parameters) == pytest.approx(0.03)
+    assert pda.openings(parameters, [UI])[0] == pytest.approx(0.17)
+
+
 def test_threshold_follows_curve_offset():
     parameters = corner(triangle(0.4), curve=lambda x: x + 0.05)
     assert pda.threshold(parameters) == pytest.approx(-0.05)
@@ -193,6 +236,38 @@ def test_deck_eye_matches_eye_height_on_the_same_waveform():
     direct = eye_height(times, pda.limit(parameters, linear), VICTIM[12:72], 12 * UI, UI, 0.55,
                         (0, 3 * UI), 10e-12)
     assert (height, centre) == pytest.approx(direct)
+
+
+def short_rectangle(height, width=150e-12):
+    pulse = np.zeros(600)
+    pulse[:int(round(width / STEP))] = height
+    return pulse
+
+
+@pytest.mark.parametrize("delay, height, centre", [(0.0, 0.4, 290e-12), (350e-12, 0.4, 140e-12),
+                                                   (250e-12, 0.3, None), (150e-12, 0.3, None)])
+def test_deck_eye_with_delayed_aggressors(delay, height, centre):
+    # an inverted aggressor 150 ps long closes 0.1 of the eye where it lies;
+    # 350 ps late it leaves 0 to 340 ps clear, 250 ps late no 0.55 UI window
+    inverse = [1 - bit for bit in VICTIM]
+    parameters = corner(rectangle(0.4), (short_rectangle(0.1), np.zeros(600)))
+    found = pda.deck_eye(parameters, VICTIM, (inverse, VICTIM), 10 * UI, 60, aggressor_delay=delay)
+    assert found[0] == pytest.approx(height)
+    if centre is not None:
+        assert found[1] == pytest.approx(centre, abs=15e-12)
+
+
+def test_deck_eye_delay_moves_the_second_aggressor_too():
+    inverse = [1 - bit for bit in VICTIM]
+    parameters = corner(rectangle(0.4), (np.zeros(600), short_rectangle(0.1)))
+    found = pda.deck_eye(parameters, VICTIM, (VICTIM, inverse), 10 * UI, 60, aggressor_delay=350e-12)
+    assert found[0] == pytest.approx(0.4) and found[1] == pytest.approx(140e-12, abs=15e-12)
+
+
+@pytest.mark.parametrize("delay", [-10e-12, UI])
+def test_deck_eye_refuses_a_delay_outside_the_ui(delay):
+    with pytest.raises(ValueError):
+        pda.deck_eye(synthetic(), VICTIM, (VICTIM, VICTIM), 10 * UI, 60, aggressor_delay=delay)
 
 
 @pytest.mark.parametrize("first, count, aggressors", [(10.5 * UI, 60, 2), (10 * UI, 75, 2), (-UI, 60, 2),

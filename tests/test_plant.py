@@ -30,7 +30,7 @@ def ideal(**changes):
     values = dict(step=5e-12, victim=rectangle(), aggressors=(np.zeros(400), np.zeros(400)),
                   curve_in=np.linspace(-1, 1, 11), curve_out=np.linspace(-1, 1, 11),
                   decision=(100e-12 + np.arange(CODES) * 1e-9 / CODES) % 1e-9,
-                  offsets=(0.0, 0.0, 0.0, 0.0), skew=(0.0, 0.0, 0.0, 0.0))
+                  offsets=(0.0, 0.0, 0.0, 0.0), skew=np.zeros((CODES, 4)))
     values.update(changes)
     return dataclasses.replace(base, **values)
 
@@ -131,11 +131,34 @@ def test_negative_aggressor_inverts():
 
 def test_skew_moves_one_sampler():
     # E90 250 ps late lands where D180 samples, one bit on
-    parameters = ideal(skew=(0.0, 250e-12, 0.0, 0.0))
+    parameters = ideal(skew=np.tile([0.0, 250e-12, 0.0, 0.0], (CODES, 1)))
     _, edge, _ = stream(Plant(parameters, noise=False, light_at=-1.0, pattern=PATTERN), 4)
     plain = expected(PATTERN, 32)
     assert edge[0::2] == plain[1::2]
     assert edge[1::2] == plain[1::2]
+
+
+@pytest.mark.parametrize("skewed, other", [(0, 32), (32, 0)])
+def test_skew_follows_the_code(skewed, other):
+    # E90 250 ps late at one code only; the other code samples as placed
+    skew = np.zeros((CODES, 4))
+    skew[skewed, 1] = 250e-12
+    parameters = ideal(skew=skew, decision=np.full(CODES, 100e-12))
+    plain = expected(PATTERN, 32)
+    _, edge, _ = stream(Plant(parameters, noise=False, light_at=-1.0, pattern=PATTERN), 4, code=skewed)
+    assert edge[0::2] == plain[1::2]
+    _, edge, _ = stream(Plant(parameters, noise=False, light_at=-1.0, pattern=PATTERN), 4, code=other)
+    assert edge[0::2] == plain[0::2]
+
+
+@pytest.mark.parametrize("delay, shift", [(0.0, 0), (300e-12, 1), (800e-12, 2)])
+def test_aggressor_delay_moves_its_bits(delay, shift):
+    # D0 samples 100 ps into each bit, so an aggressor 300 ps late still shows its bit before
+    parameters = ideal(victim=np.zeros(400), aggressors=(rectangle(), np.zeros(400)))
+    plant = Plant(parameters, noise=False, light_at=-1.0, aggressor_patterns=(OTHER, THIRD),
+                  aggressor_delay=delay)
+    data, _, _ = stream(plant, 6)
+    assert data == expected(OTHER, 48, first=-shift)
 
 
 # ------------------------------------------------------------------------------

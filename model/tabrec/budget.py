@@ -9,6 +9,7 @@ import numpy as np
 from tabrec import cdr, pda
 from tabrec.pda import Q_1E12
 from tabrec.prbs import prbs
+from tabrec.steps import step
 
 ASSUMED_NOISE      = 2e-6    # A rms at the photodiode
 APERTURE           = 10e-12  # slicer aperture and setup, per side
@@ -22,11 +23,22 @@ RESOLVED_WORDS     = 3       # words a quantile needs beyond it
 
 
 def skew_error(skew):
-    """Worst offset of a data sampler from the eye centre, where the loop
-    balances the votes of both edge samplers (design review M4)."""
+    """Worst offset of a data sampler from the eye centre at one code, where
+    the loop balances the votes of both edge samplers (design review M4)."""
     e90, d180, e270 = (value - skew[0] for value in skew[1:])
     edges = 0.5 * (e90 + e270)
     return max(abs(edges), abs(d180 - edges))
+
+
+def worst_skew(skews):
+    """Largest skew error over the codes and its code. At +-100 ppm the loop
+    walks every code, so no code's skew can be averaged away."""
+    skews = np.asarray(skews, dtype=float)
+    if skews.ndim != 2 or skews.shape[0] == 0 or skews.shape[1] != 4 or not np.all(np.isfinite(skews)):
+        raise ValueError("skew: four finite decision errors needed at each code")
+    errors = [skew_error(row) for row in skews]
+    code = int(np.argmax(errors))
+    return errors[code], code
 
 
 def dither_quantile(errors, probability=DITHER_PROBABILITY):
@@ -49,7 +61,7 @@ def dither(parameters, delay):
     """D0 tracking error of the loop at the dither probability over the runs
     at +100 and -100 ppm together. The static skew is kept out here and
     budgeted on its own."""
-    centred = dataclasses.replace(parameters, skew=(0.0, 0.0, 0.0, 0.0))
+    centred = dataclasses.replace(parameters, skew=np.zeros_like(parameters.skew))
     runs = [cdr.track(centred, ppm, delay) for ppm in (PPM, -PPM)]
     return dither_quantile(np.concatenate([run.errors for run in runs])), runs
 
@@ -62,7 +74,7 @@ def timing(parameters, delay, tracking):
         "half_width_ui":  pda.half_width(parameters, delay, sigma) / ui,
         "rj_ui":          Q_1E12 * parameters.jitter / ui,
         "dither_ui":      tracking / ui,
-        "skew_ui":        skew_error(parameters.skew) / ui,
+        "skew_ui":        worst_skew(parameters.skew)[0] / ui,
         "trim_shift_ui":  parameters.trim_shift / ui,
         "aperture_ui":    APERTURE / ui,
     }
@@ -76,8 +88,7 @@ def voltage(parameters, delay):
     gain = pda.dc_level(parameters.victim, parameters.step, parameters.ui) / FULL
     main, others = pda.cursors(parameters.victim, parameters.step, parameters.ui, delay)
     isi = 0.5 * abs(others).sum()
-    crosstalk = sum(pda.crosstalk(pulse, parameters.step, parameters.ui, delay)
-                    for pulse in parameters.aggressors)
+    crosstalk = pda.aggressor_spread(parameters)
     opening = pda.openings(parameters, [delay])[0]
     return {"signal_ua": 1e6 * 0.5 * main / gain, "isi_ua": 1e6 * isi / gain,
             "crosstalk_ua": 1e6 * crosstalk / gain, "q_vertical": opening / parameters.noise}
@@ -85,35 +96,53 @@ def voltage(parameters, delay):
 
 def figures(parameters):
     """Every figure of the model at one corner."""
-    delay = pda.lock_delay(parameters, prbs(7, 127))
-    worst, runs = dither(parameters, delay)
-    terms = timing(parameters, delay, worst)
-
     ui = parameters.ui
-    alone = pda.half_width(parameters, delay, parameters.noise, aggressors=False)
-    result = {
-        "margin_ui":        terms["margin_ui"],
-        "eye_mv":           1e3 * pda.eye_at(parameters, delay, parameters.noise, Q_1E12 * parameters.jitter),
-        "noise_ua":         1e6 * ASSUMED_NOISE,
-        "rj_ps":            1e12 * parameters.jitter,
-        "dither_ui":        terms["dither_ui"],
-        "half_width_ui":    terms["half_width_ui"],
-        "rj_ui":            terms["rj_ui"],
-        "skew_ui":          terms["skew_ui"],
-        "trim_shift_ui":    terms["trim_shift_ui"],
-        "aperture_ui":      terms["aperture_ui"],
-        "crosstalk_ui":     (alone - pda.half_width(parameters, delay, parameters.noise)) / ui,
-        "inl_deg":          parameters.inl_deg,
-        "lock_ps":          1e12 * delay,
-        "eye_pda_mv":       1e3 * pda.eye_at(parameters, delay, 0.0, 0.0, q=0.0),
-        "eye_window_mv":    eye_window(parameters, delay),
-        "tracking_mean_ps": 1e12 * max((abs(run.errors.mean()) for run in runs)),
-        "tracking_worst_ui": max(run.worst for run in runs) / ui,
-        "dither_probability": DITHER_PROBABILITY,
-        "ppm":              PPM,
-    }
-    result.update(voltage(parameters, delay))
+    with step("lock delay"):
+        delay = pda.lock_delay(parameters, prbs(7, 127))
+    with step("CDR simulation at +100 and -100 ppm"):
+        worst, runs = dither(parameters, delay)
+
+    with step("PDA eye and budget"):
+        terms = timing(parameters, delay, worst)
+        alone = pda.half_width(parameters, delay, parameters.noise, aggressors=False)
+        result = {
+            "margin_ui":        terms["margin_ui"],
+            "eye_mv":           1e3 * pda.eye_at(parameters, delay, parameters.noise, Q_1E12 * parameters.jitter),
+            "noise_ua":         1e6 * ASSUMED_NOISE,
+            "rj_ps":            1e12 * parameters.jitter,
+            "dither_ui":        terms["dither_ui"],
+            "half_width_ui":    terms["half_width_ui"],
+            "rj_ui":            terms["rj_ui"],
+            "skew_ui":          terms["skew_ui"],
+            "skew_code":        worst_skew(parameters.skew)[1],
+            "trim_shift_ui":    terms["trim_shift_ui"],
+            "aperture_ui":      terms["aperture_ui"],
+            "crosstalk_ui":     (alone - pda.half_width(parameters, delay, parameters.noise)) / ui,
+            "inl_deg":          parameters.inl_deg,
+            "lock_ps":          1e12 * delay,
+            "eye_pda_mv":       1e3 * pda.eye_at(parameters, delay, 0.0, 0.0, q=0.0),
+            "eye_window_mv":    eye_window(parameters, delay),
+            "tracking_mean_ps": 1e12 * max((abs(run.errors.mean()) for run in runs)),
+            "tracking_worst_ui": max(run.worst for run in runs) / ui,
+            "dither_probability": DITHER_PROBABILITY,
+            "ppm":              PPM,
+        }
+        result.update(voltage(parameters, delay))
+        result.update(aggressor_phases(parameters, delay))
     return result
+
+
+def aggressor_phases(parameters, delay):
+    """Each aggressor's worst phase, as the delay of its bits after the
+    victim's that puts it at the lock delay, and both aggressors' linear
+    level at their worst phase and bit-aligned, in mV."""
+    found = {"crosstalk_mv": 1e3 * pda.aggressor_spread(parameters),
+             "crosstalk_aligned_mv": 1e3 * sum(pda.crosstalk_at(pulse, parameters.step, parameters.ui, delay)
+                                               for pulse in parameters.aggressors)}
+    for name, pulse in zip(("aggressor1", "aggressor3"), parameters.aggressors):
+        _, worst = pda.crosstalk(pulse, parameters.step, parameters.ui)
+        found[f"{name}_phase_ps"] = 1e12 * ((delay - worst) % parameters.ui)
+    return found
 
 
 def eye_window(parameters, delay, window=0.55):

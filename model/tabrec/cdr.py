@@ -75,7 +75,7 @@ class Tracking:
 def start_code(parameters, delay):
     """Code whose D0 instant lies nearest `delay` after a bit's start."""
     ui = parameters.ui
-    distance = (parameters.decision + parameters.skew[0] - delay) % ui
+    distance = (parameters.decision + parameters.skew[:, 0] - delay) % ui
     distance = np.minimum(distance, ui - distance)
     return int(np.argmin(distance))
 
@@ -96,7 +96,7 @@ def track(parameters, ppm, delay, warm=4000, words=16000, seed=1, kp=KP, ki=KI, 
     for word in range(warm + words):
         code = pending.popleft()
         plant.follow(code)
-        instant = plant.time + parameters.decision[code] + parameters.skew[0]
+        instant = plant.time + parameters.decision[code] + parameters.skew[code, 0]
         data, edge = [], []
         for _ in range(2):
             d, e, _ = plant.cycle(code, trims, True, False, False)

@@ -14,6 +14,7 @@ from tabrec.eye import resample
 from tabrec.parameters import CODES, LaneParameters, check
 from tabrec.pda import dc_level
 from tabrec.prbs import pwl_text
+from tabrec.steps import note, step
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -200,8 +201,10 @@ def curve_gain(curve_in, curve_out, span):
 # Decision phases
 # ------------------------------------------------------------------------------
 
-DECISION_NAMES = ([f"decision_ps_{code:02d}" for code in range(CODES)]
-                  + ["skew_e90_ps", "skew_d180_ps", "skew_e270_ps", "trim_shift_ps", "inl_deg"])
+SAMPLED        = ("e90", "d180", "e270")
+ERROR_NAMES    = [f"error_{sampler}_ps_{code:02d}" for code in range(CODES) for sampler in SAMPLED]
+DECISION_NAMES = ([f"decision_ps_{code:02d}" for code in range(CODES)] + ERROR_NAMES
+                  + ["trim_shift_ps", "inl_deg"])
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -251,17 +254,38 @@ def decision_figures(log):
     decision = np.array([found[f"decision_ps_{code:02d}"] for code in range(CODES)])
     if np.any((decision < 0) | (decision >= 1000)):
         raise ValueError("decision bench: a decision phase lies outside 0 to 1000 ps")
+    if any(abs(found[name]) > 500 for name in ERROR_NAMES):
+        raise ValueError("decision bench: a decision error lies outside one half clock period")
     return found
+
+
+def code_skews(found):
+    """Each code's D0 E90 D180 E270 decision errors in s, D0's zero."""
+    skews = np.zeros((CODES, 4))
+    for code in range(CODES):
+        for column, sampler in enumerate(SAMPLED, start=1):
+            skews[code, column] = 1e-12 * found[f"error_{sampler}_ps_{code:02d}"]
+    return skews
 
 
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
+def timed_run(name, folder, deck):
+    usage = {}
+    note(f"{name} deck starts")
+    try:
+        return ngspice.run(folder, deck, usage=usage)
+    finally:
+        if "cpu_s" in usage:
+            note(f"{name} deck done, {usage['cpu_s']:.1f} CPU s")
+
+
 def simulate(jobs):
     """Decks at most WORKERS at a time; the first failure is raised."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(ngspice.run, folder, deck) for name, (folder, deck) in jobs.items()}
+        futures = {name: pool.submit(timed_run, name, folder, deck) for name, (folder, deck) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -277,17 +301,18 @@ def characterise(folder, header, netlist, corner):
                                                       sweep_sources(), SWEEP[-1][0], 20e-12))}
     logs = simulate(jobs)
 
-    found = pulses(*slicer_wave(folder / "pulses"))
-    victim = found["victim"]
-    aggressors = (found["aggressor1"], found["aggressor3"])
+    with step("pulses, LA curve and decision figures"):
+        found = pulses(*slicer_wave(folder / "pulses"))
+        victim = found["victim"]
+        aggressors = (found["aggressor1"], found["aggressor3"])
 
-    sweep_times, sweep_values = slicer_wave(folder / "sweep")
-    linear = sweep_linear(sweep_times, victim, STEP, UI, SWEEP)
-    curve_in, curve_out = la_curve(sweep_times, sweep_values, linear)
+        sweep_times, sweep_values = slicer_wave(folder / "sweep")
+        linear = sweep_linear(sweep_times, victim, STEP, UI, SWEEP)
+        curve_in, curve_out = la_curve(sweep_times, sweep_values, linear)
 
-    found = decision_figures(logs["decision"])
+        found = decision_figures(logs["decision"])
     decision = 1e-12 * np.array([found[f"decision_ps_{code:02d}"] for code in range(CODES)])
-    skew = (0.0, 1e-12 * found["skew_e90_ps"], 1e-12 * found["skew_d180_ps"], 1e-12 * found["skew_e270_ps"])
+    skew = code_skews(found)
 
     gain = dc_level(victim, STEP, UI) / FULL
     parameters = LaneParameters(

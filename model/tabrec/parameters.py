@@ -22,7 +22,7 @@ class LaneParameters:
     curve_in:    np.ndarray     # V, linear slicer-input level
     curve_out:   np.ndarray     # V, the same level through the LA's limiting
     decision:    np.ndarray     # s, D0 decision after the bench I clock's rising zero, each code
-    skew:        tuple          # s, D0 E90 D180 E270 decision against 0, 250, 500, 750 ps
+    skew:        np.ndarray     # s, each code's D0 E90 D180 E270 decision against 0, 250, 500, 750 ps
     noise:       float          # V rms at the slicer input for 2 uA rms at the photodiode
     jitter:      float          # s rms random jitter
     trim_step:   float          # V at the comparator input for one trim code
@@ -59,8 +59,8 @@ def rounded(value):
     return value
 
 
-ARRAYS  = ("victim", "curve_in", "curve_out", "decision")
-TUPLES  = ("skew", "offsets")
+ARRAYS  = ("victim", "curve_in", "curve_out", "decision", "skew")
+TUPLES  = ("offsets",)
 SCALARS = ("ui", "step", "noise", "jitter", "trim_step", "trim_shift", "railed_us", "settle_us",
            "inl_deg", "sampler_noise")
 TEXTS   = ("corner", "provenance")
@@ -103,11 +103,16 @@ def load(path):
 def check(parameters):
     if parameters.decision.shape != (CODES,):
         raise ValueError(f"lane parameters: {CODES} decision phases needed")
-    if len(parameters.aggressors) != 2 or len(parameters.skew) != 4 or len(parameters.offsets) != 4:
-        raise ValueError("lane parameters: two aggressors, four skews and four offsets needed")
+    if np.shape(parameters.skew) != (CODES, 4):
+        raise ValueError(f"lane parameters: four sampler skews at each of {CODES} codes needed")
+    if np.any(parameters.skew[:, 0] != 0):
+        raise ValueError("lane parameters: the skews are taken against D0, so D0's own is zero")
+    if len(parameters.aggressors) != 2 or len(parameters.offsets) != 4:
+        raise ValueError("lane parameters: two aggressors and four offsets needed")
     if parameters.curve_in.shape != parameters.curve_out.shape or np.any(np.diff(parameters.curve_in) <= 0):
         raise ValueError("lane parameters: the LA curve needs rising inputs and one output each")
-    arrays = [parameters.victim, *parameters.aggressors, parameters.curve_out, parameters.decision]
+    arrays = [parameters.victim, *parameters.aggressors, parameters.curve_out, parameters.decision,
+              parameters.skew]
     if not all(np.all(np.isfinite(array)) for array in arrays):
         raise ValueError("lane parameters: a value is not finite")
     if parameters.step <= 0 or parameters.ui <= 0 or parameters.noise < 0 or parameters.jitter < 0:
@@ -144,7 +149,7 @@ def synthetic(corner="synthetic"):
     parameters = LaneParameters(
         corner=corner, ui=UI, step=step, victim=victim, aggressors=aggressors,
         curve_in=curve_in, curve_out=curve_out, decision=decision,
-        skew=(0.0, 0.0, 0.0, 0.0), noise=0.0125, jitter=3e-12, trim_step=2e-3,
+        skew=np.zeros((CODES, 4)), noise=0.0125, jitter=3e-12, trim_step=2e-3,
         trim_shift=2e-12, offsets=(0.0, 0.0, 0.0, 0.0), railed_us=11.0, settle_us=40.0,
         inl_deg=0.0, sampler_noise=0.5e-3, provenance="synthetic corner for tests")
     check(parameters)

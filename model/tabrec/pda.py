@@ -91,22 +91,42 @@ def cursors(pulse, step, ui, delay):
     return float(pulse_at(pulse, step, delay)), pulse_at(pulse, step, others)
 
 
-def crosstalk(pulse, step, ui, delay):
-    """Largest level one aggressor can add at `delay` after a victim bit's start."""
+def crosstalk_at(pulse, step, ui, delay):
+    """Largest level one aggressor can add `delay` after the start of one of
+    its own bits."""
     main, others = cursors(pulse, step, ui, delay)
     return 0.5 * (abs(main) + np.abs(others).sum())
+
+
+def crosstalk(pulse, step, ui, resolution=None):
+    """Largest level one aggressor can add at any victim sampling instant,
+    over every phase of its bits against the victim's, and that phase's delay
+    from its bit's start. Neighbouring lanes come from other transmitters, so
+    every phase occurs. Between two points of the pulse table the sum of
+    interpolated magnitudes is convex, so the table's own step finds its
+    largest value."""
+    resolution = step if resolution is None else resolution
+    if not 0 < resolution <= step:
+        raise ValueError(f"crosstalk: phase step {resolution:g} s must lie between 0 and the table's step")
+    delays = np.arange(0.0, ui, resolution)
+    levels = np.array([crosstalk_at(pulse, step, ui, delay) for delay in delays])
+    worst = int(np.argmax(levels))
+    return float(levels[worst]), float(delays[worst])
+
+
+def aggressor_spread(parameters):
+    """Level both aggressors can add together, each at its own worst phase."""
+    return sum(crosstalk(pulse, parameters.step, parameters.ui)[0] for pulse in parameters.aggressors)
 
 
 def worst_levels(parameters, delays, aggressors=True):
     """Lowest linear level of a one and highest of a zero at each delay."""
     delays = np.atleast_1d(np.asarray(delays, dtype=float))
     low, high = np.empty(delays.size), np.empty(delays.size)
+    crosstalk_level = aggressor_spread(parameters) if aggressors else 0.0
     for k, delay in enumerate(delays):
         main, others = cursors(parameters.victim, parameters.step, parameters.ui, delay)
-        spread = 0.5 * np.abs(others).sum()
-        if aggressors:
-            spread += sum(crosstalk(pulse, parameters.step, parameters.ui, delay)
-                          for pulse in parameters.aggressors)
+        spread = 0.5 * np.abs(others).sum() + crosstalk_level
         low[k], high[k] = 0.5 * main - spread, -0.5 * main + spread
     return low, high
 
@@ -192,11 +212,14 @@ def eye_at(parameters, centre, sigma, spread, q=Q_1E12):
 # ------------------------------------------------------------------------------
 
 def deck_eye(parameters, victim_bits, aggressor_bits, first_bit_time, count, window=0.55,
-             step=10e-12):
+             step=10e-12, aggressor_delay=0.0):
     """Model eye of the bits a lane deck sends, as tabrec.eye.eye_height takes
     it on the transistor waveform. first_bit_time is counted from the start of
-    victim bit 0, and the sources sit at their mean before it."""
+    victim bit 0, the aggressors' bit 0 starts aggressor_delay after it, and
+    each source sits at its mean before its bit 0."""
     ui = parameters.ui
+    if not 0 <= aggressor_delay < ui:
+        raise ValueError("the aggressors' delay must lie within one UI")
     first = int(round(first_bit_time / ui))
     if first < 0 or abs(first * ui - first_bit_time) > 1e-15:
         raise ValueError("the first compared bit must start a whole number of UI after bit 0")
@@ -210,7 +233,7 @@ def deck_eye(parameters, victim_bits, aggressor_bits, first_bit_time, count, win
     times = np.arange(0.0, (first + count + 4) * ui, step)
     linear = levels(parameters.victim, victim_bits, parameters.step, ui, times)
     for pulse, bits in zip(parameters.aggressors, aggressor_bits):
-        linear += levels(pulse, bits[:len(victim_bits)], parameters.step, ui, times)
+        linear += levels(pulse, bits[:len(victim_bits)], parameters.step, ui, times - aggressor_delay)
     values = limit(parameters, linear)
     bits = list(victim_bits[first:first + count])
     return eye_height(times, values, bits, first_bit_time, ui, window, (0, 3 * ui), step)

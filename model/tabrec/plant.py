@@ -52,7 +52,7 @@ class Plant:
 
     def __init__(self, parameters, seed=1, ppm=0.0, clock_start=0.0, light=True, light_at=0.0,
                  pattern=None, aggressor_patterns=None, noise=True, offsets=None,
-                 photocurrent=PHOTOCURRENT_UA, input_offset=0.0):
+                 photocurrent=PHOTOCURRENT_UA, input_offset=0.0, aggressor_delay=0.0):
         victim_bits, aggressor_bits = default_patterns()
         pattern = victim_bits if pattern is None else list(pattern)
         aggressor_patterns = aggressor_bits if aggressor_patterns is None else list(aggressor_patterns)
@@ -79,12 +79,13 @@ class Plant:
                   for pulse, bits in zip(parameters.aggressors, aggressor_patterns)]
         self.sizes = np.array([[wave.size] for wave in waves])
         self.bases = np.array([[0], [waves[0].size], [waves[0].size + waves[1].size]])
+        self.delays = np.array([[0.0], [aggressor_delay], [aggressor_delay]])
         self.waves = np.concatenate(waves)
         self.volts_per_ua = dc_level(parameters.victim, step, ui) / SIGNAL_PP_UA
         self.drawn = np.empty((0, 3, 16))
 
-        # Sampler instants within a clock period: D0 E90 D180 E270
-        self.placement = np.array([0.0, QUARTER, 2 * QUARTER, 3 * QUARTER]) + np.array(parameters.skew)
+        # Sampler instants within a clock period at each code: D0 E90 D180 E270
+        self.placement = np.array([0.0, QUARTER, 2 * QUARTER, 3 * QUARTER]) + np.asarray(parameters.skew)
         self.edges = np.repeat(np.arange(CLOCKS) * PERIOD, 4) + np.tile(self.placement, CLOCKS)
         self.sampler = np.tile(np.arange(4), CLOCKS)
 
@@ -181,7 +182,7 @@ class Plant:
 
     def level(self, times):
         """Linear level of victim and aggressors at plant times."""
-        position = times * (self.rate / self.parameters.step)
+        position = (times - self.delays) * (self.rate / self.parameters.step)
         index = np.floor(position)
         fraction = position - index
         index = index.astype(np.int64)
@@ -209,7 +210,7 @@ class Plant:
         railed, offset = self.loop_state(start)
         jitter, noise, sampler_noise = self.draw() if self.noise else (0.0, 0.0, 0.0)
 
-        instants = start + parameters.decision[self.code] + self.edges + parameters.jitter * jitter
+        instants = start + parameters.decision[self.code] + self.edges[self.code] + parameters.jitter * jitter
 
         # Slicer input
         if la_en:

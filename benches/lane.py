@@ -38,6 +38,12 @@ EYE_BITS     = 8 * WORDS - 4
 STEP         = 10e-12        # saved waveform step
 WINDOW       = 0.55          # eye window, UI
 
+# Aggressor bits start this long after the victim's. Neighbouring lanes come
+# from other transmitters at any phase, and bit-aligned aggressors put their
+# crosstalk where it is smallest. At 175 ps the model's worst phase at tt
+# (172.7 ps for both aggressors, model bench) lands on the victim's eye centre.
+AGGRESSOR_DELAY = 175e-12
+
 # The first word in the window holds bits sent from 8.8 ns before it at tt, so
 # the preamble keeps 2 ns clear of the hold. The clk250 phase is free, so the
 # run must hold WORDS edges from any start, and ends with the last.
@@ -139,8 +145,9 @@ def current_source(points, name, plus, minus, per_line=4):
 def sources(victim, aggressors):
     """Photocurrents, network, aggressor lanes and bench clocks."""
     text = ["xnet j1 j2 j3 pad1 pad2 pad3 0 network"]
-    for node, bits in (("j1", aggressors[0]), ("j2", victim), ("j3", aggressors[1])):
-        corners = photocurrent_pwl(bits, UI, LOW, HIGH, HOLD, RAMP)
+    for node, bits, delay in (("j1", aggressors[0], AGGRESSOR_DELAY), ("j2", victim, 0.0),
+                              ("j3", aggressors[1], AGGRESSOR_DELAY)):
+        corners = photocurrent_pwl(bits, UI, LOW, HIGH, HOLD + delay, RAMP)
         text.append(current_source(corners, f"iph_{node}", "0", node))
     text += ["xagg1 pad1 iref1 vbench 0 aggressor", "iref1 vbench iref1 50u",
              "xagg3 pad3 iref3 vbench 0 aggressor", "iref3 vbench iref3 50u",
@@ -271,7 +278,8 @@ def train(parameters, folder, victim, aggressors):
     with the deck's bits and time zero."""
     logic = training()
     try:
-        found = logic.train_lane(parameters, folder, victim, list(aggressors), CLOCK_START - HOLD)
+        found = logic.train_lane(parameters, folder, victim, list(aggressors), CLOCK_START - HOLD,
+                                 AGGRESSOR_DELAY)
     except logic.BenchError as error:
         raise ValueError(f"training: {error}") from None
     if not found.get("locked"):
@@ -309,7 +317,8 @@ def main(environment):
         result = judge(columns, victim, vdd, delay)
         result["aperture_ps"] = 1e12 * delay
 
-    model_eye, model_centre = deck_eye(parameters, victim, aggressors, PREAMBLE * UI, EYE_BITS, WINDOW)
+    model_eye, model_centre = deck_eye(parameters, victim, aggressors, PREAMBLE * UI, EYE_BITS, WINDOW,
+                                       aggressor_delay=AGGRESSOR_DELAY)
     result["model_eye_mv"] = 1e3 * model_eye
     result["model_eye_centre_ps"] = 1e12 * model_centre
     result["eye_error_pct"] = eye_error(model_eye, 1e-3 * result["eye_mv"])

@@ -116,10 +116,11 @@ class Refused(Exception):
 
 
 def logic(answer):
-    def train_lane(parameters, workdir, victim_bits, aggressor_bits, clock_start):
+    def train_lane(parameters, workdir, victim_bits, aggressor_bits, clock_start, aggressor_delay):
         if isinstance(answer, Exception):
             raise answer
         assert clock_start == pytest.approx(-4e-9)
+        assert aggressor_delay == lane.AGGRESSOR_DELAY
         assert len(aggressor_bits) == 2 and len(aggressor_bits[0]) == len(victim_bits)
         return answer
     return types.SimpleNamespace(train_lane=train_lane, BenchError=Refused)
@@ -168,6 +169,25 @@ def test_current_source_keeps_every_corner():
 def test_current_source_needs_two_corners():
     with pytest.raises(ValueError):
         lane.current_source([(0.0, 1e-6)], "iph_j2", "0", "j2")
+
+
+def first_edge(text, node):
+    """Time of the first corner that leaves the mean in a deck's source."""
+    lines = text[text.index(f"biph_{node} 0 {node} i = pwl(time,"):].split(")")[0].splitlines()
+    numbers = [float(word) for line in lines[1:] for word in line[2:].rstrip(",").split(",")]
+    corners = list(zip(numbers[0::2], numbers[1::2]))
+    return next(time for time, value in corners[1:] if value != 0.5 * (lane.LOW + lane.HIGH))
+
+
+def test_aggressors_start_their_delay_after_the_victim():
+    # all three patterns open on a one, so each first corner off the mean ends a rising edge
+    victim, aggressors = [1, 0, 1, 1], ([1, 1, 0, 0], [1, 0, 0, 1])
+    text = lane.sources(victim, aggressors)
+    rising = lane.HOLD + 0.5 * lane.RAMP
+    assert first_edge(text, "j2") == pytest.approx(rising, abs=1e-15)
+    for node in ("j1", "j3"):
+        assert first_edge(text, node) == pytest.approx(rising + lane.AGGRESSOR_DELAY, abs=1e-15)
+    assert 0 < lane.AGGRESSOR_DELAY < UI
 
 
 # ------------------------------------------------------------------------------

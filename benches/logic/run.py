@@ -103,9 +103,10 @@ def periodic_pattern(bits):
     return bits
 
 
-def train_lane(parameters, workdir, victim_bits, aggressor_bits, clock_start):
+def train_lane(parameters, workdir, victim_bits, aggressor_bits, clock_start, aggressor_delay):
     """Train the RTL on the plant at 0 ppm from reset to ready with the
-    deck's bits and time zero; the code and trims that it holds then."""
+    deck's bits, time zero and aggressor delay; the code and trims that it
+    holds then."""
     folder = pathlib.Path(workdir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if len(aggressor_bits) != 2:
@@ -113,6 +114,7 @@ def train_lane(parameters, workdir, victim_bits, aggressor_bits, clock_start):
 
     parameters.save(folder / "parameters.json")
     request = {"parameters": str(folder / "parameters.json"), "clock_start": float(clock_start),
+               "aggressor_delay": float(aggressor_delay),
                "victim_bits": periodic_pattern(victim_bits),
                "aggressor_bits": [periodic_pattern(bits) for bits in aggressor_bits],
                "limit_words": TRAIN_WORDS, "average_words": AVERAGE_WORDS}

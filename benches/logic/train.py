@@ -19,7 +19,8 @@ async def train(dut):
     parameters = load(request["parameters"])
     plant = Plant(parameters, seed=1, ppm=0.0, clock_start=request["clock_start"], light=True,
                   light_at=0.0, pattern=request["victim_bits"],
-                  aggressor_patterns=request["aggressor_bits"])
+                  aggressor_patterns=request["aggressor_bits"],
+                  aggressor_delay=request["aggressor_delay"])
     lane = Lane(dut, plant)
     await lane.start()
     words = await lane.until_ready(request["limit_words"])

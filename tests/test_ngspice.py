@@ -152,6 +152,16 @@ def test_failure_outside_operating_point_not_retried(text):
     assert not in_operating_point(text, ngspice.failures(text))
 
 
+@pytest.mark.parametrize("line, failed", [("Error: unknown subckt", True), ("ERROR - no such vector", True),
+                                          ("error on line 3", True), ("Fatal error in tran", True),
+                                          ("fatal: out of memory", True), ("error_e90_ps_00 = -0.8", False),
+                                          ("errors = 0", False), ("fatality = 2", False),
+                                          ("skew_error = 1.5", False)])
+def test_failure_lines_are_whole_words(line, failed):
+    text = f"Circuit: decks\n{line}\nNo. of Data Rows : 20\n"
+    assert [index for index, _ in ngspice.failures(text)] == ([1] if failed else [])
+
+
 def test_clean_log_is_no_operating_point_failure():
     text = SOLVED.replace("Error: 1.25e+09, 40 out of range for ^", "Note: direct attempt")
     assert ngspice.failures(text) == []

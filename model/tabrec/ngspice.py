@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import threading
@@ -45,11 +46,16 @@ RETRIES = [("gmin and source stepping alone", "noopiter"),
 LAUNCH = ["stdbuf", "-oL", "ngspice", "-b"]
 
 
+# Error or fatal as a whole word, so that a figure such as error_e90_ps_00
+# printed by a deck is no failure
+FAILURE = re.compile(r"(error|fatal)\b", re.IGNORECASE)
+
+
 def failures(text):
     """Indices and text of a log's failure lines."""
     found = []
     for index, line in enumerate(text.splitlines()):
-        if (line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+        if (FAILURE.match(line) or "simulation(s) aborted" in line
                 or "timestep too small" in line.lower()):
             found.append((index, line))
     return found

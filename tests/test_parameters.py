@@ -2,6 +2,7 @@
 # test_parameters.py    Lane parameter files
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import json
 import pathlib
 
@@ -21,6 +22,14 @@ def test_round_trip(tmp_path):
     assert again.aggressors[1] == pytest.approx(parameters.aggressors[1], rel=1e-6, abs=1e-12)
     assert again.decision == pytest.approx(parameters.decision, rel=1e-6)
     assert np.array_equal(again.skew, parameters.skew) and again.provenance == parameters.provenance
+
+
+def test_round_trip_keeps_each_code_skew(tmp_path):
+    skew = np.zeros((64, 4))
+    skew[:, 1:] = 1e-12 * np.arange(192).reshape(64, 3)
+    parameters = dataclasses.replace(synthetic(), skew=skew)
+    parameters.save(tmp_path / "lane.json")
+    assert load(tmp_path / "lane.json").skew == pytest.approx(skew, rel=1e-6)
 
 
 def fields():

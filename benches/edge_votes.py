@@ -85,8 +85,8 @@ def toward_lock(below, above, least=LEAST):
 # Run
 # ------------------------------------------------------------------------------
 
-def segment(folder, header, netlist, vdd, victim, aggressors, code, trims):
-    ngspice.run(folder, lane.lane_deck(header, netlist, victim, aggressors, code, trims,
+def segment(folder, header, netlist, vdd, victim, aggressors, code, trims, clock_bias):
+    ngspice.run(folder, lane.lane_deck(header, netlist, victim, aggressors, code, trims, clock_bias,
                                        title=f"edge votes at code {code}"))
     columns = ngspice.read_columns(folder / "wave.txt", lane.SAVED)
     _, data, edge = lane.received(columns, vdd, lane.HOLD + lane.PREAMBLE * lane.UI, WORDS)
@@ -100,14 +100,15 @@ def main(environment):
     if not CASE.is_file():
         raise ValueError(f"lane parameters {CASE.relative_to(ROOT)} are missing")
 
+    parameters = load(CASE)
     with lane.step("training", "edge_votes"):
-        code, trims, _ = lane.train(load(CASE), folder / "training", victim, aggressors)
+        code, trims, _ = lane.train(parameters, folder / "training", victim, aggressors)
     codes = {"below": (code - APART) % CODES, "above": (code + APART) % CODES}
 
     with lane.step("segments", "edge_votes"):
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {side: pool.submit(segment, folder / side, header, netlist, vdd, victim, aggressors,
-                                      codes[side], trims) for side in codes}
+                                      codes[side], trims, parameters.clock_bias) for side in codes}
             streams = {side: job.result() for side, job in jobs.items()}
 
     counted = {}

@@ -159,9 +159,12 @@ SAVED = (["v(xlane.xfront.slp)", "v(xlane.xfront.sln)", "v(xlane.ck0)", "v(clk25
          + [f"v({name})" for name in DATA + EDGE])
 
 
-def lane_deck(header, netlist, victim, aggressors, code, trims, title="lane"):
+def lane_deck(header, netlist, victim, aggressors, code, trims, clock_bias, title="lane"):
     stop = HOLD + len(victim) * UI
+    bias_i, bias_q = clock_bias
     body = [sources(victim, aggressors), lane_instance(code, trims),
+            "* duty-cycle loops start at their settled bias from the decision bench",
+            f".ic v(xlane.xcki.bias)={bias_i:.4f} v(xlane.xckq.bias)={bias_q:.4f}",
             f".option {SOLVER}", f".tran 20p {stop:.4e} 0 {MAX_STEP:.4e}",
             ".save " + " ".join(SAVED),
             ".control", "run",
@@ -311,7 +314,8 @@ def main(environment):
         code, trims, words = train(parameters, folder / "training", victim, aggressors)
 
     with step("transistor deck"):
-        ngspice.run(folder / "lane", lane_deck(header, netlist, victim, aggressors, code, trims))
+        ngspice.run(folder / "lane", lane_deck(header, netlist, victim, aggressors, code, trims,
+                                                   parameters.clock_bias))
         columns = ngspice.read_columns(folder / "lane" / "wave.txt", SAVED)
         delay = aperture(decision_log, trims[0])
         result = judge(columns, victim, vdd, delay)

@@ -209,7 +209,7 @@ cw_ck270 ck270    vss    15f                                 $ estimated wire lo
 
 .control
 set num_threads=1
-save vdd ckip ckin ck0 ck90 ck180 ck270 q_d0 q_e90 q_d180 q_e270
+save vdd ckip ckin ck0 ck90 ck180 ck270 q_d0 q_e90 q_d180 q_e270 xcki.bias xckq.bias
 +    inp_d0 inn_d0 inp_e90 inn_e90 inp_d180 inn_d180 inp_e270 inn_e270
 
 set samplers = ( d0 e90 d180 e270 )
@@ -632,6 +632,12 @@ while h lt 2
   let h = h + 1
 end
 let held_drift_ps = vecmax(held_drift)
+
+* Duty-cycle loops' settled bias at the first held code, the lane deck's start
+let settled = held_from[0] + held_read[0]
+let bias_start = settled - 1e-9
+meas tran bias_i_v avg v(xcki.bias) from=bias_start to=settled
+meas tran bias_q_v avg v(xckq.bias) from=bias_start to=settled
 if held_drift_ps gt 0.5
   echo "held codes still settling, skew and duty-cycle figures failed"
   let skew_ps = 1e3
@@ -733,6 +739,8 @@ let held_b = held[1]
 echo "held_code_skew = $&held_a"
 echo "held_code_duty = $&held_b"
 echo "held_drift_ps = $&held_drift_ps"
+echo "bias_i_v = $&bias_i_v"
+echo "bias_q_v = $&bias_q_v"
 echo "missing = $&missing"
 echo "unbracketed = $&unbracketed"
 echo "sweep_skew_ps = $&sweep_skew_ps"

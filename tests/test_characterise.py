@@ -18,7 +18,7 @@ def decision_log(**changes):
         values[f"error_d180_ps_{code:02d}"] = "-2.0"
         values[f"error_e270_ps_{code:02d}"] = "0.5"
     values.update(skew_e90_ps="1.5", skew_d180_ps="-2.0", skew_e270_ps="0.5", trim_shift_ps="3.25",
-                  inl_deg="4.1")
+                  inl_deg="4.1", bias_i_v="0.871", bias_q_v="0.874")
     values.update(changes)
     lines = ["Circuit: pi decision", "Doing analysis at TEMP = 27.000000"]
     lines += [f"{name} = {value}" for name, value in values.items() if value is not None]
@@ -63,7 +63,8 @@ def test_measure_lines_with_more_words_read():
                                      {"trim_shift_ps": ""}, {"error_e90_ps_00": None},
                                      {"error_d180_ps_63": None}, {"error_e270_ps_31": "x1"},
                                      {"error_e90_ps_12": "nan"}, {"error_d180_ps_07": "600"},
-                                     {"error_e270_ps_40": ""}])
+                                     {"error_e270_ps_40": ""}, {"bias_i_v": None},
+                                     {"bias_q_v": "x"}])
 def test_missing_or_garbled_decision_line_fails(changes):
     with pytest.raises(ValueError):
         ch.decision_figures(decision_log(**changes))

@@ -221,3 +221,15 @@ def test_aperture_missing_or_garbled_fails(tmp_path):
         lane.aperture("sampler d0 trim 0  rising 2x ps  falling 18.0 ps\n", 0)
     with pytest.raises(ValueError):
         lane.read_log(tmp_path / "run.log")
+
+
+# ------------------------------------------------------------------------------
+# Settled clock loops
+# ------------------------------------------------------------------------------
+
+def test_deck_starts_each_clock_loop_at_its_own_bias():
+    victim, aggressors = lane.patterns(lane.SENT)
+    deck = lane.lane_deck("h.spice", "n.spice", victim, aggressors, 12, [0, 0, 0, 0], (0.8125, 0.9375))
+    found = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert found == [".ic v(xlane.xcki.bias)=0.8125 v(xlane.xckq.bias)=0.9375"]
+

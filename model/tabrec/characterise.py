@@ -204,7 +204,7 @@ def curve_gain(curve_in, curve_out, span):
 SAMPLED        = ("e90", "d180", "e270")
 ERROR_NAMES    = [f"error_{sampler}_ps_{code:02d}" for code in range(CODES) for sampler in SAMPLED]
 DECISION_NAMES = ([f"decision_ps_{code:02d}" for code in range(CODES)] + ERROR_NAMES
-                  + ["trim_shift_ps", "inl_deg"])
+                  + ["trim_shift_ps", "inl_deg", "bias_i_v", "bias_q_v"])
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -321,9 +321,9 @@ def characterise(folder, header, netlist, corner):
         noise=ASSUMED_NOISE * gain, jitter=JITTER, trim_step=TRIM_STEP,
         trim_shift=1e-12 * abs(found["trim_shift_ps"]), offsets=(0.0, 0.0, 0.0, 0.0),
         railed_us=RAILED_US, settle_us=SETTLE_US, inl_deg=found["inl_deg"],
-        sampler_noise=SAMPLER_NOISE,
-        provenance=(f"model bench at {corner}: pulses, LA curve and decision phases from the corner's "
-                    "netlist; jitter, trim step, sampler noise, offsets and offset-loop times assumed"))
+        sampler_noise=SAMPLER_NOISE, clock_bias=(found["bias_i_v"], found["bias_q_v"]),
+        provenance=(f"model bench at {corner}: pulses, LA curve, decision phases and clock loop "
+                    "biases from the corner's netlist; jitter, trim step, sampler noise, offsets and offset-loop times assumed"))
     check(parameters)
 
     extra = {"pulse_mv": 1e3 * victim.max(), "pulse_tail_mv": 1e3 * np.abs(victim[-20:]).max(),

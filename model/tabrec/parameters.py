@@ -32,6 +32,7 @@ class LaneParameters:
     settle_us:   float          # offset loop settled after a start
     inl_deg:     float          # interpolator INL at the decision, degrees of 1 GHz
     sampler_noise: float        # V rms, comparator's own input noise
+    clock_bias:  tuple          # V, settled duty-cycle loop bias of the I' and Q' buffers
     provenance:  str            # runs or assumptions behind the values
 
     def as_dict(self):
@@ -60,7 +61,7 @@ def rounded(value):
 
 
 ARRAYS  = ("victim", "curve_in", "curve_out", "decision", "skew")
-TUPLES  = ("offsets",)
+TUPLES  = ("offsets", "clock_bias")
 SCALARS = ("ui", "step", "noise", "jitter", "trim_step", "trim_shift", "railed_us", "settle_us",
            "inl_deg", "sampler_noise")
 TEXTS   = ("corner", "provenance")
@@ -109,6 +110,8 @@ def check(parameters):
         raise ValueError("lane parameters: the skews are taken against D0, so D0's own is zero")
     if len(parameters.aggressors) != 2 or len(parameters.offsets) != 4:
         raise ValueError("lane parameters: two aggressors and four offsets needed")
+    if len(parameters.clock_bias) != 2 or not all(0 < level < 2.5 for level in parameters.clock_bias):
+        raise ValueError("lane parameters: two clock loop biases inside the supply needed")
     if parameters.curve_in.shape != parameters.curve_out.shape or np.any(np.diff(parameters.curve_in) <= 0):
         raise ValueError("lane parameters: the LA curve needs rising inputs and one output each")
     arrays = [parameters.victim, *parameters.aggressors, parameters.curve_out, parameters.decision,
@@ -151,6 +154,7 @@ def synthetic(corner="synthetic"):
         curve_in=curve_in, curve_out=curve_out, decision=decision,
         skew=np.zeros((CODES, 4)), noise=0.0125, jitter=3e-12, trim_step=2e-3,
         trim_shift=2e-12, offsets=(0.0, 0.0, 0.0, 0.0), railed_us=11.0, settle_us=40.0,
-        inl_deg=0.0, sampler_noise=0.5e-3, provenance="synthetic corner for tests")
+        inl_deg=0.0, sampler_noise=0.5e-3, clock_bias=(0.9, 0.9),
+        provenance="synthetic corner for tests")
     check(parameters)
     return parameters

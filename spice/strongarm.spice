@@ -18,8 +18,8 @@ xcrossnp   setn     resetn   midp     vss  sky130_fd_pr__nfet_01v8  w=5     l=0.
 xcrossnn   resetn   setn     midn     vss  sky130_fd_pr__nfet_01v8  w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ matches xcrossnp
 xcrosspp   setn     resetn   vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.6   l=0.15 nf=1  ad=0.174  as=0.174  pd=1.78   ps=1.78   $ small, only finishes the swing
 xcrosspn   resetn   setn     vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.6   l=0.15 nf=1  ad=0.174  as=0.174  pd=1.78   ps=1.78   $ matches xcrosspp
-xresetp    setn     clk      vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ resets output and trim before the next decision, or it repeats the last
-xresetn    resetn   clk      vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches xresetp
+xresetp    setn     clk      vdd      vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ resets 35 fF of output and trim in 300 ps
+xresetn    resetn   clk      vdd      vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ matches xresetp
 xresetmp   midp     clk      vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.15 nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18   $ resets midp with the tail through xinputp
 xresetmn   midn     clk      vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.15 nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18   $ matches xresetmp
 

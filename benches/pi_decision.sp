@@ -739,8 +739,6 @@ let held_b = held[1]
 echo "held_code_skew = $&held_a"
 echo "held_code_duty = $&held_b"
 echo "held_drift_ps = $&held_drift_ps"
-echo "bias_i_v = $&bias_i_v"
-echo "bias_q_v = $&bias_q_v"
 echo "missing = $&missing"
 echo "unbracketed = $&unbracketed"
 echo "sweep_skew_ps = $&sweep_skew_ps"

@@ -166,8 +166,8 @@ state.
 ==========================================
 
 The first lane was read against the revised plan, and four of its cases were run at one
-corner each. Each finding is listed below with its fix and what covers it. Case L9
-belongs to the sampler and is not built yet.
+corner each. Each finding is listed below with its fix and what covers it. Case L9 is
+not fixed.
 
 .. list-table::
    :header-rows: 1
@@ -251,10 +251,12 @@ belongs to the sampler and is not built yet.
      - Trim codes 0 and -1 differ by the whole trim load, and the decision instant was
        measured at code 0 only.
      - Moderate
-     - The switched load is not yet made equal at every code. ``pi_decision`` measures
-       each sampler's decision instant at trim codes -32, -1, 0 and +31, and the model
-       takes the worst shift into its timing budget.
-     - ``pi_decision`` (``trim_shift_ps``) and the model's ``trim_shift_ui``.
+     - Complementary trim banks move units from one output node to the other, so the
+       load changes by at most one unit over the codes (failure note 6.5, case T8).
+       ``pi_decision`` still measures each sampler's decision instant at trim codes -32,
+       -1, 0 and +31, now at one held code, and the model takes the worst shift.
+     - ``pi_decision`` (``trim_shift_ps``), the model's ``trim_shift_ui`` and row
+       sampler_resolve.
    * - L8
      - Railed does not mean no light. In the dark the loop settles with railed low, so the
        sequencer passed its offset settle and failed later without reporting loss of
@@ -268,7 +270,9 @@ belongs to the sampler and is not built yet.
    * - L9
      - Sampler kickback of 62 to 74 mV a node through 330 Ohm against 10 mV.
      - Moderate
-     - Not built yet.
+     - Not fixed. Eight attempts fell short (failure note 6.6), and the larger tail that
+       the complementary trim banks need raised the kick to 77 to 90 mV. An isolation
+       stage in front of each sampler is the fix left (case T7).
      - Row sampler_kickback, in ``signoff/pending``.
 
 5 Logic and model cases of the plan
@@ -353,8 +357,7 @@ The case below was found by a clean-clone CI run, and is listed with its state.
 ==================================================================
 
 The landed lane was read again with its logic, its model and the drawn TIA, and its benches
-were rerun on scratch copies. The findings are listed below with their state. Cases T5 to
-T8 belong to the samplers and the sampling clocks, which are not rebuilt yet.
+were rerun on scratch copies. The findings are listed below with their state.
 
 .. list-table::
    :header-rows: 1
@@ -417,25 +420,45 @@ T8 belong to the samplers and the sampling clocks, which are not rebuilt yet.
      - The model budgets the mean skew over the codes and lines the aggressors up with the
        victim.
      - Moderate
-     - Not built yet.
-     - Row timing_margin.
+     - The model reads each code's E90, D180 and E270 decision errors from
+       ``pi_decision`` and takes the code whose skew term is largest. Each aggressor is
+       budgeted at its worst phase within the UI on the pulses' 5 ps grid, in the eye,
+       the voltage terms and the crosstalk term. The lane deck, its training and its
+       model eye send the aggressors' bits 175 ps after the victim's, the model's worst
+       phase at tt rounded to the grid.
+     - Row timing_margin, ``tests/test_budget.py`` (the worst code in both orders),
+       ``tests/test_pda.py`` (two aggressor phases in both orders, and a grid too coarse
+       for a known peak refused) and ``tests/test_lane.py`` (the deck's aggressor
+       delay).
    * - T6
      - Skew and duty error move with the code, and no loop can correct the ck0 to ck180
        spacing.
      - Serious
-     - Not built yet. Rows clock_skew and clock_duty stand in ``signoff/pending``.
-     - Rows clock_skew and clock_duty.
+     - Held 30 ns, the clocks showed no code-dependent error. The spread was the loops
+       settling after each 2 ns code, and ck0 was 3 to 4 ps late from the divider's load
+       (failure notes 9.6 and 9.7). ck90, ck180 and ck270 now carry four idle flip-flops
+       each, so the two paths of each pair are identical by construction, and the
+       decision bench holds the sweep's worst skew and duty codes with the loops closed.
+     - Rows clock_skew and clock_duty at the held codes, and ``tests/test_clocks.py``
+       (known skews in both orders, a swapped pair and a missing clock).
    * - T7
      - Kickback is mostly common mode, and its differential part lands on the
        complementary sampler.
      - Moderate
-     - Not built yet. Row sampler_kickback stands in ``signoff/pending``.
-     - Row sampler_kickback and the four-sampler bus rows, not written yet.
+     - Not fixed (failure note 6.6). ``sampler_bus`` clocks four samplers 250 ps apart on
+       one pair of nodes behind 330 Ohm and reads each one's differential and common-mode
+       kick at every other sampler's decision instant. The worst is always D0's reset kick
+       at D180's instant.
+     - Rows sampler_kickback, sampler_kick_differential and sampler_kick_common_mode,
+       ``tests/test_sampler_bus.py`` (known kicks, swapped inputs and clocks, a missing
+       clock).
    * - T8
      - The trim load moves the decision by 2.25 ps between codes 0 and -1.
      - Moderate
-     - Not built yet.
-     - ``pi_decision`` (``trim_shift_ps``).
+     - Complementary trim banks (failure note 6.5). The tail and the NMOS cross pair grew
+       to keep code 0 within 300 ps at ss_hot with the heavier load.
+     - ``pi_decision`` (``trim_shift_ps``), rows sampler_resolve, slicer_offset,
+       sampler_trim_step, sampler_trim_top and sampler_trim_bottom.
    * - T9
      - The Cf zero adds no bandwidth, because a loop gain near 0.8 leaves the common gate
        setting the input.
@@ -482,8 +505,7 @@ T8 belong to the samplers and the sampling clocks, which are not rebuilt yet.
 9 Findings of the review of the revised plan
 ============================================
 
-A further reading of the revised plan found the cases below. Cases P3 and P5 belong to
-the sampling clocks, which are not rebuilt yet.
+A further reading of the revised plan found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -520,7 +542,9 @@ the sampling clocks, which are not rebuilt yet.
    * - P3
      - A duty corrector on one clock pair cannot see the delay between ck0 and ck180.
      - Serious
-     - Not built yet.
+     - The two paths of each pair are identical by construction once the four phases
+       carry equal loads (case T6), and the held codes show it at the sweep's worst codes
+       at every corner.
      - Rows clock_skew and clock_duty.
    * - P4
      - The allowed CDR gains exceeded the dither budget, and the dither was the worst word
@@ -536,5 +560,7 @@ the sampling clocks, which are not rebuilt yet.
    * - P5
      - Settled clock loops at every code would break the CPU budget.
      - Moderate
-     - Not built yet.
-     - Each bench's printed ``cpu_s``.
+     - The 64-code sweep stays open-loop at 2 ns a code, two codes are held 60 and 40 ns,
+       and the trim shift is measured at the first held code. The lane deck starts both
+       duty-cycle loops at the bias that the decision bench settles to (failure note 9.8).
+     - Each bench's printed ``cpu_s``, and ``tests/test_lane.py`` (the deck's start).

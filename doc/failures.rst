@@ -211,6 +211,74 @@ Two NAND delays gave 330 to 350 ps at ss_hot. Inverters that pull q and qb down 
 give 300 ps. The added trim load left the outputs part-charged until the output reset
 transistors were widened to 3 um.
 
+6.5 Complementary trim banks slow code 0
+----------------------------------------
+
+Code 0 switched no trim unit on and code -1 switched 63, so E90 decided 2.25 ps later at
+trim -1 than at 0 at ss_cold. Bits 1 to 5 now move 2^(b-1) units from one output node to
+the other, bit 0 switches one unit onto resetn, and one unit always on setn balances it at
+code 0, so the load moves by at most one unit over the codes. Code 0 then carries about
+13.5 % more load than before and resolved in 328 ps at ss_hot against 300 ps. The tail
+grew from 2.6 to 4 um and the NMOS cross pair from 4.2 to 5 um, which gives 295 ps at
+ss_hot (``strongarm_cm``, design run). The decision moved by 0.02 ps or less between codes
+0 and -1 at the four corners in a scratch deck of two samplers on one clock, against
+1.13 ps for the old banks in the same deck. The larger tail raised the kick through
+330 Ohm from 62 to 74 mV to 77 to 90 mV, the current at tt from 164 to 185 uA, and the
+hysteresis band at tt from 1.56 to 2.33 mV (scratch deck, code 0).
+
+6.6 Kickback through 330 Ohm
+----------------------------
+
+Most of the kick is common mode. The tail falls through the pair's gate-source
+capacitance and channel charge at the clock's rise, about 15 fC, and through 330 Ohm and
+tens of femtofarads a charge that fast shows nearly whole. The attempts below were made in
+scratch decks at tt with one sampler through 330 Ohm at vdd - 0.1 V, where the comparator
+before the trim banks gave 50.8 mV. None was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Attempt
+     - Peak kick
+     - Why it fell short
+   * - NMOS dummies driven by the clock, 4, 6 and 9 um
+     - 47, 56 and 65 mV
+     - They release their charge 20 to 80 ps before the pair takes its own.
+   * - Dummies behind an RC ladder from the clock
+     - 13.7 to 19.1 mV at the four corners
+     - 3.5 um2 of dummy gate a side, about 60 fF more on the clock.
+   * - Dummies driven by a two-inverter chain
+     - 44 to 47 mV
+     - The chain misses the tail's first 30 ps.
+   * - Replica input stage clocked in antiphase
+     - 47 to 56 mV
+     - 80 to 110 uA more.
+   * - Drain isolation switches
+     - 25 to 54 mV
+     - The comparator stopped deciding, its outputs stalled near 0.8 V.
+   * - Pair of 4.5 um at 0.15 um
+     - 31.5 mV
+     - Offset and gain lost.
+   * - Dummy pair driven by followers
+     - 9.8 to 12.3 mV at vdd - 0.1 V
+     - 27 to 28 mV over the 1.55 to 1.85 V common-mode sweep, 4 wrong decisions at
+       ss_cold, 237 to 266 uA and 24 fF of input capacitance.
+   * - Devices that equalise the mid nodes and outputs in reset
+     - no change
+     - The kick at the complementary sampler's decision instant did not move.
+
+6.7 Reset after every parameter change
+--------------------------------------
+
+The first four-sampler bus bench took 6 to 8 minutes a corner, because every
+``alterparam`` forces a reset and each idle sampler costs about 1.2 s of setup there. The
+bench now changes DC control sources with ``alter``, which needs no reset, and takes about
+2.5 minutes. Three ngspice control traps met on the way are each caught by the bench's
+known-answer test. ``$var.vec`` reads as a variable named ``var.vec``, ``name_$var[k]``
+indexes a list variable, and vectors made under one run's plot are gone in the next, so
+the bench keeps them in the const plot.
+
 7 Demultiplexer and divider
 ===========================
 
@@ -348,6 +416,41 @@ Input steps made by altering DC sources landed on the solver's next time point, 
 20 ps late, and two runs differing only there gave sampler offsets 2 to 3 ps apart. Each
 input leg is now a 20 ps ramp whose start time and levels are DC lines set 300 ps ahead.
 
+9.6 ck0 late by the divider's load
+----------------------------------
+
+With every code held 30 ns in scratch decks, ck0 reached its samplers 3.1 ps after the
+other three phases at tt and 3.9 ps after them at ss_cold, at every code. ck0 clocked 15
+flip-flop clock pins and the other phases 11, because the divider hangs on ck0. The lane
+now gives ck90, ck180 and ck270 four idle flip-flops each, the decision bench and the demux,
+pi and pi_boundary benches carry the same loads, and the settled spacing errors in the same
+decks fell to 0.05 ps or less at ss_hot and ff_cold and under 0.8 ps at ss_cold.
+
+9.7 Unsettled loops read as skew
+--------------------------------
+
+The decision bench held each code 2 ns, while the interpolator settles in about 4 ns,
+cml2cmos's AC coupling in 7 to 10 ns and its duty-cycle loop in up to 30 ns at ss_cold. The
+0 to 22 ps between the ck0 and ck180 paths and the interpolator's -4 to +13 ps of
+quadrature error were transients after each code step, and the interpolator's settled
+quadrature error was 0.00 ps in the 30 ns holds, as its symmetry predicts. The 64-code
+sweep stays at 2 ns a code, and the sweep's worst skew code and worst duty-cycle code are
+then held 60 and 40 ns with the loops closed. Each held code is read twice, 10 to 15 ns
+apart, and a drift of more than 0.5 ps between the readings fails both figures. Rows
+clock_skew and clock_duty take the held codes. The model's skew term still takes each
+code's sweep errors with the held codes' settled ones in their place, so it budgets more
+skew than the settled clocks have.
+
+9.8 Unsettled duty-cycle loops at the lane's start
+--------------------------------------------------
+
+A scratch start with the bench clocks from 1 ns, as in the lane deck, left ck0 to ck180
+37 ps from its spacing at 5.8 ns at ss_cold, from the AC coupling's 2 ns, and ck0's high
+time swinging by about 5 ps until 20 ns while the loop's bias settled 13.6 mV from its
+operating point. The decision bench now prints each cml2cmos loop's bias averaged over the
+last nanosecond of its first held code, the model keeps both in the lane parameters, and
+the lane deck starts both bias nodes there with ``.ic``.
+
 10 Model
 ========
 
@@ -438,6 +541,15 @@ copy), and at ss_hot both decks rerun once.
      - none
      - 471
 
+
+10.6 Figure lines read as ngspice errors
+----------------------------------------
+
+Once the decision bench printed ``error_e90_ps_00`` and the other per-code errors, the
+model bench failed at tt with ``decision/run.sp failed: error_e90_ps_00 = -0.8``, because
+``ngspice.failures`` took any line starting with "error" as an ngspice error. It now
+takes "error" and "fatal" only as whole words, and ``tests/test_ngspice.py`` checks both
+of ngspice's error forms and the figure names.
 
 11 Logic
 ========

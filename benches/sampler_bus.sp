@@ -70,9 +70,11 @@ cw_q_e270 q_e270 0     5f                                   $ estimated wire loa
 * A sampler's decision instant is its clock's crossing of vdd/2 plus the aperture
 * centre, the delay after that crossing at which the zero crossing of a 400 mV
 * step at the pins flips the decision. The centre is the mean of a rising and a
-* falling step, which leaves out the offset, each bisected over six rounds
-* from -20 to +60 ps on D0 alone. The RC of the bus delays the pins' crossing by
-* a fixed time after the source's, which the first round measures. A sampler's kick is the bus less the bus of a
+* falling step, which leaves out the offset, each bisected over seven rounds
+* from -100 to +60 ps on D0 alone. The RC of the bus delays the pins' crossing by
+* a fixed time after the source's, which the first round measures. Start the
+* search early, since that delay (23 ps at ss_hot) leaves a centre near the
+* clock's crossing outside a window that opens 20 ps before it. A sampler's kick is the bus less the bus of a
 * run with every sampler in reset, read at the decision instants of the other
 * three in cycles 2 and 3, so the data's own settling drops out.
 .control
@@ -96,7 +98,7 @@ destroy all
 
 * ---- aperture centre of D0
 foreach sense 1 -1
-  let lo = $tclock - 20e-12
+  let lo = $tclock - 100e-12
   let hi = $tclock + 60e-12
   let seen_early = 0
   let seen_late = 0
@@ -105,7 +107,7 @@ foreach sense 1 -1
   let level = 0.2*$sense
   alter vto dc = $&level
   let round = 0
-  while round < 6
+  while round < 7
     let at = (lo + hi)/2
     let atns = 1e9*at
     alter vstart dc = $&atns

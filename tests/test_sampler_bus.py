@@ -45,7 +45,7 @@ def kicks(text):
 # ------------------------------------------------------------------------------
 
 # Unequal kicks on every sampler, so a swapped sampler or input shows
-BASE = dict(aperture=40e-12,
+BASE = dict(aperture=40e-12, cbus=15e-15,
             first_d0=0.2e-9, first_e90=0.45e-9, first_d180=0.7e-9, first_e270=0.95e-9,
             kp_d0=10e-6, kn_d0=4e-6, kp_e90=2e-6, kn_e90=8e-6,
             kp_d180=6e-6, kn_d180=6e-6, kp_e270=12e-6, kn_e270=0.0)
@@ -86,6 +86,12 @@ def test_known_kicks_and_aperture(tmp_path):
 def test_aperture_follows_the_sampler(tmp_path):
     found = figures(run(tmp_path, ideal_deck(dict(BASE, aperture=25e-12))))
     assert found["aperture_ps"] == pytest.approx(25.0, abs=1.5)
+
+
+def test_aperture_at_the_clock_crossing(tmp_path):
+    # A 100 fF bus delays the pins by over 20 ps, so the search must start early
+    found = figures(run(tmp_path, ideal_deck(dict(BASE, aperture=1e-12, cbus=100e-15))))
+    assert found["aperture_ps"] == pytest.approx(1.0, abs=1.5)
 
 
 def test_swapped_inputs_flip_the_difference(tmp_path):

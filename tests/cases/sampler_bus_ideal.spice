@@ -23,8 +23,8 @@ bbusp   lbp     0      v = {vdd-0.1} + 0.5 * (v(bamp) * v(bpat) + v(from) + (v(t
 bbusn   lbn     0      v = {vdd-0.1} - 0.5 * (v(bamp) * v(bpat) + v(from) + (v(to) - v(from)) * min(1, max(0, (time - v(start) * 1n) / 20p)))
 rbp     lbp     busp   330
 rbn     lbn     busn   330
-cbp     busp    0      15f
-cbn     busn    0      15f
+cbp     busp    0      {cbus}
+cbn     busn    0      {cbus}
 
 vpk_d0   pk_d0   0  pulse(0 1 {first_d0}   10p 10p 490p 1n)
 vpk_e90  pk_e90  0  pulse(0 1 {first_e90}  10p 10p 490p 1n)

@@ -4,25 +4,12 @@
 .subckt strongarm inp inn clk q qb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 
 * ------------------------------------------------------------------------------
-* Isolation stage
-* ------------------------------------------------------------------------------
-* The tail's fall kicks samplep and samplen through the pair's gate capacitance
-* and channel charge. Only the stage's gate-drain overlap carries that back to
-* inp and inn. The resistive tail needs no bias line, and the loads drop 115 to
-* 125 mV, so samplep and samplen stay where the pair below evaluates.
-xisolp     samplen  inp      isotail  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.3  nf=2  ad=0.58   as=0.58   pd=5.16   ps=5.16   $ gain 1.3 to 1.5, small gate-drain overlap, sigma 6 mV with the loads
-xisoln     samplep  inn      isotail  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.3  nf=2  ad=0.58   as=0.58   pd=5.16   ps=5.16   $ matches xisolp
-xrisolp    vdd      samplen  vss           sky130_fd_pr__res_high_po  w=1    l=9.5                                                 $ 3.0 kOhm, wide for matching, 4 GHz into the pair in reset
-xrisoln    vdd      samplep  vss           sky130_fd_pr__res_high_po  w=1    l=9.5                                                 $ matches xrisolp
-xrisotail  isotail  vss      vss           sky130_fd_pr__res_high_po  w=0.35 l=10                                                  $ 9.3 kOhm, 82 uA at tt, 65 uA at ss_hot
-
-* ------------------------------------------------------------------------------
 * Input pair and clocked tail
 * ------------------------------------------------------------------------------
-* samplep and samplen sit 115 to 125 mV below vdd, so only an NMOS pair evaluates there.
+* The inputs sit 80 to 120 mV below vdd, so only an NMOS pair evaluates there.
 xtail      tail     clk      vss      vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ sets 300 ps at ss_hot with 5 mV and the trim's fixed load
-xinputp    midp     samplep  tail     vss  sky130_fd_pr__nfet_01v8  w=9     l=0.2  nf=2  ad=2.61   as=2.61   pd=19.16  ps=19.16  $ pair sigma near 5 mV with the kit's mismatch
-xinputn    midn     samplen  tail     vss  sky130_fd_pr__nfet_01v8  w=9     l=0.2  nf=2  ad=2.61   as=2.61   pd=19.16  ps=19.16  $ matches xinputp
+xinputp    midp     inp      tail     vss  sky130_fd_pr__nfet_01v8  w=9     l=0.2  nf=2  ad=2.61   as=2.61   pd=19.16  ps=19.16  $ pair sigma near 5 mV with the kit's mismatch
+xinputn    midn     inn      tail     vss  sky130_fd_pr__nfet_01v8  w=9     l=0.2  nf=2  ad=2.61   as=2.61   pd=19.16  ps=19.16  $ matches xinputp
 
 * ------------------------------------------------------------------------------
 * Regenerative latch and reset

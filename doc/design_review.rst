@@ -270,9 +270,10 @@ not fixed.
    * - L9
      - Sampler kickback of 62 to 74 mV a node through 330 Ohm against 10 mV.
      - Moderate
-     - Not fixed. Eight attempts fell short (failure note 6.6), and the larger tail that
+     - Not fixed. Nine attempts fell short (failure note 6.6), and the larger tail that
        the complementary trim banks need raised the kick to 77 to 90 mV. An isolation
-       stage in front of each sampler is the fix left (case T7).
+       stage in front of each comparator met both kick rows but shrank the trim range to
+       about 30 mV at ss_cold, and was taken out again (case T7).
      - Row sampler_kickback, in ``signoff/pending``.
 
 5 Logic and model cases of the plan

@@ -233,7 +233,11 @@ Most of the kick is common mode. The tail falls through the pair's gate-source
 capacitance and channel charge at the clock's rise, about 15 fC, and through 330 Ohm and
 tens of femtofarads a charge that fast shows nearly whole. The attempts below were made in
 scratch decks at tt with one sampler through 330 Ohm at vdd - 0.1 V, where the comparator
-before the trim banks gave 50.8 mV. None was kept.
+before the trim banks gave 50.8 mV, except the isolation stage, which was measured with
+``strongarm_cm`` and ``sampler_bus`` at tt, ss_hot, ss_cold and ff_cold. None was kept.
+The isolation stage is the one that meets both kick rows. It needs the trim moved in
+front of the comparator's gain, for example as an offset current in the stage's loads,
+so that the range no longer shrinks with the stage's gain, and that is not built.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +271,26 @@ before the trim banks gave 50.8 mV. None was kept.
    * - Devices that equalise the mid nodes and outputs in reset
      - no change
      - The kick at the complementary sampler's decision instant did not move.
+   * - Isolation stage, an NMOS pair of 4 by 0.3 um with 3 kOhm poly loads and a
+       9.3 kOhm tail in front of each comparator
+     - 5.4 to 8.0 mV, and 0.015 to 0.043 mV differential on the bus at tt and ss_hot
+     - The trim bank sits behind the stage, so its input-referred range falls by the
+       stage's gain of 1.3 to 1.6, to +30.1 and -31.6 mV at ss_cold against 40 mV.
+       The stage also adds 57 to 82 uA and 6.3 mV of offset sigma, and code 0 resolves
+       in 297 ps at ss_hot.
 
-6.7 Reset after every parameter change
+6.7 Bus bench window too narrow
+-------------------------------
+
+The bus bench searched the aperture from -20 to +60 ps at its sources. The bus's RC
+delays the pins by 22 to 23 ps, so a comparator whose centre lay below about +3 ps fell
+outside the window, and the run stopped with "saw no early step". The search now runs
+from -100 to +60 ps in seven rounds, and ``tests/test_sampler_bus.py`` checks it on a
+100 fF bus. The differential kick at tt read 1.53 mV with the new window against 1.77 mV
+with the old one, because the figure moves with the decision instant by about a
+picosecond.
+
+6.8 Reset after every parameter change
 --------------------------------------
 
 The first four-sampler bus bench took 6 to 8 minutes a corner, because every

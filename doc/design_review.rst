@@ -427,7 +427,9 @@ were rerun on scratch copies. The findings are listed below with their state.
        the voltage terms and the crosstalk term. The lane deck, its training and its
        model eye send the aggressors' bits 175 ps after the victim's, the model's worst
        phase at tt rounded to the grid.
-     - Row timing_margin, ``tests/test_budget.py`` (the worst code in both orders),
+     - Row timing_margin (0.148 UI at ss_hot to 0.214 UI at tt in the clean-clone CI run
+       on the balanced clocks, against 0.159 and 0.218 UI with the mean skew and aligned
+       aggressors), ``tests/test_budget.py`` (the worst code in both orders),
        ``tests/test_pda.py`` (two aggressor phases in both orders, and a grid too coarse
        for a known peak refused) and ``tests/test_lane.py`` (the deck's aggressor
        delay).
@@ -440,8 +442,10 @@ were rerun on scratch copies. The findings are listed below with their state.
        (failure notes 9.6 and 9.7). ck90, ck180 and ck270 now carry four idle flip-flops
        each, so the two paths of each pair are identical by construction, and the
        decision bench holds the sweep's worst skew and duty codes with the loops closed.
-     - Rows clock_skew and clock_duty at the held codes, and ``tests/test_clocks.py``
-       (known skews in both orders, a swapped pair and a missing clock).
+     - Rows clock_skew and clock_duty at the held codes (0.08 to 1.33 ps and 0.55 to
+       1.65 ps in the clean-clone CI run on the balanced clocks), and
+       ``tests/test_clocks.py`` (known skews in both orders, a swapped pair and a missing
+       clock).
    * - T7
      - Kickback is mostly common mode, and its differential part lands on the
        complementary sampler.
@@ -449,7 +453,9 @@ were rerun on scratch copies. The findings are listed below with their state.
      - Not fixed (failure note 6.6). ``sampler_bus`` clocks four samplers 250 ps apart on
        one pair of nodes behind 330 Ohm and reads each one's differential and common-mode
        kick at every other sampler's decision instant. The worst is always D0's reset kick
-       at D180's instant.
+       at D180's instant. In the clean-clone CI run on the complementary trim banks the
+       kick through 330 Ohm was 78 to 90 mV, and on the bus 0.61 to 2.57 mV differential
+       and 2.5 to 13.1 mV common mode, missed at tt and ss_hot.
      - Rows sampler_kickback, sampler_kick_differential and sampler_kick_common_mode,
        ``tests/test_sampler_bus.py`` (known kicks, swapped inputs and clocks, a missing
        clock).
@@ -457,7 +463,12 @@ were rerun on scratch copies. The findings are listed below with their state.
      - The trim load moves the decision by 2.25 ps between codes 0 and -1.
      - Moderate
      - Complementary trim banks (failure note 6.5). The tail and the NMOS cross pair grew
-       to keep code 0 within 300 ps at ss_hot with the heavier load.
+       to keep code 0 within 300 ps at ss_hot with the heavier load. Two samplers at codes
+       0 and -1 on one clock in a scratch deck moved by 0.02 ps or less at the four
+       corners. ``pi_decision`` reads 1.35 to 1.68 ps in the clean-clone CI run, which is
+       its bisection's resolution and the unequal effect of the range ends' offset on its
+       rising and falling steps, so the plan's 0.5 ps is not shown by a bench and stands
+       in ``signoff/pending`` as sampler_trim_shift.
      - ``pi_decision`` (``trim_shift_ps``), rows sampler_resolve, slicer_offset,
        sampler_trim_step, sampler_trim_top and sampler_trim_bottom.
    * - T9
@@ -471,7 +482,9 @@ were rerun on scratch copies. The findings are listed below with their state.
        settling at ss_hot. At ss_cold it peaks by 2.6 dB, the outputs' pole misses 4 GHz
        at every corner, and at ss_hot_lowrc and ff_hot_lv the bandwidth falls to 1.10
        and 1.16 GHz, under the specification's 1.2 GHz (failure notes 14.8 and 14.9).
-       Without Cf the margin at ss_hot falls from 0.159 to 0.145 UI, not under the row,
+       Without Cf the margin at ss_hot falls from 0.159 to 0.145 UI, not under the row
+       (0.148 to 0.142 UI at ss_hot and 0.156 to 0.137 UI at ss_cold with the worst-code
+       skew and worst-phase aggressors, in the clean-clone CI run on the balanced clocks),
        so fault ``tia_zero`` stays in ``signoff/pending``. Fault ``la_miller`` is
        planted on the same row instead, and the clean-clone CI run caught it at every
        corner (-1.12 to 0.099 UI, note 14.10).

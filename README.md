@@ -42,30 +42,29 @@ and the lane simulate its extracted netlist (capacitance only). Figures marked e
 come from that netlist with every other block as a schematic. Figures marked schematic come
 from transistors with junction areas and estimated wire loads, and figures marked model
 come from the peak-distortion model, which takes its pulses, limiting curve and decision
-phases from transistor runs at the same corner, the drawn TIA included. The lane's, the
-model's, the TIA's, the LA's and the offset loop's figures come from `signoff sim` design
-runs of the named bench at the four corners tt, ss_hot, ss_cold and ff_cold on the
-rebuilt TIA loop, and one whole CI run on a clean clone of the same design (`signoff run`
-at those corners) gave the same lane and model figures. The logic's and the flow's
-figures come from that CI run. The other blocks' figures come from `signoff sim` runs
-made while the lane was designed, which the CI run repeated. The kickback and the TIA's
-bandwidth over the crossed corners come from `signoff sim corners/crossed.toml`.
+phases from transistor runs at the same corner, the drawn TIA included. The figures at
+the four corners tt, ss_hot, ss_cold and ff_cold come from one whole CI run on a clean
+clone (`signoff run`) of the design with the balanced sampling clocks and the
+complementary trim banks. The TIA's bandwidth
+over the crossed corners comes from `signoff sim corners/crossed.toml` design runs.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | 310 mV (ff_cold) to 402 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 3.8 % (tt) to 8.1 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
-| D0 sampling instant against the eye centre | +3.0 ps (ss_cold) to +9.7 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 398 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
+| Model against transistors, eye height | 3.4 % (tt) to 7.8 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | -5.7 ps (ss_cold) to +0.3 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
 | Interpolator code and trims found by training | codes 58, 52, 9 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12 | 0.159 UI (ss_hot) to 0.218 UI (tt), 0.179 UI at ss_cold, with 0.031 to 0.043 UI of dither | at least 0.1 UI | model, `model` |
-| Timing margin without Cf, planted fault | 0.145 UI (ss_hot) to 0.207 UI (tt), not caught | under 0.1 UI | model, fault `tia_zero` in the CI run |
+| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.148 UI (ss_hot) to 0.214 UI (tt), 0.156 UI at ss_cold and 0.210 UI at ff_cold, with 0.034 to 0.039 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
+| Timing margin without Cf, planted fault | 0.137 UI (ss_cold) to 0.210 UI (tt), not caught | under 0.1 UI | model, fault `tia_zero` in the CI run |
 | Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.12 UI (ss_hot) to 0.099 UI (ff_cold), caught at every corner | under 0.1 UI | model, fault `la_miller` in the CI run |
-| Model eye height at an estimated 1e-12 | 154 mV (ff_cold) to 233 mV (ss_cold) | | model, `model` |
+| Model eye height at an estimated 1e-12 | 132 mV (ff_cold) to 170 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.24 to 4.18 degrees | at most 15 degrees | schematic, `pi` |
-| Sampler quadrature and duty-cycle error | 5.2 to 15.8 ps and 3.7 to 18.8 ps, missed | at most 4 ps each (plan) | schematic, `pi_decision` |
-| Slicer offset after trim, 25 samples at tt | 0.125 to 1.875 mV | at most 12 mV | schematic and RTL, `slicer` |
+| Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.08 to 1.33 ps and 0.55 to 1.65 ps | at most 4 ps each (plan) | schematic, `pi_decision` |
+| Slicer offset after trim, 25 samples at tt | 0.125 to 3.875 mV | at most 12 mV | schematic and RTL, `slicer` |
+| Slicer trim step, 25 samples at tt, and trim range | 1.875 to 2.81 mV; +54.3 and -56.6 mV worst (ss_cold) | at most 3 mV; at least 40 mV each way (plan) | schematic, `slicer` and `strongarm_cm` |
+| Sampler resolve time, 5 mV | 163 (ff_cold) to 295 ps (ss_hot) | at most 300 ps (plan) | schematic, `strongarm_cm` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
 | Differential transimpedance | 63.9 (ff_cold) to 66.9 dBOhm (ss_hot) | at least 63 dBOhm, 65 dBOhm design target missed at tt, ss_cold and ff_cold | extracted TIA, `tia_ac` |
@@ -78,9 +77,10 @@ bandwidth over the crossed corners come from `signoff sim corners/crossed.toml`.
 | LA chain gain and bandwidth | 21.5 dB, 16.5 dB at 105 C with low R, and 3.02 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
 | Offset loop correction range | -29.7 to +132.6 uA worst | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
 | Offset loop phase margin | 79.2 degrees worst | at least 60 degrees (plan) | extracted TIA, `dcoc` |
-| Demultiplexer capture margin | 267 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
-| Sampler kickback | 62 to 74 mV a node at the locked corners and up to 90 mV at the crossed ones, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
-| Lane supply energy | 8.21 (ss_cold) to 10.44 pJ/bit (ff_cold), 9.54 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
+| Demultiplexer capture margin | 272 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
+| Sampler kickback | 78 (ss_hot) to 90 mV (ff_cold) a node, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
+| Kick on a bus of four samplers at the others' decision instants | 0.61 to 2.57 mV differential, missed at tt and ss_hot; 2.5 to 13.1 mV common mode, missed at ss_hot | at most 1 mV and 10 mV (plan) | schematic, `sampler_bus` |
+| Lane supply energy | 8.34 (ss_cold) to 10.64 pJ/bit (ff_cold), 9.69 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 31 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 | Logic setup slack, routed | +0.145 ns (slow), +1.455 ns (fast) | at least 0 | routed logic, `flow` |
 | Logic hold slack, routed | +0.146 ns (slow), +0.152 ns (fast) | at least 0 | routed logic, `flow` |
@@ -91,7 +91,12 @@ bandwidth over the crossed corners come from `signoff sim corners/crossed.toml`.
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The
 timing margin and the model's eye at 1e-12 are estimates that assume 2 uA rms input noise,
-3 ps rms random jitter, +-100 ppm and the interpolator's measured phases. The dither is the
+3 ps rms random jitter, +-100 ppm and the interpolator's measured phases. The model takes
+the skew of the code whose E90, D180 and E270 decision errors cost most, from the decision
+bench's 64-code sweep with its two held codes settled, and it budgets each aggressor at its
+worst phase within the UI. The lane runs send the aggressors' bits 175 ps after the
+victim's, the model's worst phase at tt, and the model's eye for row model_agreement uses
+the same delay. The dither is the
 D0 tracking error that 1e-4 of the words exceed in the model's CDR runs at +100 and
 -100 ppm (32,000 words, with vote jitter from that noise, the comparators' noise and the
 jitter), and the CDR runs the RTL's four-word pipeline. The interpolator
@@ -142,21 +147,21 @@ bandwidth. `make tia-plot` redraws `doc/plots/tia_layout.png` with the klayout m
 CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
 runs the tests, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
-A whole CI run on a clean clone with an empty HOME, made on the rebuilt TIA loop, took 89
-minutes on 8 cores and ended SIGNOFF OPEN for `signoff/tabrec.toml` and SIGNOFF PASS for
-`signoff/tia.toml`. In `signoff/tabrec.toml` 62 of 71 spec items passed, and the nine
-that failed (clock_skew, clock_duty, sampler_kickback and six of the TIA's own rows on
-its loop) stand in `signoff/pending`. Five of the seven planted faults were caught
-(cdr_sign with 17 failed cases, prbs_count and cal_timeout with one each, pi_segment,
-and la_miller at every corner). tia_zero was not caught, and tia_zero_placement cannot
-catch anything while its row fails on the design itself, and both stand in
-`signoff/pending`. Its processes used 410 minutes of user time and 4 of system time,
-about 24,800 CPU seconds against the plan's 11,000. The flow bench ran on one core for
-about 45 minutes and 2,591 CPU seconds, and set the wall time with the planted faults
-after it. Each lane run took 1,074 to 1,528 CPU seconds and each model run 528 to 613 by
-their printed `cpu_s`. A 2-core machine was not tried. Spread over two cores the same CPU
-seconds would take about 210 minutes, past the CI limit of 120 minutes, an estimate from
-this run and not a run.
+A whole CI run on a clean clone with an empty HOME, made on the balanced sampling clocks
+and the complementary trim banks, took 108 minutes on 8 cores and ended SIGNOFF OPEN for
+`signoff/tabrec.toml` and SIGNOFF PASS for `signoff/tia.toml`. In `signoff/tabrec.toml`
+67 of 76 spec items passed, and the nine that failed (sampler_kickback, the two kick rows
+of the four-sampler bus and six of the TIA's own rows on its loop) stand in
+`signoff/pending`. Five of the seven planted faults were caught (cdr_sign with 17 failed
+cases, prbs_count and cal_timeout with one each, pi_segment, and la_miller at every
+corner). tia_zero was not caught, and tia_zero_placement cannot catch anything while its
+row fails on the design itself, and both stand in `signoff/pending`. Its processes used
+518 minutes of user time and 5 of system time, about 31,400 CPU seconds against the
+plan's 11,000. The flow bench ran on one core for 2,524 CPU seconds and set the wall time
+with the planted faults after it. Each lane run took 1,351 to 1,738 CPU seconds and each
+model run 678 to 783 by their printed `cpu_s`. A 2-core machine was not tried. Spread
+over two cores the same CPU seconds would take about 260 minutes, past the CI limit of
+120 minutes, an estimate from this run and not a run.
 
 ## 4 Documents
 

@@ -299,7 +299,10 @@ corners with this configuration.
 
 The kickback row is missed at every corner, locked and crossed, and stands in
 ``signoff/pending`` already. The crossing of fast transistors with high R and C is its
-worst case (89.8 mV against 73.7 mV at ff_cold).
+worst case (89.8 mV against 73.7 mV at ff_cold). These sampler figures come from the
+comparator before its complementary trim banks and larger tail. The crossed corners were
+not rerun on the new comparator or with the new ``sampler_bus`` bench, whose locked-corner
+figures are in the README.
 
 4 LA gain at 105 °C with low R
 ==============================

@@ -60,7 +60,7 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.12 UI (ss_hot) to 0.099 UI (ff_cold), caught at every corner | under 0.1 UI | model, fault `la_miller` in the CI run |
 | Model eye height at an estimated 1e-12 | 132 mV (ff_cold) to 170 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
-| Interpolator INL | 1.24 to 4.18 degrees | at most 15 degrees | schematic, `pi` |
+| Interpolator INL | 1.28 to 4.19 degrees | at most 15 degrees | schematic, `pi` |
 | Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.08 to 1.33 ps and 0.55 to 1.65 ps | at most 4 ps each (plan) | schematic, `pi_decision` |
 | Slicer offset after trim, 25 samples at tt | 0.125 to 3.875 mV | at most 12 mV | schematic and RTL, `slicer` |
 | Slicer trim step, 25 samples at tt, and trim range | 1.875 to 2.81 mV; +54.3 and -56.6 mV worst (ss_cold) | at most 3 mV; at least 40 mV each way (plan) | schematic, `slicer` and `strongarm_cm` |
@@ -134,7 +134,8 @@ ways, after its hook has balanced the clk125 and clk250 trees at their ports. Th
 the worst setup and hold slack of each corner, the routing DRC and antenna counts, and the
 cell count, area and utilisation, read from the flow's final metrics by `flow/metrics.tcl`.
 It took 15.6 minutes and 2,376 CPU seconds on 4 cores in a design run. Under `signoff run`
-the bench has one core, and the CI run's flow took 41 minutes with the same figures.
+the bench has one core, and in the clean-clone CI run the flow took 2,524 CPU seconds
+with the same figures.
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
 generators for every device of `spice/tia.spice` and wires them. `make gds` writes

@@ -578,3 +578,106 @@ A further reading of the revised plan found the cases below.
        and the trim shift is measured at the first held code. The lane deck starts both
        duty-cycle loops at the bias that the decision bench settles to (failure note 9.8).
      - Each bench's printed ``cpu_s``, and ``tests/test_lane.py`` (the deck's start).
+
+10 Findings of the review of the rebuilt loop, the samplers and the retimed logic
+==================================================================================
+
+The landed lane was read again with its rebuilt TIA loop, its balanced clocks, its
+complementary trim banks and its routed logic, and a clean-clone CI run was timed stage by
+stage. A reading of the plan revised after it followed (cases V1 to V5). The repairs made
+so far are listed first, and the cases whose parts are not built yet follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+@@REPAIRS@@
+
+The cases below are not built yet. Each stands in ``signoff/pending`` under the row or part
+that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - The Cf zero carries about 2 % of the bandwidth at ss_hot (1.653 GHz with Cf and 1.616
+       GHz without, extracted TIA), and with Cf the step is worse. Row tia_zero_placement
+       compares the lag with a pole that does not set the bandwidth.
+     - Serious
+     - Not built yet. A weaker forward loop with a larger Cf, so that the zero carries at
+       least a fifth of the bandwidth, and a placement figure taken from the loop itself.
+     - Fault ``tia_zero``, now aimed at row bandwidth of ``tia_ac`` and not caught, and
+       pending rows tabrec:faults:tia_zero and tabrec:spec:tia_zero_placement.
+   * - U2
+     - The 2.55 dB of peaking at ss_cold is the loop's shape past crossover (gain margin 8.7
+       dB).
+     - Serious
+     - Not built yet. A constant-gm bias for the pair and the common source, and a
+       gain-margin figure from the broken loop.
+     - Pending rows tabrec:spec:tia_peaking, tia_gain_margin and tia_constant_gm.
+   * - U3
+     - At ss_hot_lowrc the schematic TIA gives 1.066 GHz against 1.2 GHz.
+     - Serious
+     - Not built yet. The constant-gm bias of U2.
+     - Pending rows tia_bandwidth_crossed and tia_constant_gm, and ``make crossed``.
+   * - U4
+     - The sampler benches drive the comparators through a 330 Ohm resistor, which the LA
+       does not present.
+     - Moderate
+     - Not built yet. Every sampler bench driven by the front's own last LA stage, calsw and
+       sense resistor.
+     - Pending row sampler_bench_source.
+   * - U5
+     - The bus row reads one instant on a steep edge.
+     - Moderate
+     - Not built yet. A threshold-shift figure with the neighbour deciding a 1, a 0 and held
+       in reset, carried into the model as a post-cursor.
+     - Pending row sampler_threshold_shift.
+   * - U6
+     - The model's voltage budget has no slicer terms.
+     - Moderate
+     - Not built yet. Half the hysteresis, the threshold shift and half a trim step off the
+       opening, and the comparator's noise in quadrature.
+     - Pending row model_slicer_terms.
+   * - U7
+     - Nine attempts inside the StrongARM missed the kick rows.
+     - Serious
+     - Not built yet. A preamplifier with its trim as a current DAC into its loads ahead of
+       each StrongARM.
+     - Pending rows sampler_kickback, sampler_kick_differential,
+       sampler_kick_common_mode, cell_preamp and fault_preamp_trim_sign.
+   * - U8
+     - strongarm_cm sweeps its input common mode above the supply at 1.71 V.
+     - Moderate
+     - Not built yet. A sweep from vdd - 0.16 to vdd - 0.05 V.
+     - Pending row sampler_common_mode_sweep.
+   * - V3
+     - The cited weaker-loop TIA variant breaks the TIA's own rows (loop gain 2.02, 913 ps
+       of settling).
+     - Serious
+     - Not built yet. One variant shown on the schematic to meet every TIA row at ss_hot,
+       ss_cold and ss_hot_lowrc before the TIA is redrawn.
+     - Pending row tia_variant.
+   * - V4
+     - With 31 codes a side, the trim's range and step rules cannot both hold over the
+       corners.
+     - Moderate
+     - Not built yet. A seventh trim bit, or a DAC unit that tracks the pair's gm.
+     - Pending row preamp_trim.
+   * - V5
+     - A preamplifier's delay lies between the slicer input, where the eye is taken, and the
+       decision.
+     - Moderate
+     - Not built yet. pi_decision applies its data step at the preamp's input.
+     - Pending row preamp_aperture.

@@ -10,8 +10,9 @@
 // Both sums start from registers, and the phase takes the registered freq, so
 // a vote reaches the phase through the integral path one word after its
 // proportional step (design review T1). The code is the integer part of phase.
-// regs holds KP to 4 to 14 and KI to 12 to 15, where 15 turns the integral
-// path off. freq is held to 1/4 LSB a word (500 ppm), so with KP >= 4 the code
+// regs holds KP and KI to the pairs from (4, 12) to (6, 12), (5, 13), (4, 14)
+// and (4, 15), where KI = 15 turns the integral path off. freq is held to
+// +-4095, just under 1/4 LSB a word (500 ppm), so with KP >= 4 the code
 // moves at most one step a word, and code_up and code_down tell the
 // interpolator's decoder which way. An override walks the code one step a
 // word the short way round to its target, so the interpolator never jumps.
@@ -75,10 +76,12 @@ module cdr_filter (
   // ---------------------------------------------------------------------------
 
   // The step is one bit at most, so a step passes the limit only from the
-  // top of the range, where every bit from the step's up is one (or zero
-  // going down). Both sums come from registers, and the vote chooses one.
+  // top of the range, where every bit from the step's up is one. Going down,
+  // a step from -4096 + step or below passes -4095, so the compare includes
+  // the step itself (design review U11). Both sums come from registers, and
+  // the vote chooses one.
   assign pass_up   = !freq[15] && freq[14:12] == 3'd0 && &(freq[11:0] | below) && integral != 16'sd0;
-  assign pass_down =  freq[15] && freq[14:12] == 3'd7 && ~|(freq[11:0] & ~below) && integral != 16'sd0;
+  assign pass_down =  freq[15] && freq[14:12] == 3'd7 && freq[11:0] <= integral[11:0] && integral != 16'sd0;
   assign freq_up   = pass_up   ?  FREQ_LIMIT : freq + integral;
   assign freq_down = pass_down ? -FREQ_LIMIT : freq - integral;
   assign freq_next = vote_up ? freq_up : vote_down ? freq_down : freq;

@@ -73,12 +73,14 @@ module regs (
   localparam logic [4:0] FREQ           = 5'h10;
   localparam logic [4:0] PHASE          = 5'h11;
 
-  // Loop gains, clamped on write to the range of design review P4. Steps over
-  // 1/16 LSB (KP < 4) or 2^-12 LSB (KI < 12) exceed the 1.2 LSB dither budget.
-  // KI = 15 turns the integral path off, a first-order loop. KP = 15 reads as
-  // 14, because the integral path alone is a double integrator with no damping.
+  // Loop gains, clamped on write to the pairs of design review U9 and V1.
+  // Steps over 1/16 LSB (KP < 4) or 2^-12 LSB (KI < 12) exceed the 1.2 LSB
+  // dither budget. With 4 words of latency the loop needs KP <= KI - 6 for
+  // its phase margin and KP + KI <= 18 to pull in from a cleared frequency
+  // within 0.25 UI, and KI = 15, the integral path off, follows 100 ppm only
+  // at KP = 4. A written KI below 12 reads 12, and a written KP outside the
+  // pairs reads the nearest that the written KI admits, so (8, 14) reads (4, 14).
   localparam logic [3:0] KP_LOW         = 4'd4;
-  localparam logic [3:0] KP_HIGH        = 4'd14;
   localparam logic [3:0] KI_LOW         = 4'd12;
 
   logic             trim_override;
@@ -91,11 +93,30 @@ module regs (
   logic [1:0]       trim_index;
   logic [5:0]       trim_read;
   logic [15:0]      trim_word;
+  logic [3:0]       ki_written;
+  logic [3:0]       kp_high;
+  logic [3:0]       kp_written;
 
   // Addresses 3 to 6 hold comparators 0 to 3
   assign trim_index = addr[1:0] + 2'd1;
   assign trim_read  = trims[trim_index];
   assign trim_word  = {{10{trim_read[5]}}, trim_read};
+
+  // ---------------------------------------------------------------------------
+  // Gain pair
+  // ---------------------------------------------------------------------------
+
+  assign ki_written = (wdata[7:4] < KI_LOW) ? KI_LOW : wdata[7:4];
+
+  always_comb
+    case (ki_written)
+      4'd12:   kp_high = 4'd6;
+      4'd13:   kp_high = 4'd5;
+      default: kp_high = KP_LOW;
+    endcase
+
+  assign kp_written = (wdata[3:0] < KP_LOW)  ? KP_LOW  :
+                      (wdata[3:0] > kp_high) ? kp_high : wdata[3:0];
 
   // ---------------------------------------------------------------------------
   // Writes
@@ -132,9 +153,8 @@ module regs (
           end
           PI_CODE:        code_set       <= wdata[5:0];
           GAINS: begin
-            kp <= (wdata[3:0] < KP_LOW)  ? KP_LOW  :
-                  (wdata[3:0] > KP_HIGH) ? KP_HIGH : wdata[3:0];
-            ki <= (wdata[7:4] < KI_LOW)  ? KI_LOW  : wdata[7:4];
+            kp <= kp_written;
+            ki <= ki_written;
           end
           BIAS_WAIT:      bias_words     <= wdata;
           SETTLE_TIMEOUT: settle_timeout <= wdata;

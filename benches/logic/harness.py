@@ -7,7 +7,8 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from tabrec.parameters import load, synthetic
 from tabrec.pi_code import CODES, code_lines
@@ -110,6 +111,10 @@ class Lane:
         self.cal = False
         self.pending = (0, 0)
         self.railed = True
+        self.railed_pattern = None      # forced flag, a value a word, repeated
+        self.railed_index = 0
+        self.history = None             # (state, railed, events) the sequencer sees each word
+        self.watcher = None
 
         self.cycles = 0
         self.unknown_cycles = 0
@@ -217,6 +222,9 @@ class Lane:
 
             d, e, railed = self.plant.cycle(self.code, self.trims, self.la_en, self.hold, self.cal)
             self.pending = (pack(d), pack(e))
+            if self.railed_pattern is not None:
+                railed = self.railed_pattern[self.railed_index // 2 % len(self.railed_pattern)]
+                self.railed_index += 1
             if self.railed and not railed and self.railed_fall is None:
                 self.railed_fall = self.cycles
             self.railed = railed
@@ -224,6 +232,70 @@ class Lane:
             if self.codes is not None and self.cycles % 2 == 0:
                 self.codes.append(self.code)
             self.cycles += 1
+
+    # Each value holds for two clk250 cycles from just after a clk250 edge, so
+    # exactly one clk125 edge samples it whichever edge clk125 shares
+    def force_railed(self, pattern):
+        """Drive railed from `pattern`, one value a word, repeated, in place
+        of the plant's flag; None gives the flag back to the plant."""
+        self.railed_pattern = None if pattern is None else [bool(value) for value in pattern]
+        self.railed_index = 0
+
+    # --------------------------------------------------------------------------
+    # Word and load monitors
+    # --------------------------------------------------------------------------
+
+    def record_history(self):
+        """Record from the next clk125 edge, in place of any recording before,
+        the state and railed flag that the sequencer's registers take, the
+        time-out events that fire and whether the checker holds its lock."""
+        if self.watcher is not None:
+            self.watcher.cancel()
+        self.history = []
+        self.watcher = cocotb.start_soon(self.watch_words(self.history))
+
+    def stop_history(self):
+        if self.watcher is not None:
+            self.watcher.cancel()
+        history, self.history, self.watcher = self.history, None, None
+        return history
+
+    async def watch_words(self, history):
+        dut = self.dut
+        clock = RisingEdge(dut.clk125)
+        events = ("settle_timed_out", "cal_timed_out", "lock_timed_out", "offset_railed", "locked")
+        while True:
+            await clock
+            state = dut.sequencer.state.value
+            railed = dut.sequencer.railed.value
+            if not state.is_resolvable or not railed.is_resolvable or state.to_unsigned() >= len(STATES):
+                history.append(("unknown", None, ()))
+                continue
+            fired = tuple(name for name in events if str(getattr(dut.sequencer, name).value) == "1")
+            history.append((STATES[state.to_unsigned()], bool(int(railed)), fired))
+
+    async def load_offsets(self, cycles):
+        """Time from each clk250 edge on which deser loads its word to the
+        nearest clk125 rising edge, in ps, over `cycles` clk250 cycles."""
+        dut = self.dut
+        rises = []
+
+        async def watch_word_clock():
+            while True:
+                await RisingEdge(dut.clk125)
+                rises.append(get_sim_time("ps"))
+
+        watcher = cocotb.start_soon(watch_word_clock())
+        loads = []
+        for _ in range(cycles):
+            await RisingEdge(dut.clk250)
+            # load is read before this edge's update, so it is the one this edge uses
+            if str(dut.deser.load.value) == "1":
+                loads.append(get_sim_time("ps"))
+            await ReadOnly()
+        await RisingEdge(dut.clk125)
+        watcher.cancel()
+        return [min(abs(load - rise) for rise in rises) for load in loads if rises], cycles
 
     # --------------------------------------------------------------------------
     # Register bus

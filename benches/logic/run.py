@@ -32,7 +32,10 @@ CASES = ["slicer_cal_search", "slicer_cal_noise", "reset_unknown",
          "quadrant_p100", "quadrant_m100", "calibration_fail", "lit_start", "late_light",
          "no_light", "stuck_low", "reset_mid_training", "pi_decode_table", "registers", "bbpd_votes",
          "bright_start_p4sigma", "bright_start_m4sigma", "dark_offset_p4sigma", "dark_offset_m4sigma",
-         "light_loss", "railed_chatter", "railed_in_ready", "error_count", "cal_timeout"]
+         "light_loss", "railed_chatter", "railed_in_ready", "error_count", "cal_timeout",
+         *(f"deser_load_phase{phase}" for phase in range(4)), "gain_clamp", "register_map", "timeouts",
+         "check_railed", "railed_low_count", "railed_count", "freq_limit_p600", "freq_limit_m600",
+         "cdr_filter_limits"]
 
 
 class BenchError(Exception):
@@ -160,6 +163,8 @@ def bench():
 
     runner = build("slicer_cal", WORK / "slicer_cal")
     simulate(runner, "slicer_cal", "test_slicer_cal", WORK / "slicer_cal", environment)
+    runner = build("cdr_filter", WORK / "cdr_filter")
+    simulate(runner, "cdr_filter", "test_cdr_filter", WORK / "cdr_filter", environment)
     runner = build("tabrec_logic", WORK / "tabrec_logic")
     simulate(runner, "tabrec_logic", "test_lane", WORK / "tabrec_logic", environment)
 

@@ -10,6 +10,8 @@ from harness import (ACQUIRE, BIAS_WAIT, CAL_WINDOW, CODE_OVERRIDE, CONTROL, ERR
                      RETRIES_DEFAULT, SETTLE_TIMEOUT, SKIP_CAL, STATES, STATUS, STATUS_BITS, STICKY,
                      TRIM_D0, TRIM_OVERRIDE, TRIMS, Lane, code_distance, lane_parameters)
 from record import record
+from words import deser_load, event_words, longest, low_before_exit, run_lengths, runs
+from tabrec.cdr import ADMITTED, clamp_gains
 from tabrec.plant import CORRECTION_LOW_UA, OFFSET_SIGMA_UA, PHOTOCURRENT_UA, Plant
 
 READY_WORDS    = 8000          # reset to ready, lit start, with margin
@@ -21,6 +23,7 @@ DRIFT          = 16 * 500e-12 * 1e-6 / (1e-9 / 64)     # codes a word for 1 ppm
 PHASES         = (0, 1, 2, 3)
 PHASE_STEP     = 125e-12       # start phase step, a quarter UI
 TIMEOUT        = {"timeout_time": 2, "timeout_unit": "ms"}
+LOAD_CYCLES    = 200           # clk250 cycles of deser loads timed
 
 # clk125 50 ps after or before a clk250 edge, on either word boundary
 WORD_CLOCK_DELAYS = (50, 4050, 3950, 7950)
@@ -95,7 +98,12 @@ async def training(dut, ppm, phase, quadrant):
                   clock_start=phase * PHASE_STEP, light_at=0.0, offsets=offsets)
     lane = Lane(dut, plant, seed=phase + 1, word_clock_delay=WORD_CLOCK_DELAYS[phase])
     await lane.start()
-    words = await lane.until_ready(READY_WORDS)
+    words = 0
+    if ppm > 0:
+        record(f"deser_load_phase{phase}", *deser_load(*await lane.load_offsets(LOAD_CYCLES)))
+        words = LOAD_CYCLES // 2
+    ready = await lane.until_ready(READY_WORDS - words)
+    words = None if ready is None else words + ready
 
     faults = []
     if words is None:
@@ -410,9 +418,9 @@ RESET_VALUES = {CONTROL: 0x0000, GAINS: 0x00C4, BIAS_WAIT: 128, SETTLE_TIMEOUT: 
                 TRIM_D0: 0, TRIM_D0 + 1: 0, TRIM_D0 + 2: 0, TRIM_D0 + 3: 0}
 OVERRIDES    = (-5, 7, -32, 31)
 
-# GAINS clamps kp to 4 to 14 and ki to 12 to 15 on write: in range, ki below,
-# kp below, and kp's 15 with ki's 15 (integral path off)
-GAIN_WRITES  = ((0x00D5, 0x00D5), (0x00A4, 0x00C4), (0x00D1, 0x00D4), (0x00FF, 0x00FE))
+# GAINS holds the admitted pairs: in range, ki below, kp below, kp's 15 with
+# ki's 15 (integral path off), and (8, 14) clamped to (4, 14)
+GAIN_WRITES  = ((0x00D5, 0x00D5), (0x00A4, 0x00C4), (0x00D1, 0x00D4), (0x00FF, 0x00F4), (0x00E8, 0x00E4))
 
 
 @cocotb.test(**TIMEOUT)
@@ -865,3 +873,332 @@ async def cal_timeout(dut):
     detail = "; ".join(faults) or (f"fault after {words} words with {retry} retries, sticky cal_timeout "
                                   f"and cal_fail on all four comparators")
     record("cal_timeout", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Gain pairs
+# ------------------------------------------------------------------------------
+
+@cocotb.test(**TIMEOUT)
+async def gain_clamp(dut):
+    """Every write of GAINS's two fields reads back the pair that the model's
+    gain check gives for it, and that pair reaches cdr_filter."""
+    parameters = lane_parameters()
+    lane = Lane(dut, Plant(parameters, seed=23, light_at=-1.0))
+    await lane.start()
+
+    wrong, held = [], set()
+    for written in range(256):
+        await lane.write(GAINS, written)
+        read = await lane.read(GAINS)
+        kp, ki = clamp_gains(written & 15, written >> 4)
+        held.add((kp, ki))
+        used = (dut.cdr_filter.kp.value.to_unsigned(), dut.cdr_filter.ki.value.to_unsigned())
+        if read != ki << 4 | kp or used != (kp, ki):
+            wrong.append(f"{written:#04x} reads {read if read is None else hex(read)} with "
+                         f"{used} in cdr_filter, not {ki << 4 | kp:#04x}")
+    await lane.write(GAINS, 0xE8)
+    read = await lane.read(GAINS)
+
+    faults = []
+    if wrong:
+        faults.append(f"{len(wrong)} of 256 writes held wrongly: {', '.join(wrong[:4])}")
+    if held != set(ADMITTED):
+        faults.append(f"pairs held {sorted(held)}, not the model's {list(ADMITTED)}")
+    if read != 0xE4:
+        faults.append(f"(8, 14) reads {read}, not (4, 14)")
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"256 writes each read back as the model's clamp, "
+                                  f"{len(held)} pairs held, (8, 14) reads (4, 14)")
+    record("gain_clamp", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Every register and every time-out
+# ------------------------------------------------------------------------------
+
+# Distinct values with bits beyond each field set, and what each reads back.
+# BIAS_WAIT comes first, so the sequencer stays in BIAS while trims and the
+# code are overridden. PI_CODE reads the code, which walks to its target.
+REGISTER_WRITES = ((BIAS_WAIT, 0x1357, 0x1357), (SETTLE_TIMEOUT, 0x2468, 0x2468),
+                   (CAL_WINDOW, 0xF9AB, 0x09AB), (ACQUIRE, 0x3579, 0x3579),
+                   (LOCK_TIMEOUT, 0x468A, 0x468A), (RETRIES, 0xFFF5, 0x0005),
+                   (GAINS, 0xFFD5, 0x00D5), (TRIM_D0, 0xFF3B, 0xFFFB), (TRIM_D0 + 1, 0x7707, 0x0007),
+                   (TRIM_D0 + 2, 0x00A0, 0xFFE0), (TRIM_D0 + 3, 0x005F, 0x001F), (PI_CODE, 0xFFEA, 0x002A),
+                   (CONTROL, 0xFFEE, 0x000E))
+WALK_WORDS      = 40
+
+# Limits for the time-outs, distinct, and their words: a state whose limit is
+# N lasts N + 1 words, and a search's limit is 8 x window + 64
+TIMED = {"bias": 37, "settle": 45, "window": 3, "acquire": 70, "lock": 90, "retries": 1}
+
+
+async def restarted(lane, control, end, limit):
+    """History from a restart with CONTROL bits `control` to the state `end`,
+    from the restart's RESET word on."""
+    lane.record_history()
+    await lane.write(CONTROL, control | RESTART)
+    await lane.until_state(("reset",), 8)
+    await lane.until_state((end,), limit)
+    history = lane.stop_history()
+    first = next((index for index, entry in enumerate(history) if entry[0] == "reset"), len(history))
+    return history[first:]
+
+
+@cocotb.test(**TIMEOUT)
+async def registers_and_timeouts(dut):
+    """Every writable register with a distinct value read back, then each
+    time-out measured in words from the sequencer's state."""
+    parameters = lane_parameters()
+    plant = Plant(parameters, seed=24, light_at=-1.0)
+    lane = Lane(dut, plant)
+    await lane.start()
+
+    faults = []
+    for address, written, _ in REGISTER_WRITES:
+        await lane.write(address, written)
+    await lane.words(WALK_WORDS)
+    for address, written, expected in REGISTER_WRITES:
+        read = await lane.read(address)
+        if read != expected:
+            faults.append(f"register {address:#04x} reads {read if read is None else hex(read)} "
+                          f"after {written:#06x}, not {expected:#06x}")
+    state, _ = await lane.state()
+    if state != "bias":
+        faults.append(f"state {state} while the registers were written, not bias")
+    faults += health(lane)
+    detail = "; ".join(faults) or f"{len(REGISTER_WRITES)} registers written and read back with distinct values"
+    record("register_map", not faults, detail)
+
+    # Limits, with railed held high: BIAS, then SETTLE times out on each try
+    for address, value in ((CONTROL, 0), (BIAS_WAIT, TIMED["bias"]), (SETTLE_TIMEOUT, TIMED["settle"]),
+                           (CAL_WINDOW, TIMED["window"]), (ACQUIRE, TIMED["acquire"]),
+                           (LOCK_TIMEOUT, TIMED["lock"]), (RETRIES, TIMED["retries"])):
+        await lane.write(address, value)
+    tries = TIMED["retries"] + 1
+    lane.force_railed([1])
+    settle_history = await restarted(lane, 0, "fault", 400)
+
+    # Railed low, every search without a report: each ends on its time-out
+    lane.force_railed([0])
+    dut.slicer_cal.done.value = Force(0)
+    cal_history = await restarted(lane, 0, "fault", 4 * tries * (8 * TIMED["window"] + 80) + 200)
+    dut.slicer_cal.done.value = Release()
+
+    # No light and no calibration: ACQUIRE, then CHECK times out on each try
+    plant.light = False
+    lock_history = await restarted(lane, SKIP_CAL, "los", tries * (TIMED["acquire"] + TIMED["lock"] + 10) + 200)
+    lane.force_railed(None)
+
+    measured = {
+        "bias":    run_lengths(settle_history, "bias") + run_lengths(cal_history, "bias")
+                   + run_lengths(lock_history, "bias"),
+        "settle":  event_words(settle_history, "settle", "settle_timed_out"),
+        "search":  event_words(cal_history, "cal_run", "cal_timed_out"),
+        "acquire": run_lengths(lock_history, "acquire"),
+        "lock":    event_words(lock_history, "check", "lock_timed_out"),
+    }
+    expected = {
+        "bias":    [TIMED["bias"] + 1] * 3,
+        "settle":  [TIMED["settle"] + 1] * tries,
+        "search":  [8 * TIMED["window"] + 64 + 1] * 4 * tries,
+        "acquire": [TIMED["acquire"] + 1] * tries,
+        "lock":    [TIMED["lock"] + 1] * tries,
+    }
+    ends = [runs(history)[-1][0] if history else "none" for history in (settle_history, cal_history, lock_history)]
+
+    faults = []
+    for name, words in measured.items():
+        if words != expected[name]:
+            faults.append(f"{name} lasts {words} words, not {expected[name]}")
+    if ends != ["fault", "fault", "los"]:
+        faults.append(f"ends in {', '.join(ends)}, not fault, fault and los")
+    faults += health(lane)
+    detail = "; ".join(faults) or ("words in each state to its time-out: " + ", ".join(
+        f"{name} {words[0]} ({len(words)} times)" for name, words in measured.items()))
+    record("timeouts", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Railed counted exactly
+# ------------------------------------------------------------------------------
+
+THREE_LOW      = (0, 0, 0, 1)   # three low words, never the four that settle
+SETTLE_HOLD    = 400            # words of THREE_LOW in SETTLE
+CHECK_TIMEOUT  = 300
+RAILED_KEEP    = 255            # railed words in READY that keep it
+RAILED_LEAVE   = 256
+QUIET_WORDS    = 300
+
+
+async def check_exit(lane):
+    """Words of the next CHECK, the state after it, and the history to then."""
+    lane.record_history()
+    await lane.until_state(("check",), 1000)
+    await lane.until_state(("settle", "acquire", "ready", "los", "fault"), CHECK_TIMEOUT + 50)
+    history = lane.stop_history()
+    check = [entry for entry in history if entry[0] == "check"]
+    return run_lengths(history, "check")[:1], sequencer_state(lane.dut), check
+
+
+@cocotb.test(**TIMEOUT)
+async def railed_counts(dut):
+    """Railed counted word by word: three low words never settle, railed held
+    high in CHECK returns to SETTLE at lock_timeout, and in READY 255 high words
+    keep READY while 256 return to SETTLE."""
+    parameters = lane_parameters()
+    lane = Lane(dut, Plant(parameters, seed=25, light_at=-1.0))
+    await lane.start()
+    await lane.write(CONTROL, SKIP_CAL)
+    await lane.write(LOCK_TIMEOUT, CHECK_TIMEOUT)
+
+    # Three low words at a time in SETTLE, then four
+    lane.force_railed(THREE_LOW)
+    await lane.until_state(("settle",), 400)
+    lane.record_history()
+    await lane.words(SETTLE_HOLD)
+    held = sequencer_state(dut)
+    settle_run = longest(lane.history, "settle", False)
+    lane.force_railed([0])
+    await lane.until_state(("acquire", "cal_enter"), 50)
+    settle_low = low_before_exit(lane.stop_history(), "settle")
+
+    # Railed high through CHECK with the lock held
+    lane.force_railed([1])
+    check_words, after, history = await check_exit(lane)
+    status = await lane.status()
+    faults = []
+    if check_words != [CHECK_TIMEOUT + 1] or after != "settle":
+        faults.append(f"CHECK left after {check_words} words for {after}, not {CHECK_TIMEOUT + 1} for settle")
+    if not history or history[-1][2] != ("offset_railed", "locked") or not all(entry[1] for entry in history):
+        faults.append(f"CHECK's last word fired {history[-1][2] if history else None}, not offset_railed "
+                      f"with the lock, railed high in {sum(entry[1] for entry in history)} of {len(history)} words")
+    if sticky_set(status) != ["offset_railed"]:
+        faults.append(f"sticky {sticky_set(status)}, not offset_railed")
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"railed high in CHECK with the lock: settle after {check_words[0]} words, "
+                                  f"lock_timeout {CHECK_TIMEOUT}, sticky offset_railed only")
+    record("check_railed", not faults, detail)
+
+    # Three low words at a time in CHECK, then four
+    await lane.write(STATUS, 0xFFFF)
+    lane.force_railed([0])
+    await lane.until_state(("acquire",), 100)
+    lane.force_railed(THREE_LOW)
+    check_words, after, history = await check_exit(lane)
+    check_run = longest(history, "check", False)
+    check_ready = "locked" in history[-1][2] if history else False
+    lane.force_railed([0])
+    final_words, final, _ = await check_exit(lane)
+
+    faults = []
+    if held != "settle" or settle_run != 3:
+        faults.append(f"state {held} after {SETTLE_HOLD} words of three low, {settle_run} low in a row")
+    if settle_low != 4:
+        faults.append(f"SETTLE left after {settle_low} low words, not 4")
+    if check_run != 3 or after != "settle" or check_words != [CHECK_TIMEOUT + 1] or not check_ready:
+        faults.append(f"three low words in CHECK: {after} after {check_words} words, "
+                      f"{check_run} low in a row, locked {check_ready}, not settle after {CHECK_TIMEOUT + 1} "
+                      f"with the lock")
+    if final != "ready" or final_words != [4]:
+        faults.append(f"railed low in CHECK: {final} after {final_words} words, not ready after 4")
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"{SETTLE_HOLD} words of three low kept SETTLE and the fourth left it; "
+                                  f"three low in CHECK never reached READY, settle at lock_timeout; "
+                                  f"four low reached READY from CHECK")
+    record("railed_low_count", not faults, detail)
+
+    # Railed high in READY for 255 words, then 256
+    await lane.write(STATUS, 0xFFFF)
+    lane.record_history()
+    lane.force_railed([1] * RAILED_KEEP + [0] * 4 * QUIET_WORDS)
+    await lane.words(QUIET_WORDS)
+    keep = lane.stop_history()
+    status_keep = await lane.status()
+    lane.record_history()
+    lane.force_railed([1] * RAILED_LEAVE + [0] * 4 * QUIET_WORDS)
+    await lane.words(QUIET_WORDS)
+    leave = lane.stop_history()
+    status_leave = await lane.status()
+    lane.force_railed(None)
+
+    faults = []
+    kept = longest(keep, "ready", True)
+    if any(state != "ready" for state, _, _ in keep) or kept != RAILED_KEEP:
+        faults.append(f"{kept} railed words in READY, states {sorted({state for state, _, _ in keep})}, "
+                      f"not {RAILED_KEEP} in READY alone")
+    if sticky_set(status_keep):
+        faults.append(f"sticky {sticky_set(status_keep)} after {RAILED_KEEP} railed words")
+    left = longest(leave, "ready", True)
+    next_states = [state for state, _, _ in leave if state != "ready"]
+    if left != RAILED_LEAVE or not next_states or next_states[0] != "settle":
+        faults.append(f"READY left after {left} railed words for {next_states[:1]}, "
+                      f"not after {RAILED_LEAVE} for settle")
+    if sticky_set(status_leave) != ["offset_railed"]:
+        faults.append(f"sticky {sticky_set(status_leave)} after {RAILED_LEAVE} railed words, not offset_railed")
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"{RAILED_KEEP} railed words kept READY with no sticky bit; "
+                                  f"{RAILED_LEAVE} left it for SETTLE with offset_railed")
+    record("railed_count", not faults, detail)
+
+
+# ------------------------------------------------------------------------------
+# Frequency at its limit
+# ------------------------------------------------------------------------------
+
+LIMIT_PPM   = 600               # 0.307 codes a word, past the 4095 x 2^-14 of FREQ
+FREQ_LIMIT  = 4095
+LIMIT_WORDS = 12000             # at most, to reach the limit
+LIMIT_HOLD  = 600               # words watched at the limit
+LIMIT_READS = 16
+
+
+@cocotb.test(**TIMEOUT)
+@cocotb.parametrize(ppm=(LIMIT_PPM, -LIMIT_PPM))
+async def freq_limit(dut, ppm):
+    """The plant at +-600 ppm drives the frequency register to +-4095 and no
+    further, and the code still steps one at a time."""
+    parameters = lane_parameters()
+    name = f"freq_limit_{'p' if ppm > 0 else 'm'}{abs(ppm)}"
+    lane = Lane(dut, Plant(parameters, seed=26 + (ppm > 0), ppm=ppm, light_at=-1.0))
+    await lane.start()
+    await lane.write(CONTROL, SKIP_CAL)
+    await lane.write(ACQUIRE, 0xFFFF)
+    await lane.until_state(("acquire",), 400)
+
+    # +ppm brings the data early, so the code falls and freq goes negative
+    limit = -FREQ_LIMIT if ppm > 0 else FREQ_LIMIT
+    values, reached = [], None
+    for word in range(LIMIT_WORDS):
+        await lane.words(1)
+        value = dut.cdr_filter.freq.value
+        values.append(value.to_signed() if value.is_resolvable else None)
+        if reached is None and values[-1] == limit:
+            reached = word
+        if reached is not None and word >= reached + LIMIT_HOLD:
+            break
+    reads = []
+    for _ in range(LIMIT_READS):
+        read = await lane.read(FREQ)
+        reads.append(None if read is None else read - 65536 if read >= 32768 else read)
+    state = sequencer_state(dut)
+
+    faults = []
+    known = [value for value in values if value is not None]
+    if len(known) != len(values) or None in reads:
+        faults.append("unknown frequency")
+    beyond = sorted({value for value in known + [read for read in reads if read is not None]
+                     if abs(value) > FREQ_LIMIT})
+    if beyond:
+        faults.append(f"frequency {beyond[:4]} beyond +-{FREQ_LIMIT}")
+    if reached is None:
+        extreme = (min(known) if limit < 0 else max(known)) if known else None
+        faults.append(f"frequency {extreme} at most after {len(values)} words, never {limit:+d}")
+    if limit not in reads:
+        faults.append(f"FREQ reads {reads[:6]}..., never {limit:+d}")
+    at_limit = sum(value == limit for value in known[reached or 0:])
+    faults += health(lane)
+    detail = "; ".join(faults) or (f"FREQ at {limit:+d} after {reached} words, there {at_limit} of the next "
+                                  f"{len(known) - (reached or 0)} words, read {reads.count(limit)} of {LIMIT_READS} "
+                                  f"times, none beyond, every code step one, state {state}")
+    record(name, not faults, detail)

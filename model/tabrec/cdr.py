@@ -13,8 +13,9 @@ from tabrec.plant import Plant
 FRACTION   = 14              # fractional bits of phase and frequency
 KP         = 4               # proportional step 2^-KP LSB a word
 KI         = 12              # integral step 2^-KI LSB a word, per word
-KP_RANGE   = (4, 14)         # regs clamps the gains to these on write
+KP_LOW     = 4               # largest proportional step, 1/16 LSB
 KI_RANGE   = (12, 15)        # KI = 15 turns the integral path off
+KI_OFF     = 15
 FREQ_LIMIT = 4095            # 2^-FRACTION LSB a word, about 1/4 LSB
 WRAP       = CODES << FRACTION
 
@@ -24,6 +25,46 @@ WRAP       = CODES << FRACTION
 # interpolator lines load on the same edge (one)
 LATENCY    = 4
 
+
+# ------------------------------------------------------------------------------
+# Gain pairs
+# ------------------------------------------------------------------------------
+
+# With 4 words of latency the loop keeps its phase margin only while the
+# proportional step stands far above the integral one (kp <= ki - 6), and
+# pull-in from a cleared frequency register slips about
+# (0.05 - 2^-kp)^2 / (2 x 2^-ki) LSB at 100 ppm, which kp + ki <= 18 holds
+# below 0.25 UI (design review U9, V1). Without the integral path only the
+# largest proportional step follows 100 ppm.
+
+def kp_limit(ki):
+    """Largest proportional gain admitted beside `ki`."""
+    if not KI_RANGE[0] <= ki <= KI_RANGE[1]:
+        raise ValueError(f"CDR gains: ki {ki} lies outside {KI_RANGE}")
+    return KP_LOW if ki == KI_OFF else min(ki - 6, 18 - ki)
+
+
+def admitted(kp, ki):
+    return KI_RANGE[0] <= ki <= KI_RANGE[1] and KP_LOW <= kp <= kp_limit(ki)
+
+
+def clamp_gains(kp, ki):
+    """The pair that GAINS holds after a write of the 4-bit fields kp and ki,
+    as regs clamps it: ki raised to 12 at least, then kp held between 4 and
+    the largest admitted for that ki."""
+    if not 0 <= kp <= 15 or not 0 <= ki <= 15:
+        raise ValueError(f"CDR gains: kp {kp} and ki {ki} are not 4-bit fields")
+    ki = max(ki, KI_RANGE[0])
+    return min(max(kp, KP_LOW), kp_limit(ki)), ki
+
+
+ADMITTED = tuple((kp, ki) for ki in range(KI_RANGE[0], KI_RANGE[1] + 1)
+                 for kp in range(KP_LOW, kp_limit(ki) + 1))
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
 
 def vote(data, edge):
     """sign(early - late) over one word; edge[k] lies between data[k] and
@@ -46,13 +87,13 @@ class Filter:
     reaches the phase one word later."""
 
     def __init__(self, code, kp=KP, ki=KI):
-        if not KP_RANGE[0] <= kp <= KP_RANGE[1] or not KI_RANGE[0] <= ki <= KI_RANGE[1]:
-            raise ValueError(f"CDR gains kp {kp}, ki {ki} lie outside the register's "
-                             f"{KP_RANGE} and {KI_RANGE}")
+        if not admitted(kp, ki):
+            raise ValueError(f"CDR gains kp {kp}, ki {ki} are not a pair that GAINS admits: "
+                             f"{', '.join(map(str, ADMITTED))}")
         self.phase = (code << FRACTION) + (1 << (FRACTION - 1))
         self.frequency = 0
         self.proportional = 1 << (FRACTION - kp)
-        self.integral = 0 if ki == 15 else 1 << (FRACTION - ki)
+        self.integral = 0 if ki == KI_OFF else 1 << (FRACTION - ki)
 
     def update(self, direction):
         self.phase = (self.phase + self.frequency + direction * self.proportional) % WRAP

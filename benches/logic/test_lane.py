@@ -1173,7 +1173,7 @@ async def freq_limit(dut, ppm):
         await lane.words(1)
         value = dut.cdr_filter.freq.value
         values.append(value.to_signed() if value.is_resolvable else None)
-        if reached is None and values[-1] == limit:
+        if reached is None and values[-1] is not None and values[-1] * limit >= limit * limit:
             reached = word
         if reached is not None and word >= reached + LIMIT_HOLD:
             break

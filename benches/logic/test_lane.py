@@ -892,7 +892,8 @@ async def gain_clamp(dut):
         await lane.write(GAINS, written)
         read = await lane.read(GAINS)
         kp, ki = clamp_gains(written & 15, written >> 4)
-        held.add((kp, ki))
+        if read is not None:
+            held.add((read & 15, read >> 4))
         used = (dut.cdr_filter.kp.value.to_unsigned(), dut.cdr_filter.ki.value.to_unsigned())
         if read != ki << 4 | kp or used != (kp, ki):
             wrong.append(f"{written:#04x} reads {read if read is None else hex(read)} with "
@@ -904,7 +905,7 @@ async def gain_clamp(dut):
     if wrong:
         faults.append(f"{len(wrong)} of 256 writes held wrongly: {', '.join(wrong[:4])}")
     if held != set(ADMITTED):
-        faults.append(f"pairs held {sorted(held)}, not the model's {list(ADMITTED)}")
+        faults.append(f"pairs read back {sorted(held)}, not the admitted {list(ADMITTED)}")
     if read != 0xE4:
         faults.append(f"(8, 14) reads {read}, not (4, 14)")
     faults += health(lane)

@@ -32,7 +32,6 @@ async def compare(dut, kp, ki, votes):
     model = Filter(0, kp, ki)
     dut.enable.value = 1
     differ, first, extremes = 0, None, [0, 0]
-    held = {1: 0, -1: 0}
     for word in range(WORDS_MOST):
         await FallingEdge(dut.clk)
         rtl = (dut.phase.value.to_unsigned(), dut.freq.value.to_signed(), dut.code.value.to_unsigned())

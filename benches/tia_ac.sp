@@ -20,21 +20,13 @@ idrive_n     xfront2.tian           0                 dc 0  ac 0
 * 10 uA photocurrent step, small beside the TIA's linear range
 istep        0                      j2                dc 0  pulse(0 10u 200p 10p 10p 4n 8n)
 
+.options klu
+
 .control
 set num_threads=1
 option noinit
 
-* ------------------------------------------------------------------------------
-* Operating point
-* ------------------------------------------------------------------------------
-
-op
-
-let vcm_v     = (v(xfront2.tiap) + v(xfront2.tian))/2
-let offset_mv = 1000*(v(xfront2.tiap) - v(xfront2.tian))
-
-echo "vcm_v = $&vcm_v"
-echo "offset_mv = $&offset_mv"
+save v(xfront2.tiap) v(xfront2.tian) v(xfront2.xtia.feedback) v(in2) v(j2)
 
 * ------------------------------------------------------------------------------
 * Transimpedance and response shape
@@ -152,6 +144,13 @@ alter @idrive_n[acmag] = 0
 * ------------------------------------------------------------------------------
 
 tran 1p 2.2n
+
+* The first point is the operating point
+let vcm_v     = (v(xfront2.tiap)[0] + v(xfront2.tian)[0])/2
+let offset_mv = 1000*(v(xfront2.tiap)[0] - v(xfront2.tian)[0])
+
+echo "vcm_v = $&vcm_v"
+echo "offset_mv = $&offset_mv"
 
 let vd = v(xfront2.tiap) - v(xfront2.tian)
 meas tran v_start avg vd from=100p to=195p

@@ -11,13 +11,6 @@ tia_noise: TIA input-referred noise with the input network and its neighbours
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Low-frequency transimpedance
-* ------------------------------------------------------------------------------
-
-ac lin 1 10e6 10e6
-let zt_low = mag(v(xfront2.tiap) - v(xfront2.tian))
-
-* ------------------------------------------------------------------------------
 * Output noise, referred to the photocurrent
 * ------------------------------------------------------------------------------
 
@@ -28,9 +21,21 @@ let zt_low = mag(v(xfront2.tiap) - v(xfront2.tian))
 * shot noise is left out.
 noise v(xfront2.tiap, xfront2.tian) i2 dec 50 1e6 2e9
 
+* Take the transimpedance at 10 MHz from the spectra's ratio, which saves the
+* operating point of a separate AC run
+setplot noise1
+let near = abs(frequency - 10e6) lt 1e3
+if mean(near) = 0
+  echo Error: the noise sweep has no point at 10 MHz
+  quit 1
+end
+let gain   = onoise_spectrum/inoise_spectrum
+let zt_low = mean(real(gain)*near)/mean(near)
+set zt_value = "$&zt_low"
+
 * The second noise plot holds the output noise integrated over the sweep
 setplot noise2
-let irn_ua = 1e6*onoise_total/ac1.zt_low
+let irn_ua = 1e6*onoise_total/$zt_value
 
 echo "irn_ua = $&irn_ua"
 .endc

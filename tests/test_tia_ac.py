@@ -147,6 +147,19 @@ def test_orders_follow_the_elements(tmp_path):
     assert below["gate_ms"] < below["feedback_ms"]
 
 
+@pytest.mark.parametrize("current", [10e-6, -4e-6])
+def test_operating_point_from_the_step_run(tmp_path, current):
+    # The step run's first point is the operating point, so a DC photocurrent
+    # shows as the loop's DC transimpedance times that current
+    case = CASES["lag_above_pole"]
+    circuit = IDEAL.read_text().replace("i2     0   j2   dc 0  ac 1",
+                                        f"i2     0   j2   dc {current:.6g}  ac 1")
+    found = figures(run(tmp_path, ideal_deck(case, circuit=circuit)))
+    conductance = case["g0"] + loop_conductance(case)
+    assert found["offset_mv"] == pytest.approx(1e3 * case["a"] * current / conductance, rel=0.01)
+    assert found["vcm_v"] == pytest.approx(0, abs=1e-9)
+
+
 # ------------------------------------------------------------------------------
 # Lags that the split must not see
 # ------------------------------------------------------------------------------

@@ -226,7 +226,7 @@ let missing = 0
 * The sweep is open-loop: 2 ns a code is a tenth of the duty-cycle loop's
 * settling, so it finds each code's errors quickly but not settled ones.
 stop when time > 150.7e-9
-tran 20p 265n
+tran 20p 259n
 
 let high  = v(vdd)[0]
 let vh    = high / 2
@@ -312,17 +312,19 @@ let held[0] = worst_skew
 let held[1] = worst_duty
 
 * The first held code from 150.6 ns carries the decision search and is read 60
-* ns in, the second from 222.6 ns is read 40 ns in. Each is read again 15 and 10
-* ns earlier, and a drift between the two readings fails the figures.
+* ns in, the second from 222.6 ns is read 34 ns in. Each is read again 15 and 7
+* ns earlier, and a drift between the two readings fails the figures. The search
+* sets the first one's length. The second one's step kicks the duty-cycle loops,
+* and the kick decays with about 5 ns at ss_cold.
 let held_from  = vector(2)
 let held_from[0] = 150.6e-9
 let held_from[1] = 222.6e-9
 let held_read  = vector(2)
 let held_read[0] = 60e-9
-let held_read[1] = 40e-9
+let held_read[1] = 34e-9
 let held_early = vector(2)
 let held_early[0] = 45e-9
-let held_early[1] = 30e-9
+let held_early[1] = 27e-9
 let delta_rise = vector(16) * 0
 let delta_fall = vector(16) * 0
 let unbracketed = 0

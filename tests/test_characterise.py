@@ -18,7 +18,8 @@ def decision_log(**changes):
         values[f"error_d180_ps_{code:02d}"] = "-2.0"
         values[f"error_e270_ps_{code:02d}"] = "0.5"
     values.update(skew_e90_ps="1.5", skew_d180_ps="-2.0", skew_e270_ps="0.5", trim_shift_ps="3.25",
-                  inl_deg="4.1", bias_i_v="0.871", bias_q_v="0.874")
+                  inl_deg="4.1", bias_i_v="0.871", bias_q_v="0.874", skew_ps="1.25", dcd_ps="0.75",
+                  held_drift_ps="0.2", held_code_skew="32", held_code_duty="17")
     values.update(changes)
     lines = ["Circuit: pi decision", "Doing analysis at TEMP = 27.000000"]
     lines += [f"{name} = {value}" for name, value in values.items() if value is not None]
@@ -34,6 +35,13 @@ def test_decision_figures_read():
     assert found["decision_ps_00"] == 180.0
     assert found["decision_ps_63"] == pytest.approx((180 + 15.625 * 63) % 1000, abs=1e-3)
     assert found["error_d180_ps_17"] == -2.0 and found["inl_deg"] == 4.1
+
+
+def test_clock_figures_read_unswapped():
+    found = ch.decision_figures(decision_log(skew_ps="3.5", dcd_ps="0.5"))
+    assert (found["skew_ps"], found["dcd_ps"]) == (3.5, 0.5)
+    found = ch.decision_figures(decision_log(skew_ps="0.5", dcd_ps="3.5"))
+    assert (found["skew_ps"], found["dcd_ps"]) == (0.5, 3.5)
 
 
 def test_every_code_keeps_its_own_errors():
@@ -64,7 +72,8 @@ def test_measure_lines_with_more_words_read():
                                      {"error_d180_ps_63": None}, {"error_e270_ps_31": "x1"},
                                      {"error_e90_ps_12": "nan"}, {"error_d180_ps_07": "600"},
                                      {"error_e270_ps_40": ""}, {"bias_i_v": None},
-                                     {"bias_q_v": "x"}])
+                                     {"bias_q_v": "x"}, {"skew_ps": None}, {"dcd_ps": "y"},
+                                     {"held_drift_ps": None}])
 def test_missing_or_garbled_decision_line_fails(changes):
     with pytest.raises(ValueError):
         ch.decision_figures(decision_log(**changes))

@@ -203,8 +203,9 @@ def curve_gain(curve_in, curve_out, span):
 
 SAMPLED        = ("e90", "d180", "e270")
 ERROR_NAMES    = [f"error_{sampler}_ps_{code:02d}" for code in range(CODES) for sampler in SAMPLED]
+CLOCK_NAMES    = ["skew_ps", "dcd_ps", "held_drift_ps", "held_code_skew", "held_code_duty"]
 DECISION_NAMES = ([f"decision_ps_{code:02d}" for code in range(CODES)] + ERROR_NAMES
-                  + ["trim_shift_ps", "inl_deg", "bias_i_v", "bias_q_v"])
+                  + ["trim_shift_ps", "inl_deg", "bias_i_v", "bias_q_v"] + CLOCK_NAMES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -330,6 +331,9 @@ def characterise(folder, header, netlist, corner):
              "gain_kohm": 1e-3 * gain,
              "curve_gain": curve_gain(curve_in, curve_out, 0.1 * (curve_in[-1] - curve_in[0]) / 10),
              "swing_mv": 1e3 * (curve_out.max() - curve_out.min())}
+
+    # The clock rows read the decision deck's held codes from this bench
+    extra.update({name: found[name] for name in CLOCK_NAMES})
     return parameters, extra
 
 

@@ -206,3 +206,10 @@ def test_pulse_sources_follow_the_aggressor_order():
         block = text[text.index(f"iph_{node} 0 {node} pwl("):].split("+ )")[0]
         rise = ch.HOLD + index * UI + 0.5 * ch.RAMP
         assert f"{rise:.6e} {ch.MEAN + ch.SMALL:.6e}" in block
+
+
+def test_front_deck_steps_at_its_limit():
+    text = ch.front_deck("pulses", "header.spice", "cells.spice", ch.pulse_sources(), ch.PULSE_STOP,
+                         ch.PULSE_STEP)
+    assert f".tran {ch.PULSE_STEP:.3e} {ch.PULSE_STOP:.4e} 0 {ch.PULSE_STEP:.3e}" in text
+    assert ch.PULSE_STEP <= 15e-12 and ch.SWEEP_STEP <= 20e-12

@@ -26,6 +26,12 @@ MEAN        = 20e-6
 FULL        = 40e-6          # 40 uA pp, the specification's level
 SMALL       = 4e-6           # linear-range bit above the mean (design review R1)
 SPAN        = 16             # UI of response kept for each pulse
+
+# The step limit alone sets the pulse run's time points, which reltol 1e-3
+# leaves as they are. Against 10 ps, a 15 ps limit moves the half eye width
+# by 0.5 ps at ss_hot and a 20 ps limit by 1.5 ps.
+PULSE_STEP  = 15e-12         # largest step of the pulse run
+SWEEP_STEP  = 20e-12         # largest step of the LA sweep
 WORKERS     = 2
 
 # Assumed values, not measured by the model bench
@@ -46,7 +52,7 @@ SLICER = ["v(xfront.slp)", "v(xfront.sln)"]
 # Front-end decks
 # ------------------------------------------------------------------------------
 
-def front_deck(title, header, netlist, sources, stop, largest_step=10e-12):
+def front_deck(title, header, netlist, sources, stop, largest_step):
     """Victim front end between both aggressors. The samplers stay in reset,
     because a clocked sampler kicks back by its own decision, which no linear
     pulse can hold."""
@@ -296,9 +302,9 @@ def characterise(folder, header, netlist, corner):
 
     jobs = {"decision": (folder / "decision", decision_deck(DECISION.read_text(), header, netlist)),
             "pulses":   (folder / "pulses", front_deck("model pulses", header, netlist,
-                                                       pulse_sources(), PULSE_STOP)),
+                                                       pulse_sources(), PULSE_STOP, PULSE_STEP)),
             "sweep":    (folder / "sweep", front_deck("model LA sweep", header, netlist,
-                                                      sweep_sources(), SWEEP[-1][0], 20e-12))}
+                                                      sweep_sources(), SWEEP[-1][0], SWEEP_STEP))}
     logs = simulate(jobs)
 
     with step("pulses, LA curve and decision figures"):

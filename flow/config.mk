@@ -46,6 +46,10 @@ export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 4
 export PLACE_DENSITY      = 0.60
 
+# Keep a free site between cells, so that pin access finds no abutting pair
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # ------------------------------------------------------------------------------
 # Timing repair
 # ------------------------------------------------------------------------------
@@ -62,6 +66,21 @@ export TNS_END_PERCENT        = 100
 # ------------------------------------------------------------------------------
 
 export OR_SEED                = 42
+
+# Run pin access once, in global routing, and reuse it in detailed routing
+export DETAILED_ROUTE_ARGS    = -or_seed $(OR_SEED) -verbose 1 -no_pin_access \
+                                -drc_report_iter_step 5
+
+# Repair antennas on the global routes with margin, and again after detailed
+# routing only where a net still breaks the rule
+export TABREC_ANTENNA_MARGIN  = 20
+export POST_GLOBAL_ROUTE_TCL  = $(TABREC_FLOW)/global_route_antennas.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL  = $(TABREC_FLOW)/route_antennas.tcl
+
+# IR drop is no figure of this flow
+export PWR_NETS_VOLTAGES      =
+export GND_NETS_VOLTAGES      =
 
 # ------------------------------------------------------------------------------
 # Reports

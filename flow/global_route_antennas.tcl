@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# global_route_antennas.tcl    Antenna repair with margin on global routes
+# ------------------------------------------------------------------------------
+
+# Detailed routes run longer than global ones, and every diode added after
+# detailed routing costs another pass of pin access and routing
+repair_antennas -ratio_margin $::env(TABREC_ANTENNA_MARGIN) -iterations 5
+check_placement -verbose

@@ -67,6 +67,9 @@ export TNS_END_PERCENT        = 100
 
 export OR_SEED                = 42
 
+export FASTROUTE_TCL          = $(TABREC_FLOW)/fastroute.tcl
+export TABREC_MET1_ADJUSTMENT = 0.7
+
 # Run pin access once, in global routing, and reuse it in detailed routing
 export DETAILED_ROUTE_ARGS    = -or_seed $(OR_SEED) -verbose 1 -no_pin_access \
                                 -drc_report_iter_step 5

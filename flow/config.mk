@@ -29,163 +29,6 @@ export SYNTH_ARGS         = -noabc
 export ADDER_MAP_FILE    :=
 export SYNTH_HIERARCHICAL = 1
 
-# Leave out the rare complex gates and the strong logic drives, so that pin
-# access, which works on every master and orientation, meets fewer of them.
-# Buffers, inverters, clock and delay cells and registers stay in.
-export DONT_USE_CELLS     = \
-    sky130_fd_sc_hd__a2111o_1 \
-    sky130_fd_sc_hd__a2111o_2 \
-    sky130_fd_sc_hd__a2111o_4 \
-    sky130_fd_sc_hd__a2111oi_0 \
-    sky130_fd_sc_hd__a2111oi_1 \
-    sky130_fd_sc_hd__a2111oi_2 \
-    sky130_fd_sc_hd__a2111oi_4 \
-    sky130_fd_sc_hd__a211o_4 \
-    sky130_fd_sc_hd__a211oi_4 \
-    sky130_fd_sc_hd__a21bo_4 \
-    sky130_fd_sc_hd__a21boi_4 \
-    sky130_fd_sc_hd__a21o_4 \
-    sky130_fd_sc_hd__a21oi_4 \
-    sky130_fd_sc_hd__a221o_4 \
-    sky130_fd_sc_hd__a221oi_4 \
-    sky130_fd_sc_hd__a222oi_1 \
-    sky130_fd_sc_hd__a22o_4 \
-    sky130_fd_sc_hd__a22oi_4 \
-    sky130_fd_sc_hd__a2bb2o_1 \
-    sky130_fd_sc_hd__a2bb2o_2 \
-    sky130_fd_sc_hd__a2bb2o_4 \
-    sky130_fd_sc_hd__a2bb2oi_1 \
-    sky130_fd_sc_hd__a2bb2oi_2 \
-    sky130_fd_sc_hd__a2bb2oi_4 \
-    sky130_fd_sc_hd__a311o_1 \
-    sky130_fd_sc_hd__a311o_2 \
-    sky130_fd_sc_hd__a311o_4 \
-    sky130_fd_sc_hd__a311oi_1 \
-    sky130_fd_sc_hd__a311oi_2 \
-    sky130_fd_sc_hd__a311oi_4 \
-    sky130_fd_sc_hd__a31o_4 \
-    sky130_fd_sc_hd__a31oi_4 \
-    sky130_fd_sc_hd__a32o_1 \
-    sky130_fd_sc_hd__a32o_2 \
-    sky130_fd_sc_hd__a32o_4 \
-    sky130_fd_sc_hd__a32oi_1 \
-    sky130_fd_sc_hd__a32oi_2 \
-    sky130_fd_sc_hd__a32oi_4 \
-    sky130_fd_sc_hd__a41o_1 \
-    sky130_fd_sc_hd__a41o_2 \
-    sky130_fd_sc_hd__a41o_4 \
-    sky130_fd_sc_hd__a41oi_1 \
-    sky130_fd_sc_hd__a41oi_2 \
-    sky130_fd_sc_hd__a41oi_4 \
-    sky130_fd_sc_hd__and2_4 \
-    sky130_fd_sc_hd__and2b_4 \
-    sky130_fd_sc_hd__and3_4 \
-    sky130_fd_sc_hd__and3b_4 \
-    sky130_fd_sc_hd__and4_4 \
-    sky130_fd_sc_hd__and4b_1 \
-    sky130_fd_sc_hd__and4b_2 \
-    sky130_fd_sc_hd__and4b_4 \
-    sky130_fd_sc_hd__and4bb_1 \
-    sky130_fd_sc_hd__and4bb_2 \
-    sky130_fd_sc_hd__and4bb_4 \
-    sky130_fd_sc_hd__fa_4 \
-    sky130_fd_sc_hd__ha_4 \
-    sky130_fd_sc_hd__maj3_4 \
-    sky130_fd_sc_hd__mux2_4 \
-    sky130_fd_sc_hd__mux2_8 \
-    sky130_fd_sc_hd__mux2i_4 \
-    sky130_fd_sc_hd__mux4_1 \
-    sky130_fd_sc_hd__mux4_2 \
-    sky130_fd_sc_hd__mux4_4 \
-    sky130_fd_sc_hd__nand2_4 \
-    sky130_fd_sc_hd__nand2_8 \
-    sky130_fd_sc_hd__nand2b_4 \
-    sky130_fd_sc_hd__nand3_4 \
-    sky130_fd_sc_hd__nand3b_4 \
-    sky130_fd_sc_hd__nand4_4 \
-    sky130_fd_sc_hd__nand4b_1 \
-    sky130_fd_sc_hd__nand4b_2 \
-    sky130_fd_sc_hd__nand4b_4 \
-    sky130_fd_sc_hd__nand4bb_1 \
-    sky130_fd_sc_hd__nand4bb_2 \
-    sky130_fd_sc_hd__nand4bb_4 \
-    sky130_fd_sc_hd__nor2_4 \
-    sky130_fd_sc_hd__nor2_8 \
-    sky130_fd_sc_hd__nor2b_4 \
-    sky130_fd_sc_hd__nor3_4 \
-    sky130_fd_sc_hd__nor3b_4 \
-    sky130_fd_sc_hd__nor4_4 \
-    sky130_fd_sc_hd__nor4b_1 \
-    sky130_fd_sc_hd__nor4b_2 \
-    sky130_fd_sc_hd__nor4b_4 \
-    sky130_fd_sc_hd__nor4bb_1 \
-    sky130_fd_sc_hd__nor4bb_2 \
-    sky130_fd_sc_hd__nor4bb_4 \
-    sky130_fd_sc_hd__o2111a_1 \
-    sky130_fd_sc_hd__o2111a_2 \
-    sky130_fd_sc_hd__o2111a_4 \
-    sky130_fd_sc_hd__o2111ai_1 \
-    sky130_fd_sc_hd__o2111ai_2 \
-    sky130_fd_sc_hd__o2111ai_4 \
-    sky130_fd_sc_hd__o211a_4 \
-    sky130_fd_sc_hd__o211ai_4 \
-    sky130_fd_sc_hd__o21a_4 \
-    sky130_fd_sc_hd__o21ai_4 \
-    sky130_fd_sc_hd__o21ba_4 \
-    sky130_fd_sc_hd__o21bai_4 \
-    sky130_fd_sc_hd__o221a_4 \
-    sky130_fd_sc_hd__o221ai_4 \
-    sky130_fd_sc_hd__o22a_4 \
-    sky130_fd_sc_hd__o22ai_4 \
-    sky130_fd_sc_hd__o2bb2a_1 \
-    sky130_fd_sc_hd__o2bb2a_2 \
-    sky130_fd_sc_hd__o2bb2a_4 \
-    sky130_fd_sc_hd__o2bb2ai_1 \
-    sky130_fd_sc_hd__o2bb2ai_2 \
-    sky130_fd_sc_hd__o2bb2ai_4 \
-    sky130_fd_sc_hd__o311a_1 \
-    sky130_fd_sc_hd__o311a_2 \
-    sky130_fd_sc_hd__o311a_4 \
-    sky130_fd_sc_hd__o311ai_0 \
-    sky130_fd_sc_hd__o311ai_1 \
-    sky130_fd_sc_hd__o311ai_2 \
-    sky130_fd_sc_hd__o311ai_4 \
-    sky130_fd_sc_hd__o31a_4 \
-    sky130_fd_sc_hd__o31ai_4 \
-    sky130_fd_sc_hd__o32a_1 \
-    sky130_fd_sc_hd__o32a_2 \
-    sky130_fd_sc_hd__o32a_4 \
-    sky130_fd_sc_hd__o32ai_1 \
-    sky130_fd_sc_hd__o32ai_2 \
-    sky130_fd_sc_hd__o32ai_4 \
-    sky130_fd_sc_hd__o41a_1 \
-    sky130_fd_sc_hd__o41a_2 \
-    sky130_fd_sc_hd__o41a_4 \
-    sky130_fd_sc_hd__o41ai_1 \
-    sky130_fd_sc_hd__o41ai_2 \
-    sky130_fd_sc_hd__o41ai_4 \
-    sky130_fd_sc_hd__or2_4 \
-    sky130_fd_sc_hd__or2b_4 \
-    sky130_fd_sc_hd__or3_4 \
-    sky130_fd_sc_hd__or3b_4 \
-    sky130_fd_sc_hd__or4_4 \
-    sky130_fd_sc_hd__or4b_1 \
-    sky130_fd_sc_hd__or4b_2 \
-    sky130_fd_sc_hd__or4b_4 \
-    sky130_fd_sc_hd__or4bb_1 \
-    sky130_fd_sc_hd__or4bb_2 \
-    sky130_fd_sc_hd__or4bb_4 \
-    sky130_fd_sc_hd__sdlclkp_4 \
-    sky130_fd_sc_hd__sedfxtp_4 \
-    sky130_fd_sc_hd__xnor2_4 \
-    sky130_fd_sc_hd__xnor3_1 \
-    sky130_fd_sc_hd__xnor3_2 \
-    sky130_fd_sc_hd__xnor3_4 \
-    sky130_fd_sc_hd__xor2_4 \
-    sky130_fd_sc_hd__xor3_1 \
-    sky130_fd_sc_hd__xor3_2 \
-    sky130_fd_sc_hd__xor3_4
-
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -202,10 +45,6 @@ export CORE_UTILIZATION   = 40
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 4
 export PLACE_DENSITY      = 0.60
-
-# Keep a free site between cells, so that pin access finds no abutting pair
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ------------------------------------------------------------------------------
 # Timing repair
@@ -224,8 +63,8 @@ export TNS_END_PERCENT        = 100
 
 export OR_SEED                = 42
 
-export FASTROUTE_TCL          = $(TABREC_FLOW)/fastroute.tcl
-export TABREC_MET1_ADJUSTMENT = 0.9
+export PRE_GLOBAL_ROUTE_TCL   = $(TABREC_FLOW)/global_route_layers.tcl
+export TABREC_MET1_ADJUSTMENT = 0.7
 
 # Run pin access once, in global routing, and reuse it in detailed routing
 export DETAILED_ROUTE_ARGS    = -or_seed $(OR_SEED) -verbose 1 -no_pin_access \

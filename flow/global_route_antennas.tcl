@@ -4,5 +4,5 @@
 
 # Detailed routes run longer than global ones, and every diode added after
 # detailed routing costs another pass of pin access and routing
-repair_antennas -ratio_margin $::env(TABREC_ANTENNA_MARGIN) -iterations 5
+repair_antennas -ratio_margin $::env(TABREC_ANTENNA_MARGIN) -iterations 3
 check_placement -verbose

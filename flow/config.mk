@@ -66,16 +66,17 @@ export OR_SEED                = 42
 export PRE_GLOBAL_ROUTE_TCL   = $(TABREC_FLOW)/global_route_layers.tcl
 export TABREC_MET1_ADJUSTMENT = 0.7
 
-# Run pin access once, in global routing, and reuse it in detailed routing
+# Run pin access once, in global routing, and reuse it in detailed routing,
+# whose iterations detail_route_steps.tcl runs one by one
 export DETAILED_ROUTE_ARGS    = -or_seed $(OR_SEED) -verbose 1 -no_pin_access \
-                                -drc_report_iter_step 5
+                                -single_step_dr
 
 # Repair antennas on the global routes with margin, and again after detailed
 # routing only where a net still breaks the rule
 export TABREC_ANTENNA_MARGIN  = 20
 export POST_GLOBAL_ROUTE_TCL  = $(TABREC_FLOW)/global_route_antennas.tcl
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export POST_DETAIL_ROUTE_TCL  = $(TABREC_FLOW)/route_antennas.tcl
+export POST_DETAIL_ROUTE_TCL  = $(TABREC_FLOW)/detail_route_steps.tcl
 
 # IR drop is no figure of this flow
 export PWR_NETS_VOLTAGES      =

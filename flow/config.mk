@@ -46,11 +46,6 @@ export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 4
 export PLACE_DENSITY      = 0.60
 
-# Keep a free site either side of every cell: pin access then meets no
-# abutting pair, and detailed routing starts with fewer violations
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-
 # ------------------------------------------------------------------------------
 # Timing repair
 # ------------------------------------------------------------------------------
@@ -59,11 +54,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(TABREC_FLOW)/post_cts.tcl
 
-# The repair after the tree keeps 0.1 ns of hold margin (post_cts.tcl), the
-# one after global routing only 0.02 ns: there a hold buffer on a shared
-# input net cost a sibling path 0.3 ns of setup at the slow corner
-export HOLD_SLACK_MARGIN      = 0.02
-export TABREC_CTS_HOLD_MARGIN = 0.1
+export HOLD_SLACK_MARGIN      = 0.1
 export TNS_END_PERCENT        = 100
 
 # ------------------------------------------------------------------------------
@@ -82,7 +73,7 @@ export DETAILED_ROUTE_ARGS    = -or_seed $(OR_SEED) -verbose 1 -no_pin_access \
 
 # Repair antennas on the global routes with margin, and again after detailed
 # routing only where a net still breaks the rule
-export TABREC_ANTENNA_MARGIN  = 20
+export TABREC_ANTENNA_MARGIN  = 30
 export POST_GLOBAL_ROUTE_TCL  = $(TABREC_FLOW)/global_route_antennas.tcl
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL  = $(TABREC_FLOW)/detail_route_steps.tcl

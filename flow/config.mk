@@ -73,7 +73,7 @@ export DETAILED_ROUTE_ARGS    = -or_seed $(OR_SEED) -verbose 1 -no_pin_access \
 
 # Repair antennas on the global routes with margin, and again after detailed
 # routing only where a net still breaks the rule
-export TABREC_ANTENNA_MARGIN  = 30
+export TABREC_ANTENNA_MARGIN  = 20
 export POST_GLOBAL_ROUTE_TCL  = $(TABREC_FLOW)/global_route_antennas.tcl
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL  = $(TABREC_FLOW)/detail_route_steps.tcl

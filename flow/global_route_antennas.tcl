@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 # Detailed routes run longer than global ones, and every diode added after
-# detailed routing costs another pass of pin access and routing. Diodes only,
-# since detailed routing need not keep a jumper of the global routes.
-repair_antennas -ratio_margin $::env(TABREC_ANTENNA_MARGIN) -iterations 3 -diode_only
+# detailed routing costs another pass of pin access and routing
+repair_antennas -ratio_margin $::env(TABREC_ANTENNA_MARGIN) -iterations 3
 check_placement -verbose

@@ -43,7 +43,8 @@ The findings of the first review are listed below with their state in the first 
      - The model takes the decision instant of every code from ``pi_decision``, through pi,
        cml2cmos and loaded StrongARMs, and the lane runs at the code that the RTL's training
        finds on that model.
-     - ``pi_decision`` and ``lane`` benches, rows prbs_errors_tt and prbs_errors, and the printed
+     - The decision deck ``pi_decision`` in the ``model`` and ``lane`` benches, rows prbs_errors_tt
+       and prbs_errors, and the printed
        early and late counts.
    * - R3
      - One clk250 edge cannot load four streams that change 250 ps apart.
@@ -104,7 +105,7 @@ The findings of the first review are listed below with their state in the first 
      - Clock skew and duty-cycle limits of 25 ps exceed the 10 ps budget.
      - Moderate
      - Skew and duty-cycle error at most 4 ps each.
-     - ``pi_decision`` bench (``skew_ps``, ``dcd_ps``).
+     - The decision deck ``pi_decision`` in the ``model`` bench (``skew_ps``, ``dcd_ps``).
    * - M5
      - The interpolator fault could not fail timing_margin.
      - Moderate
@@ -204,8 +205,8 @@ not fixed.
        9.3).
      - ``pi`` bench at every corner, every code after 25.6 ns of settling and the wrap
        stepped both ways (rows pi_step and pi_inl), ``pi_boundary`` (rows
-       pi_boundary_added and pi_boundary_missing), ``pi_decision`` (rows clock_skew and
-       clock_duty), and the planted fault ``pi_segment`` on pi_step.
+       pi_boundary_added and pi_boundary_missing), the decision deck in ``model`` (rows
+       clock_skew and clock_duty), and the planted fault ``pi_segment`` on pi_step.
    * - L3
      - The D0 word register missed rising bits at ss_cold. Its load enable, taken on ck0,
        reached the word register on ck180 through half a cycle, and the master stopped
@@ -255,7 +256,7 @@ not fixed.
        load changes by at most one unit over the codes (failure note 6.5, case T8).
        ``pi_decision`` still measures each sampler's decision instant at trim codes -32,
        -1, 0 and +31, now at one held code, and the model takes the worst shift.
-     - ``pi_decision`` (``trim_shift_ps``), the model's ``trim_shift_ui`` and row
+     - The decision deck (``trim_shift_ps``), the model's ``trim_shift_ui`` and row
        sampler_resolve.
    * - L8
      - Railed does not mean no light. In the dark the loop settles with railed low, so the
@@ -469,7 +470,7 @@ were rerun on scratch copies. The findings are listed below with their state.
        its bisection's resolution and the unequal effect of the range ends' offset on its
        rising and falling steps, so the plan's 0.5 ps is not shown by a bench and stands
        in ``signoff/pending`` as sampler_trim_shift.
-     - ``pi_decision`` (``trim_shift_ps``), rows sampler_resolve, slicer_offset,
+     - The decision deck (``trim_shift_ps``), rows sampler_resolve, slicer_offset,
        sampler_trim_step, sampler_trim_top and sampler_trim_bottom.
    * - T9
      - The Cf zero adds no bandwidth, because a loop gain near 0.8 leaves the common gate
@@ -574,7 +575,7 @@ A further reading of the revised plan found the cases below.
    * - P5
      - Settled clock loops at every code would break the CPU budget.
      - Moderate
-     - The 64-code sweep stays open-loop at 2 ns a code, two codes are held 60 and 40 ns,
+     - The 64-code sweep stays open-loop at 2 ns a code, two codes are held 60 and 34 ns,
        and the trim shift is measured at the first held code. The lane deck starts both
        duty-cycle loops at the bias that the decision bench settles to (failure note 9.8).
      - Each bench's printed ``cpu_s``, and ``tests/test_lane.py`` (the deck's start).
@@ -596,7 +597,64 @@ so far are listed first, and the cases whose parts are not built yet follow.
      - Severity
      - Fix or reason for none
      - Covered by
-@@REPAIRS@@
+   * - U9
+     - GAINS clamped kp to 4..14 and ki to 12..15 each alone, so it admitted pairs with no
+       phase margin at 4 words of latency. In the model's CDR at tt and +100 ppm, kp 10 gave
+       8 LSB of tracking error and kp 14 lost lock.
+     - Serious
+     - regs holds the pair to kp <= ki - 6, kp + ki <= 18 and ki = 15 only at kp = 4, which
+       leaves seven pairs. A written ki below 12 reads 12, and a written kp outside the
+       pairs reads the largest kp admitted for that ki, so (8, 14) reads (4, 14). The
+       model's filter refuses any other pair.
+     - ``tests/test_cdr.py`` (the admitted pairs and the clamp both ways), and the logic
+       bench's cases gain_clamp (all 256 writes against the model's clamp) and registers.
+   * - V1
+     - kp <= ki - 6 alone admits (8, 14), (7, 13) and (6, 13), which slip cycles while they
+       pull in from a cleared frequency register.
+     - Serious
+     - kp + ki <= 18 as well, and ki = 15 only at kp = 4. Every admitted pair pulls in from
+       a cleared register at +100 and -100 ppm on the tt plant with no word past 0.25 UI
+       after 512 words, and six of the seven keep the dither at 1e-4 a word within 1.2 LSB
+       (0.86 to 1.14 LSB). The pair (4, 15), integral path off, dithers 1.67 LSB and stands
+       in ``signoff/pending`` as cdr_dither_integral_off.
+     - ``tests/test_cdr.py`` test_admitted_pair_pulls_in_and_tracks, with (4, 15) kept as a
+       listed miss (a strict xfail), and a control run of (8, 14) that must pass 0.25 UI.
+   * - U10
+     - The logic bench missed six RTL slips at exact counts and limits.
+     - Moderate
+     - New cases deser_load_phase0 to 3, gain_clamp, register_map, timeouts, check_railed,
+       railed_low_count, railed_count, freq_limit_p600, freq_limit_m600 and
+       cdr_filter_limits, 44 cases in all. Each of the six slips, applied to a scratch copy,
+       failed at least one of them.
+     - The logic bench, and faults ``railed_255`` and ``timeout_swap`` on row
+       logic_failures.
+   * - U11
+     - cdr_filter's pass_down compared freq[11:0] below the integral step, so a step from
+       -4096 plus the step reached -4096.
+     - Moderate
+     - pass_down compares freq[11:0] at or below the step.
+     - The logic bench's cdr_filter_limits (cdr_filter against the model's filter word for
+       word at both limits, at (6, 12), (5, 13), (4, 14) and (4, 15)) and freq_limit_p600,
+       both of which fail on the old RTL.
+   * - U12
+     - CI took 108 minutes and about 31,400 CPU s, because its cores waited for the flow on
+       one thread and for faults aimed at the model bench.
+     - Serious
+     - Partly fixed. The flow runs pin access once and starts routing from fewer
+       violations, the clock rows read the model bench's own decision deck in place of a
+       third run, fault tia_zero is aimed at tia_ac, the TIA's configuration runs beside
+       the lane's, and five decks were shortened within 2 % or 1 ps of their figures
+       (``doc/run_time.rst``). The budget of 13,000 CPU s and 30 minutes is still missed,
+       with three or more recorded attempts an item.
+     - The README's table of each run folder's CPU seconds from a clean-clone CI run
+       (``tools/cpu_watch.tcl``, ``tests/test_cpu_watch.py``), and pending rows ci_time,
+       flow_time, model_bench_cpu_time, lane_bench_cpu_time and pi_bench_cpu_time.
+   * - V2
+     - The CPU budget did not close on its own lines.
+     - Moderate
+     - The plan's CPU budget is taken as given, and each bench's time-out
+       is set to at least 1.5 times its CPU seconds at its slowest corner.
+     - Each bench's ``minutes`` in ``signoff/tabrec.toml`` against the README's table.
 
 The cases below are not built yet. Each stands in ``signoff/pending`` under the row or part
 that it names.

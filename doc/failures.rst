@@ -457,7 +457,7 @@ cml2cmos's AC coupling in 7 to 10 ns and its duty-cycle loop in up to 30 ns at s
 quadrature error were transients after each code step, and the interpolator's settled
 quadrature error was 0.00 ps in the 30 ns holds, as its symmetry predicts. The 64-code
 sweep stays at 2 ns a code, and the sweep's worst skew code and worst duty-cycle code are
-then held 60 and 40 ns with the loops closed. Each held code is read twice, 10 to 15 ns
+then held 60 and 34 ns with the loops closed. Each held code is read twice, 7 to 15 ns
 apart, and a drift of more than 0.5 ps between the readings fails both figures. Rows
 clock_skew and clock_duty take the held codes. The model's skew term still takes each
 code's sweep errors with the held codes' settled ones in their place, so it budgets more

@@ -1,0 +1,296 @@
+.. ------------------------------------------------------------------------------
+.. run_time.rst    CPU time of the sign-off and its benches
+.. ------------------------------------------------------------------------------
+
+===========================
+Tabrec sign-off run time
+===========================
+
+1 Budget
+========
+
+CI must finish within 30 minutes of wall time and 13,000 CPU seconds on 8 cores, with no
+bench-corner run over 10 minutes (the lane's over 14), and with every row, corner, mismatch
+sample, lane bit count and planted fault still run. Every bench's time-out is at least 1.5
+times its own CPU seconds at its slowest corner, so that a bench left alone on one core
+still finishes. The measured run of each bench and fault is in the README, from
+``build/cpu_watch.tsv`` of a clean-clone CI run. ``tools/cpu_watch.tcl`` writes that table
+from ``/proc`` beside signoff, and counts each process of a run folder once, sampled every
+half second.
+
+The figures of sections 3 to 6 come from design runs made while five other design jobs
+loaded the machine (load average 6 to 10 on 8 cores). Under that load one deck read up to
+1.7 times its CPU seconds of a quiet run, so each change below was timed side by side with
+today's setting, and its saving is quoted from that pair or from ngspice's own counts of
+Newton iterations and time points.
+
+2 Changes of structure
+======================
+
+The changes below remove runs without touching a deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Saving
+   * - The clock rows clock_skew and clock_duty read ``model.skew_ps`` and ``model.dcd_ps``,
+       and the separate ``pi_decision`` bench is gone.
+     - The model and lane benches each run the decision deck ``benches/pi_decision.sp``
+       already, so a third run of the same deck gave nothing new. The model bench prints
+       the deck's held-code figures (skew_ps, dcd_ps, held_drift_ps and the held codes).
+     - One decision deck a corner, 300 to 480 CPU s each.
+   * - Fault ``tia_zero`` is aimed at row bandwidth of ``tia_ac``.
+     - It reran the model bench at four corners. It is still not caught (section 7).
+     - About 1,800 CPU s, against four tia_ac runs of about 200 s.
+   * - ``signoff/tia.toml`` runs on two cores beside ``signoff/tabrec.toml``.
+     - Its four tia_ac runs and its layout checks took about 10 minutes after the lane's
+       run had ended.
+     - Wall time only.
+
+3 Deck changes kept
+===================
+
+3.1 tia_ac
+----------
+
+The deck runs under KLU, its stand-alone operating point is gone (vcm_v and offset_mv are
+read from the step run's first point, which is the operating point), and it saves only the
+five vectors that it reads. Under KLU the 1 ps transient took 93 CPU s against 174 s with
+Sparse, while each operating point took 25 s against 19 s. Every printed figure at tt is
+listed below, today's deck against the new one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - vcm_v, offset_mv
+     - 1.2962, 0.0302593
+     - 1.2962, 0.0302593
+   * - zt_dbohm, bw_ghz, peaking_db
+     - 64.8808, 2.11984, 0.435496
+     - 64.8808, 2.11984, 0.435496
+   * - delay_spread_ps, zero_ghz
+     - 68.2407, 4.13121
+     - 68.2407, 4.13121
+   * - gate_ms, feedback_ms, loop_gain
+     - 1.10528, 2.89301, 2.61744
+     - 1.10528, 2.89301, 2.61744
+   * - cin_ff, pole_ghz, zero_to_pole, out_pole_ghz
+     - 501.727, 1.26831, 3.25725, 3.34253
+     - 501.727, 1.26831, 3.25725, 3.34253
+   * - overshoot_pct, settle_ps
+     - 10.2489, 708.467
+     - 10.2489, 708.466
+
+At ss_hot, ss_cold and ff_cold every figure agreed within 7e-6 of its value, and settle_ps
+read 658.427, 689.502 and 465.029 ps before and after. The bench took 954 CPU s over the
+four corners before and 830 s after, in runs under similar load. The Cf-less copy of fault
+``tia_zero`` also converges under KLU, at 1.616 GHz at ss_hot (design run).
+
+3.2 tia_noise
+-------------
+
+The separate 10 MHz AC run and its operating point are gone. The transimpedance is the ratio
+of the output noise density to the input-referred density at the noise sweep's 10 MHz point,
+and the deck fails when the sweep has no such point. irn_ua read 0.882856 uA before and
+0.882857 uA after at tt, and the bench took 139 CPU s over the four corners against 200 s.
+``tests/test_tia_noise.py`` holds the ratio on known resistors.
+
+3.3 pi_boundary
+---------------
+
+The deck runs with ``.option klu bypass=1`` and a 25 ps step in place of 20 ps. Run side by
+side at ss_cold, it took 156.5 CPU s against 207.3 s (32,486 Newton iterations against
+36,281). Every figure at ss_cold is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - intervals, extra_edges, missing_edges
+     - 583, 0, 0
+     - 583, 0, 0
+   * - shortest_ps
+     - 930.03
+     - 929.62
+   * - longest_ps
+     - 1040.72
+     - 1039.91
+   * - narrowest_ps
+     - 448.5
+     - 448.5
+
+3.4 Decision deck
+-----------------
+
+The second held code is read 34 ns after it is set and checked 27 ns after, in place of 40
+and 30 ns, and the transient stops at 259 ns in place of 265 ns. The first held code keeps
+its 60 ns, which the decision search fills. The drift check still fails the skew and duty
+figures above 0.5 ps. At ss_hot all 304 printed figures were identical. At ss_cold only
+decision_ps_17, the second held code's instant, moved (62.4 to 62.6 ps), and held_drift_ps
+read 0.3 ps against 0.2 ps. Readings at 24 and 18 ns failed the drift check (1.8 ps), so no
+shorter hold is used. The change removes about 2 % of the deck's Newton iterations.
+
+3.5 Model pulse deck
+--------------------
+
+The pulse deck's largest step is 15 ps in place of 10 ps, which took the deck from 82.7 to
+61.7 CPU s side by side at ss_hot. The tolerances abstol 1e-10 and reltol 1e-4 cost nothing
+(reltol 1e-3 gave the same time points and time) and stay. The model bench's figures at
+ss_hot are listed below, with the same decision log and sweep, and with a 5 ps run as a
+finer reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 ps (before)
+     - 15 ps (after)
+     - 5 ps
+   * - margin_ui
+     - 0.147674
+     - 0.145867
+     - 0.146018
+   * - eye_mv
+     - 169.814
+     - 169.494
+     - 170.103
+   * - half_width_ui
+     - 0.258
+     - 0.257
+     - 0.258
+   * - dither_ui, tracking_worst_ui
+     - 0.0375961, 0.0402329
+     - 0.0384028, 0.0414349
+     - 0.0392523, 0.0420721
+   * - pulse_mv, gain_kohm, curve_gain
+     - 1091.4, 26.2454, 0.968136
+     - 1091.71, 26.245, 0.968178
+     - 1091.22, 26.2458, 0.968157
+   * - isi_ua, crosstalk_ua, q_vertical
+     - 2.05751, 1.30595, 8.60919
+     - 2.06828, 1.30587, 8.60628
+     - 2.04929, 1.30603, 8.61093
+   * - lock_ps, aggressor phases (ps)
+     - 523.626, 138.626
+     - 523.825, 143.825
+     - 523.507, 143.507
+
+Every figure lies within 2 % of its value before, and every timing figure within 1 ps
+(margin_ui moved by 0.9 ps), except the aggressor phases, which lie on the pulse table's 5
+ps grid. They moved by one grid step toward the 5 ps reference. The figures of the model's
+CDR runs (dither_ui, tracking_worst_ui) are chaotic in their input: 1 uV of seeded noise on
+the pulses moved tracking_worst_ui by 19 %, so they are held to 1 ps as timing figures and
+not to 2 %. A 20 ps step moved half_width_ui by 1 to 1.5 ps and margin_ui by 1.6 ps, and was
+not taken. The lane run at ss_hot with this change trained to the same code (52) and trims
+(-1, 0, -1, 0), and its transistor figures were unchanged.
+
+@@FLOW@@
+
+4 Attempts that missed their budgets
+====================================
+
+4.1 Interpolator benches
+------------------------
+
+The three interpolator benches took 749 CPU s a corner at ss_cold before and about 697 s
+after the changes of 3.3 and 3.4, against 300 s. Their cost follows the simulated time,
+because matrix loads of about 500 BSIM4 devices take 78 % of it and the Newton iterations
+hardly move with the step. The attempts on ``pi`` at ss_cold are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - ``.option bypass=1``
+     - 16 % faster on a short deck, inl_deg 3.998 to 4.097 deg (2.5 %), refused.
+   * - 25 ps step
+     - No gain visible, four code phases moved past 1 ps (up to 1.32 ps), refused.
+   * - 2 ns dwell in place of 3 ns
+     - Phases read 1 ns earlier in each code differ by up to 9 ps, so the codes are not
+       settled, refused.
+   * - Gear integration, PWL bench clocks, 50 ps step with trtol 1
+     - Phases moved by 0.8 to 8 ps, or the deck took longer, refused.
+
+On the decision deck, behavioural bench clocks (alone, and with bypass) moved the sampler
+lines by up to 3.7 ps, and held codes chosen from near ties changed. The stop and resume
+loop of the decision search costs about 5 % of the deck, and the loops are at their settled
+bias when each held code starts, so an earlier start would not shorten the hold.
+
+4.2 Lane and edge_votes
+-----------------------
+
+The lane's transistor deck took 578.8 CPU s at ss_hot (2.0 s a bit) against about 460 s.
+Its operating point costs 174 CPU s at ss_hot and 150 s of each 328 s edge_votes segment at
+tt, because dynamic gmin stepping fails there before true gmin stepping succeeds. The
+attempts are listed below, each on the whole 144.5 ns deck at ss_hot unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 45 ps step limit
+     - 625.9 CPU s, sampling_offset_ps moved 1.2 ps and the votes from 124/5 to 107/22.
+   * - 60 ps step limit, reltol 3e-3
+     - Past 647 and 660 CPU s when stopped.
+   * - reltol 4e-3
+     - 581.7 CPU s, eye_centre_ps moved one 10 ps grid step.
+   * - Source stepping after gmin stepping (gminsteps 10)
+     - Operating point 32 s against 174 s at ss_hot, but source stepping fails at ss_cold
+       and ff_cold at ``xagg1.xdcoc.vref`` and ngspice falls back silently to its
+       transient operating point (failure note 8.3), refused.
+   * - gminfactor 3 and 100 (edge_votes segment at tt)
+     - 177.2 and 140.6 s against 150.4 s, and at 100 clk125 starts metastable, refused.
+
+edge_votes runs the lane deck twice at tt and took 663 CPU s against about 300 s, with the
+same attempts.
+
+4.3 Slicer mismatch run
+-----------------------
+
+The 25 samples at tt took 1,809 CPU s against 700 s. About 600 of each sample's 708
+simulated ns are the trim searches, whose length the RTL's word count sets, and every
+printed figure is quantised (trim codes and bisection bins of 0.25 and 1 mV), so a solver
+change either leaves a sample's figures equal or moves one by a whole bin. The attempts on
+sample 1 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 60 ps step limit
+     - 62.7 CPU s against 84.8 s, trim_code_neg 12 to 11, offset_neg_mv 0.125 to 1.875 mV.
+   * - ``.option bypass=1``
+     - 77.5 CPU s, every figure equal, inside the load's scatter.
+   * - reltol 2e-3
+     - 75.5 CPU s, trim_code_neg 12 to 9, offset_neg_mv 0.125 to 3.875 mV.
+   * - Clock as a B source without breakpoints
+     - 71.2 CPU s, offset_mv 0.125 to 0.375 mV.
+
+4.4 Other analog benches
+------------------------
+
+The other block benches took 2,802 CPU s over the four corners before and about 2,617 s
+after the changes of 3.1 and 3.2, against 1,000 s. On tia_ac a 2 ps step moved settle_ps by
+1.28 ps, and source stepping made it jump from 708 to 537.6 ps, because the step's
+undershoot near 900 ps touches the 2 % band within 1.5e-4, so the 1 ps step and gmin
+stepping stay. On dcoc a 500 ns step moved err100_mv by 70 %, fewer saved vectors saved
+nothing measurable, and KLU failed every operating point.
+
+4.5 Logic bench and its faults
+------------------------------
+
+The logic bench grew from 136 to about 220 CPU s with the cases of design review U10, so
+its five planted faults take about 1,100 CPU s against the 600 s of the budget.
+
+@@FLOWMISS@@

@@ -46,6 +46,11 @@ export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 4
 export PLACE_DENSITY      = 0.60
 
+# Keep a free site either side of every cell: pin access then meets no
+# abutting pair, and detailed routing starts with fewer violations
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # ------------------------------------------------------------------------------
 # Timing repair
 # ------------------------------------------------------------------------------
@@ -54,7 +59,11 @@ export PLACE_DENSITY      = 0.60
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(TABREC_FLOW)/post_cts.tcl
 
-export HOLD_SLACK_MARGIN      = 0.1
+# The repair after the tree keeps 0.1 ns of hold margin (post_cts.tcl), the
+# one after global routing only 0.02 ns: there a hold buffer on a shared
+# input net cost a sibling path 0.3 ns of setup at the slow corner
+export HOLD_SLACK_MARGIN      = 0.02
+export TABREC_CTS_HOLD_MARGIN = 0.1
 export TNS_END_PERCENT        = 100
 
 # ------------------------------------------------------------------------------

@@ -63,6 +63,8 @@ utl::info FLW 902 [format "%d balance buffers on %s, trees %.3f ns apart." $stag
 # Repair
 # ------------------------------------------------------------------------------
 
+# More hold margin here than after global routing (config.mk)
+set ::env(HOLD_SLACK_MARGIN) $::env(TABREC_CTS_HOLD_MARGIN)
 repair_timing_helper
 
 detailed_placement

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# global_route_layers.tcl    met1 capacity for global routing
+# global_route_layers.tcl    met1 capacity and hold cells for global routing
 # ------------------------------------------------------------------------------
 
 # Keep most signal wires off met1, whose tracks the cells' pin landings and

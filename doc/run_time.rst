@@ -192,7 +192,48 @@ not to 2 %. A 20 ps step moved half_width_ui by 1 to 1.5 ps and margin_ui by 1.6
 not taken. The lane run at ss_hot with this change trained to the same code (52) and trims
 (-1, 0, -1, 0), and its transistor figures were unchanged.
 
-@@FLOW@@
+3.6 Flow
+--------
+
+Pin access of the 4,860 placed cells took 4.5 to 7 minutes a run on one thread, and the
+stock flow ran it three times (global routing, detailed routing, and the antenna pass after
+it). Detailed routing started from 2,150 violations, and the stock schedule rips up and
+reroutes every net in its first three passes, so each pass cost 2 to 4 CPU minutes. The
+flow now makes the changes below, chosen from ten recorded attempts (section 4.6). The
+SDC, its derate and the RTL are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Reason
+   * - One free site either side of every cell in placement
+     - Each cell becomes a row of its own for pin access, whose checks between
+       neighbouring cells' access patterns vanish, and routing starts from fewer
+       violations.
+   * - Global routing sees 30 % of met1's capacity
+     - The router keeps met1 for pin landings, and the first detailed pass met 1,023
+       violations against 2,150.
+   * - Detailed routing reuses the pin access of global routing (``-no_pin_access``) and
+       runs its schedule one pass at a time (``flow/detail_route_steps.tcl``), leaving
+       out the third full rip-up
+     - Pin access runs once, and a full rip-up costs as much as the first pass.
+   * - Antennas are repaired on the global routes with a 20 % margin, and after detailed
+       routing only where a net still breaks the rule
+     - The antenna pass after detailed routing reruns pin access over the whole design.
+   * - The hold repair after global routing may not use delay cells
+     - With them it put a 1.3 ns dlygate4sd3_1 on the shared input net d[4] for a 0.15 ns
+       hold deficit, which cost deser/d_last[4] 1.34 ns of setup at the slow corner.
+   * - IR drop is not analysed in the final report
+     - It is no figure of this bench.
+
+One complete single-thread run of the chosen flow took 998.7 CPU s and 1,027 s of wall
+time, with two flows on the machine at a load of about 3, and gave setup slack of +0.0576
+ns (slow) and +1.5614 ns (fast), hold slack of +0.1626 and +0.1037 ns, no routing DRC or
+antenna violation, and 4,927 cells on 40,678 um2 at 48.7 % of the core (design run). The
+slow corner's margin sits on bbpd/vote_up, and one attempt with another repair margin moved
+that path by 66 ps and failed it by 8 ps, so the margin is thin.
 
 4 Attempts that missed their budgets
 ====================================
@@ -293,4 +334,57 @@ nothing measurable, and KLU failed every operating point.
 The logic bench grew from 136 to about 220 CPU s with the cases of design review U10, so
 its five planted faults take about 1,100 CPU s against the 600 s of the budget.
 
-@@FLOWMISS@@
+4.6 Flow
+--------
+
+The chosen flow misses the 900 CPU s by about 100 s. The attempts are listed below, each a
+single-thread run (A0 to A8 under a load of 8 to 10, B1 to B3 under about 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Attempt
+     - Change
+     - Result
+   * - A0
+     - Detailed routing reuses global routing's pin access
+     - Same 2,150 first-pass violations as with pin access rerun, stopped after two passes.
+   * - A1, A2
+     - Padding, pin access once, antenna margin, and in A2 met1 capacity cut to 30 %
+     - A2 complete, 1,166.5 CPU s, setup -0.308 ns (a delay cell on d[4]).
+   * - A3
+     - A2 with 152 rare masters left out and met1 at 10 %
+     - Pin access 152 s, but setup -0.375 ns after global routing, and global routing
+       stopped with GRT-0183.
+   * - A4, A5
+     - No padding, met1 at 30 % for global routing only, and in A5 single-step routing
+       without the third full rip-up
+     - A5 complete, 2,092.3 CPU s (585 s of it an antenna pass), setup +0.188 ns.
+   * - A6
+     - A5 with padding
+     - 1,079.7 CPU s, setup -0.307 ns (a delay cell on d[4]).
+   * - A7, A8
+     - Diode-only antenna repair, and the antenna pass without pin access
+     - Stuck at 8 to 13 violations, and a router crash on the new diode.
+   * - B1
+     - A6 with no delay cells in the hold repair after global routing
+     - Chosen, 998.7 CPU s, setup +0.058 ns.
+   * - B2
+     - A6 with no hold repair after global routing and 0.4 ns of hold margin after the tree
+     - About 390 hold buffers (10.2 % more area) and setup -0.79 ns estimated after global
+       routing, stopped.
+   * - B3
+     - B1 with 0.3 ns of setup margin after the tree
+     - 976.9 CPU s, setup -0.008 ns.
+
+4.7 Operating points
+--------------------
+
+The lane deck's operating point costs 55 to 170 CPU s a corner, because ngspice's dynamic
+gmin stepping stalls where latches pass near their metastable point. ``.option noopiter``
+skipped only the first plain Newton solve (2 to 3 s a deck, with every node equal to 12
+digits), and was not taken, since it saves less than the load's scatter and would turn the
+operating-point retry of ``model/tabrec/ngspice.py`` into a repeat of the failed run.
+Sparse in place of KLU was slower, a nodeset of the offset loops' ladders gained nothing,
+and itl2 at 100 moved 46 flip-flop nodes by 34 uV, so none was taken (design runs at tt).

@@ -3,9 +3,7 @@ pi_boundary: interpolator code walked across every sign boundary, clock edges co
 * pi_boundary.sp    Added or missing clock edges at code boundaries
 * ------------------------------------------------------------------------------
 
-* Device bypass and 25 ps steps move the printed intervals by under 1 ps at ss_cold
-* and save a quarter of the run.
-.option klu bypass=1
+.option klu
 .include benches/fixtures/clocks.spice
 
 * ------------------------------------------------------------------------------
@@ -112,7 +110,7 @@ cw_se270 se270    vss    5f                                  $ estimated wire lo
 .control
 set num_threads=1
 save vdd ck0 ck90
-tran 25p 156.37n
+tran 20p 156.37n
 
 let vh = vecmax(v(vdd)) / 2
 

@@ -335,7 +335,7 @@ at crossed corners are in ``doc/crossed_corners.rst``.
 7 Found by CI
 =============
 
-The case below was found by a clean-clone CI run, and is listed with its state.
+The cases below were found by clean-clone CI runs, and are listed with their state.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +354,13 @@ The case below was found by a clean-clone CI run, and is listed with its state.
        no path (failure note 12.4).
      - The slicer bench at tt in a clone under a mixed-case path, and the final clean-clone
        CI run, which is made under a ``mktemp -d`` folder.
+   * - C2
+     - ``pi_boundary`` with device bypass and a 25 ps step loses 11 clock edges at ff_cold,
+       which fails row pi_boundary_missing, after design runs had compared the change at
+       ss_cold and ss_hot only.
+     - Serious
+     - Fixed. The deck is back at 20 ps without bypass (failure note 9.9).
+     - Row pi_boundary_missing at every corner of the clean-clone CI run.
 
 8 Findings of the review of the logic, the model and the drawn TIA
 ==================================================================

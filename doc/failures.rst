@@ -473,6 +473,17 @@ operating point. The decision bench now prints each cml2cmos loop's bias average
 last nanosecond of its first held code, the model keeps both in the lane parameters, and
 the lane deck starts both bias nodes there with ``.ic``.
 
+9.9 Boundary deck shortened at two corners only
+-----------------------------------------------
+
+``pi_boundary`` was run with device bypass and a 25 ps step, which saved a quarter of its
+CPU time and moved its intervals by under 1 ps at ss_cold and ss_hot, the two corners
+compared in design runs. In the next clean-clone CI run the same deck lost 11 clock edges
+at ff_cold (missing_edges 11, narrowest interval 159.7 ps against 448 to 470 ps at the
+other corners), which fails row pi_boundary_missing. The deck is back at 20 ps without
+bypass. A change of step or solver option is now compared at every corner of its bench
+before it is kept.
+
 10 Model
 ========
 

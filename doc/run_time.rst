@@ -18,7 +18,7 @@ still finishes. The measured run of each bench and fault is in the README, from
 from ``/proc`` beside signoff, and counts each process of a run folder once, sampled every
 half second.
 
-The figures of sections 3 to 6 come from design runs made while five other design jobs
+The figures of sections 3 and 4 come from design runs made while five other design jobs
 loaded the machine (load average 6 to 10 on 8 cores). Under that load one deck read up to
 1.7 times its CPU seconds of a quiet run, so each change below was timed side by side with
 today's setting, and its saving is quoted from that pair or from ngspice's own counts of
@@ -101,33 +101,7 @@ and the deck fails when the sweep has no such point. irn_ua read 0.882856 uA bef
 0.882857 uA after at tt, and the bench took 139 CPU s over the four corners against 200 s.
 ``tests/test_tia_noise.py`` holds the ratio on known resistors.
 
-3.3 pi_boundary
----------------
-
-The deck runs with ``.option klu bypass=1`` and a 25 ps step in place of 20 ps. Run side by
-side at ss_cold, it took 156.5 CPU s against 207.3 s (32,486 Newton iterations against
-36,281). Every figure at ss_cold is listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Before
-     - After
-   * - intervals, extra_edges, missing_edges
-     - 583, 0, 0
-     - 583, 0, 0
-   * - shortest_ps
-     - 930.03
-     - 929.62
-   * - longest_ps
-     - 1040.72
-     - 1039.91
-   * - narrowest_ps
-     - 448.5
-     - 448.5
-
-3.4 Decision deck
+3.3 Decision deck
 -----------------
 
 The second held code is read 34 ns after it is set and checked 27 ns after, in place of 40
@@ -138,7 +112,7 @@ decision_ps_17, the second held code's instant, moved (62.4 to 62.6 ps), and hel
 read 0.3 ps against 0.2 ps. Readings at 24 and 18 ns failed the drift check (1.8 ps), so no
 shorter hold is used. The change removes about 2 % of the deck's Newton iterations.
 
-3.5 Model pulse deck
+3.4 Model pulse deck
 --------------------
 
 The pulse deck's largest step is 15 ps in place of 10 ps, which took the deck from 82.7 to
@@ -192,7 +166,7 @@ not to 2 %. A 20 ps step moved half_width_ui by 1 to 1.5 ps and margin_ui by 1.6
 not taken. The lane run at ss_hot with this change trained to the same code (52) and trims
 (-1, 0, -1, 0), and its transistor figures were unchanged.
 
-3.6 Flow
+3.5 Flow
 --------
 
 Pin access of the 4,860 placed cells took 4.5 to 7 minutes a run on one thread, and the
@@ -241,8 +215,8 @@ that path by 66 ps and failed it by 8 ps, so the margin is thin.
 4.1 Interpolator benches
 ------------------------
 
-The three interpolator benches took 749 CPU s a corner at ss_cold before and about 697 s
-after the changes of 3.3 and 3.4, against 300 s. Their cost follows the simulated time,
+The three interpolator benches took 749 CPU s a corner at ss_cold before the change of 3.3,
+against 300 s, and that change saves about 2 % of the decision deck. Their cost follows the simulated time,
 because matrix loads of about 500 BSIM4 devices take 78 % of it and the Newton iterations
 hardly move with the step. The attempts on ``pi`` at ss_cold are listed below.
 
@@ -260,6 +234,10 @@ hardly move with the step. The attempts on ``pi`` at ss_cold are listed below.
        settled, refused.
    * - Gear integration, PWL bench clocks, 50 ps step with trtol 1
      - Phases moved by 0.8 to 8 ps, or the deck took longer, refused.
+   * - ``pi_boundary`` with bypass and a 25 ps step
+     - 156.5 CPU s against 207.3 s side by side at ss_cold, intervals within 0.81 ps at
+       ss_cold and ss_hot, but 11 edges lost at ff_cold in the clean-clone CI run (failure
+       note 9.9), withdrawn.
 
 On the decision deck, behavioural bench clocks (alone, and with bypass) moved the sampler
 lines by up to 3.7 ps, and held codes chosen from near ties changed. The stop and resume

@@ -133,9 +133,17 @@ at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % de
 ways, after its hook has balanced the clk125 and clk250 trees at their ports. The run prints
 the worst setup and hold slack of each corner, the routing DRC and antenna counts, and the
 cell count, area and utilisation, read from the flow's final metrics by `flow/metrics.tcl`.
-It took 15.6 minutes and 2,376 CPU seconds on 4 cores in a design run. Under `signoff run`
-the bench has one core, and in the clean-clone CI run the flow took 2,524 CPU seconds
-with the same figures.
+
+Under `signoff run` the bench has one core (signoff sets OMP_NUM_THREADS=1), so the flow is
+set up for one thread. Placement leaves one free site either side of every cell, which
+spares pin access its checks between neighbouring cells. Global routing sees 30 % of met1's
+capacity, so the first detailed pass starts from about 1,000 violations against 2,150, and
+its pin access serves detailed routing too, which runs the stock schedule one pass at a
+time without its third full rip-up. Antennas are repaired on the global routes with a 20 %
+margin, and the hold repair after global routing uses plain buffers, because a delay cell
+there cost an input path 1.34 ns of setup. Threads were not chosen, since they cut the wall
+time by about 3 and the CPU time not at all, and ABC was not, since it gave more routing
+violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. @@FLOWRUN@@
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
 generators for every device of `spice/tia.spice` and wires them. `make gds` writes

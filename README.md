@@ -44,24 +44,23 @@ from transistors with junction areas and estimated wire loads, and figures marke
 come from the peak-distortion model, which takes its pulses, limiting curve and decision
 phases from transistor runs at the same corner, the drawn TIA included. The figures at
 the four corners tt, ss_hot, ss_cold and ff_cold come from one whole CI run on a clean
-clone (`signoff run`) of the design with the balanced sampling clocks and the
-complementary trim banks. The TIA's bandwidth
+clone (`signoff run`) of this design, the run of section 4. The TIA's bandwidth
 over the crossed corners comes from `signoff sim corners/crossed.toml` design runs.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
 | Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 398 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 3.4 % (tt) to 7.8 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
+| Model against transistors, eye height | 3.3 % (tt) to 7.8 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
 | D0 sampling instant against the eye centre | -5.7 ps (ss_cold) to +0.3 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
 | Interpolator code and trims found by training | codes 58, 52, 9 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.148 UI (ss_hot) to 0.214 UI (tt), 0.156 UI at ss_cold and 0.210 UI at ff_cold, with 0.034 to 0.039 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
-| Timing margin without Cf, planted fault | 0.137 UI (ss_cold) to 0.210 UI (tt), not caught | under 0.1 UI | model, fault `tia_zero` in the CI run |
-| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.12 UI (ss_hot) to 0.099 UI (ff_cold), caught at every corner | under 0.1 UI | model, fault `la_miller` in the CI run |
-| Model eye height at an estimated 1e-12 | 132 mV (ff_cold) to 170 mV (ss_hot) | | model, `model` |
+| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.146 UI (ss_hot) to 0.214 UI (tt), 0.155 UI at ss_cold and 0.209 UI at ff_cold, with 0.032 to 0.038 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
+| Bandwidth without Cf, planted fault | 2.10, 1.62 and 2.99 GHz at tt, ss_hot and ss_cold, not caught | under 1.2 GHz | extracted TIA, fault `tia_zero` in the CI run |
+| Timing margin with the LA's neutralising capacitors crossed, planted fault | 0.050 UI at tt, caught | under 0.1 UI | model, fault `la_miller` in the CI run |
+| Model eye height at an estimated 1e-12 | 132 mV (ff_cold) to 169 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.28 to 4.19 degrees | at most 15 degrees | schematic, `pi` |
-| Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.08 to 1.33 ps and 0.55 to 1.65 ps | at most 4 ps each (plan) | schematic, `pi_decision` |
+| Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.08 to 1.33 ps and 0.55 to 1.65 ps | at most 4 ps each (plan) | schematic, decision deck in `model` |
 | Slicer offset after trim, 25 samples at tt | 0.125 to 3.875 mV | at most 12 mV | schematic and RTL, `slicer` |
 | Slicer trim step, 25 samples at tt, and trim range | 1.875 to 2.81 mV; +54.3 and -56.6 mV worst (ss_cold) | at most 3 mV; at least 40 mV each way (plan) | schematic, `slicer` and `strongarm_cm` |
 | Sampler resolve time, 5 mV | 163 (ff_cold) to 295 ps (ss_hot) | at most 300 ps (plan) | schematic, `strongarm_cm` |
@@ -81,11 +80,11 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Sampler kickback | 78 (ss_hot) to 90 mV (ff_cold) a node, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
 | Kick on a bus of four samplers at the others' decision instants | 0.61 to 2.57 mV differential, missed at tt and ss_hot; 2.5 to 13.1 mV common mode, missed at ss_hot | at most 1 mV and 10 mV (plan) | schematic, `sampler_bus` |
 | Lane supply energy | 8.34 (ss_cold) to 10.64 pJ/bit (ff_cold), 9.69 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
-| Logic bench | 31 cases, 0 failures | 0 failures | RTL on the model, `logic` |
-| Logic setup slack, routed | +0.145 ns (slow), +1.455 ns (fast) | at least 0 | routed logic, `flow` |
-| Logic hold slack, routed | +0.146 ns (slow), +0.152 ns (fast) | at least 0 | routed logic, `flow` |
+| Logic bench | 44 cases, 0 failures | 0 failures | RTL on the model, `logic` |
+| Logic setup slack, routed | +0.058 ns (slow), +1.561 ns (fast) | at least 0 | routed logic, `flow` |
+| Logic hold slack, routed | +0.163 ns (slow), +0.104 ns (fast) | at least 0 | routed logic, `flow` |
 | Routing DRC and antenna violations | 0 and 0 | 0 | routed logic, `flow` |
-| Logic cells, area and utilisation | 4,879 cells, 40,048 um2 of cells, 47.9 % of the core | | routed logic, `flow` |
+| Logic cells, area and utilisation | 4,927 cells, 40,678 um2 of cells, 48.7 % of the core | | routed logic, `flow` |
 | Drawn TIA | 13,636 um2, 738 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
@@ -143,7 +142,9 @@ time without its third full rip-up. Antennas are repaired on the global routes w
 margin, and the hold repair after global routing uses plain buffers, because a delay cell
 there cost an input path 1.34 ns of setup. Threads were not chosen, since they cut the wall
 time by about 3 and the CPU time not at all, and ABC was not, since it gave more routing
-violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. @@FLOWRUN@@
+violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. In the clean-clone CI run of section 4 the flow
+took 1,102 CPU seconds and 20 minutes on its one core, against the plan's 900 CPU seconds,
+and its setup margin at the slow corner is 58 ps on bbpd/vote_up.
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
 generators for every device of `spice/tia.spice` and wires them. `make gds` writes
@@ -154,26 +155,70 @@ bandwidth. `make tia-plot` redraws `doc/plots/tia_layout.png` with the klayout m
 ![Drawn TIA](doc/plots/tia_layout.png)
 
 CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
-runs the tests, then `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
-A whole CI run on a clean clone with an empty HOME, made on the balanced sampling clocks
-and the complementary trim banks, took 108 minutes on 8 cores and ended SIGNOFF OPEN for
-`signoff/tabrec.toml` and SIGNOFF PASS for `signoff/tia.toml`. In `signoff/tabrec.toml`
-67 of 76 spec items passed, and the nine that failed (sampler_kickback, the two kick rows
-of the four-sampler bus and six of the TIA's own rows on its loop) stand in
-`signoff/pending`. Five of the seven planted faults were caught (cdr_sign with 17 failed
-cases, prbs_count and cal_timeout with one each, pi_segment, and la_miller at every
-corner). tia_zero was not caught, and tia_zero_placement cannot catch anything while its
-row fails on the design itself, and both stand in `signoff/pending`. Its processes used
-518 minutes of user time and 5 of system time, about 31,400 CPU seconds against the
-plan's 11,000. The flow bench ran on one core for 2,524 CPU seconds and set the wall time
-with the planted faults after it. Each lane run took 1,351 to 1,738 CPU seconds and each
-model run 678 to 783 by their printed `cpu_s`. A 2-core machine was not tried. Spread
-over two cores the same CPU seconds would take about 260 minutes, past the CI limit of
-120 minutes, an estimate from this run and not a run.
+runs the tests, then `signoff run` on each configuration in `signoff/` (the TIA's on two
+cores beside the lane's), and prints `signoff/pending` and the CPU seconds of each run
+folder that `tools/cpu_watch.tcl` reads from `/proc` beside signoff.
 
-## 4 Documents
+## 4 Run time
+
+The tables below give the CPU seconds and the wall time in minutes of each bench at each
+corner (CPU s / min), and the minute of the sign-off at which it started, from the
+clean-clone CI run of commit 22b57c3 on this 8-core machine with an empty HOME, read from
+`build/cpu_watch.tsv`. The slicer's cell adds its 25 samples, and `tia_ac (tia.toml)` is the
+drawn TIA's configuration, which ran on two cores beside the lane's. The build and tests
+(`make all`) took about 4.5 minutes before the sign-off started.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
+|---|---|---|---|---|---|---|
+| `channel` | 1 / 0.0 | 1 / 0.0 | 1 / 0.0 | 0 / 0.0 | 2 | 0 min |
+| `tia_ac` | 237 / 5.5 | 224 / 5.2 | 247 / 5.7 | 240 / 5.7 | 948 | 0 min |
+| `tia_noise` | 48 / 1.2 | 35 / 0.8 | 48 / 1.3 | 49 / 1.2 | 180 | 0 min |
+| `tia_ac` (tia.toml) | 240 / 5.5 | 226 / 5.2 | 231 / 6.1 | 227 / 5.8 | 924 | 0 min |
+| `slicer` | 2,369 / 11.0 (25 samples) |  |  |  | 2,369 | 1 min |
+| `pi` | 310 / 6.6 | 295 / 6.4 | 299 / 6.4 | 409 / 8.9 | 1,313 | 10 min |
+| `model` | 661 / 11.8 | 631 / 11.3 | 668 / 11.9 | 767 / 13.0 | 2,727 | 11 min |
+| `lane` | 1,450 / 24.7 | 1,395 / 24.2 | 1,350 / 23.5 | 1,723 / 28.6 | 5,917 | 17 min |
+| `logic` | 203 / 3.5 |  |  |  | 203 | 22 min |
+| `flow` | 1,060 / 19.9 |  |  |  | 1,060 | 22 min |
+| `pi_boundary` | 214 / 3.6 | 209 / 3.8 | 228 / 4.0 | 300 / 5.6 | 950 | 23 min |
+| `edge_votes` | 754 / 7.5 |  |  |  | 754 | 29 min |
+| `dcoc` | 184 / 3.6 | 175 / 3.5 | 173 / 3.3 | 165 / 2.9 | 697 | 29 min |
+| `la_ac` | 2 / 0.0 (no corner) | 1 / 0.0 | 2 / 0.0 | 2 / 0.0 | 12 | 36 min |
+| `calsw` | 6 / 0.1 | 5 / 0.1 | 5 / 0.1 | 5 / 0.1 | 21 | 36 min |
+| `strongarm_cm` | 31 / 0.5 | 33 / 0.5 | 38 / 0.6 | 40 / 0.7 | 142 | 37 min |
+| `sampler_bus` | 162 / 2.8 | 161 / 2.8 | 165 / 2.9 | 160 / 2.7 | 648 | 38 min |
+| `demux` | 74 / 1.3 | 57 / 1.0 | 68 / 1.1 | 115 / 1.9 | 314 | 41 min |
+
+The planted faults start once every row is done, 48 minutes into the sign-off, and each
+reruns its row's bench at the row's corners one after the other. The table below was read
+while fault la_miller was still running its third and fourth corners (its tt run had caught it at 0.050 UI).
+
+| Fault | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
+|---|---|---|---|---|---|---|---|
+| `cal_timeout` | `logic` | 226 / 4.2 |  |  |  | 226 | 48 min |
+| `cdr_sign` | `logic` | 240 / 4.4 |  |  |  | 240 | 48 min |
+| `pi_segment` | `pi` | 238 / 4.0 | 258 / 4.7 | 93 / 1.6 |  | 589 | 48 min |
+| `prbs_count` | `logic` | 216 / 4.0 |  |  |  | 216 | 48 min |
+| `railed_255` | `logic` | 211 / 4.0 |  |  |  | 211 | 48 min |
+| `la_miller` | `model` | 587 / 8.0 | 238 / 2.2 |  |  | 825 | 48 min |
+| `tia_zero` | `tia_ac` | 183 / 3.1 | 194 / 3.6 | 194 / 3.2 | 13 / 0.2 | 584 | 48 min |
+| `tia_zero_placement` | `tia_ac` | 190 / 3.2 | 196 / 3.7 | 191 / 3.2 |  | 577 | 48 min |
+| `timeout_swap` | `logic` | 212 / 3.6 |  |  |  | 212 | 52 min |
+
+The sign-off's rows took 48 minutes, and with the build, the tests and the faults the
+run took about 80 minutes and about 24,000 CPU seconds on 8 cores, an estimate from the
+tables above and the build, since the run was still in its faults when these tables were
+read. On a 2-core machine the same CPU seconds would take about 200 minutes, past CI's 120,
+an estimate and not a run. The budget of 30 minutes and 13,000 CPU seconds is missed, and ci_time stands in
+`signoff/pending` with the other missed items of the budget (flow_time, model_bench_cpu_time,
+lane_bench_cpu_time, pi_bench_cpu_time and four more). The lane benches start only after
+the slicer's samples and the interpolator, 17 minutes in, and each takes 24 to 29 minutes,
+so the rows end 48 minutes in. The changes made to shorten the run, and the three or more
+attempts recorded for each missed item, are in `doc/run_time.rst`.
+
+## 5 Documents
 
 The review table is `doc/design_review.rst`, the design failures met are in
-`doc/failures.rst`, the crossed-corner runs are in `doc/crossed_corners.rst`, and the
-lane's bring-up from stand-ins is in `doc/bringup.rst`.
+`doc/failures.rst`, and the crossed-corner runs are in `doc/crossed_corners.rst`. The
+lane's bring-up from stand-ins is in `doc/bringup.rst`, and the CPU time of each bench,
+with the changes and attempts made to shorten it, is in `doc/run_time.rst`.

@@ -183,7 +183,7 @@ drawn TIA's configuration, which ran on two cores beside the lane's. The build a
 | `pi_boundary` | 214 / 3.6 | 209 / 3.8 | 228 / 4.0 | 300 / 5.6 | 950 | 23 min |
 | `edge_votes` | 754 / 7.5 |  |  |  | 754 | 29 min |
 | `dcoc` | 184 / 3.6 | 175 / 3.5 | 173 / 3.3 | 165 / 2.9 | 697 | 29 min |
-| `la_ac` | 2 / 0.0 (no corner) | 1 / 0.0 | 2 / 0.0 | 2 / 0.0 | 12 | 36 min |
+| `la_ac`, with its 105 C runs | 3 / 0.0 | 3 / 0.0 | 3 / 0.0 | 3 / 0.0 | 12 | 36 min |
 | `calsw` | 6 / 0.1 | 5 / 0.1 | 5 / 0.1 | 5 / 0.1 | 21 | 36 min |
 | `strongarm_cm` | 31 / 0.5 | 33 / 0.5 | 38 / 0.6 | 40 / 0.7 | 142 | 37 min |
 | `sampler_bus` | 162 / 2.8 | 161 / 2.8 | 165 / 2.9 | 160 / 2.7 | 648 | 38 min |
@@ -191,7 +191,9 @@ drawn TIA's configuration, which ran on two cores beside the lane's. The build a
 
 The planted faults start once every row is done, 48 minutes into the sign-off, and each
 reruns its row's bench at the row's corners one after the other. The table below was read
-while fault la_miller was still running its third and fourth corners (its tt run had caught it at 0.050 UI).
+while la_miller, pi_segment, tia_zero and tia_zero_placement were still running, so their
+last cells are partial. la_miller's tt run had caught it at 0.050 UI, and pi_segment's tt
+and ss_hot runs at 31.2 and 33.7 ps.
 
 | Fault | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
 |---|---|---|---|---|---|---|---|
@@ -213,7 +215,9 @@ an estimate and not a run. The budget of 30 minutes and 13,000 CPU seconds is mi
 `signoff/pending` with the other missed items of the budget (flow_time, model_bench_cpu_time,
 lane_bench_cpu_time, pi_bench_cpu_time and four more). The lane benches start only after
 the slicer's samples and the interpolator, 17 minutes in, and each takes 24 to 29 minutes,
-so the rows end 48 minutes in. The changes made to shorten the run, and the three or more
+so the rows end 48 minutes in. The lane's runs are over their 14 minutes and the model's
+(11 to 13 minutes) and the flow's (20 minutes) over 10, on a machine that carried ten
+simulations on eight cores, and they stand in `signoff/pending` as bench_wall_time. The changes made to shorten the run, and the three or more
 attempts recorded for each missed item, are in `doc/run_time.rst`.
 
 ## 5 Documents

@@ -652,7 +652,7 @@ so far are listed first, and the cases whose parts are not built yet follow.
        third run, fault tia_zero is aimed at tia_ac, the TIA's configuration runs beside
        the lane's, and four decks were shortened within 2 % or 1 ps of their figures
        (``doc/run_time.rst``). The clean-clone CI run of commit 22b57c3 took about 80
-       minutes and about 24,000 CPU s, so the budget of 13,000 CPU s and 30 minutes is
+       minutes and about 25,000 CPU s, so the budget of 13,000 CPU s and 30 minutes is
        still missed, with three or more recorded attempts an item.
      - The README's table of each run folder's CPU seconds from a clean-clone CI run
        (``tools/cpu_watch.tcl``, ``tests/test_cpu_watch.py``), and pending rows ci_time,

@@ -44,7 +44,8 @@ The changes below remove runs without touching a deck.
      - One decision deck a corner, 300 to 480 CPU s each.
    * - Fault ``tia_zero`` is aimed at row bandwidth of ``tia_ac``.
      - It reran the model bench at four corners. It is still not caught (section 7).
-     - About 1,800 CPU s, against four tia_ac runs of about 200 s.
+     - Four model-bench runs (678 to 783 CPU s each in the earlier clean-clone run) against
+       four tia_ac runs (183 to 194 CPU s each in this one).
    * - ``signoff/tia.toml`` runs on two cores beside ``signoff/tabrec.toml``.
      - Its four tia_ac runs and its layout checks took about 10 minutes after the lane's
        run had ended.

@@ -166,7 +166,8 @@ corner (CPU s / min), and the minute of the sign-off at which it started, from t
 clean-clone CI run of commit 22b57c3 on this 8-core machine with an empty HOME, read from
 `build/cpu_watch.tsv`. The slicer's cell adds its 25 samples, and `tia_ac (tia.toml)` is the
 drawn TIA's configuration, which ran on two cores beside the lane's. The build and tests
-(`make all`) took about 4.5 minutes before the sign-off started.
+(`make all`), with the apt and pip installs, took about 4 minutes before the sign-off
+started.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
 |---|---|---|---|---|---|---|
@@ -209,8 +210,9 @@ UI, pi_segment's first three corners at 31.2, 33.7 and 30.5 ps, and tia_zero gav
 | `timeout_swap` | `logic` | 212 / 3.6 |  |  |  | 212 | 52 min |
 
 The sign-off's rows took 48 minutes, and with the build, the tests and the faults the
-run took about 80 minutes and about 24,000 CPU seconds on 8 cores, an estimate from the
-tables above and the build, since the run was still in its faults when these tables were
+run took about 80 minutes and about 25,000 CPU seconds on 8 cores (19,182 CPU s of rows,
+about 5,400 of faults and about 400 of build), an estimate from the tables above and the
+build, since the run was still in its faults when these tables were
 read. On a 2-core machine the same CPU seconds would take about 200 minutes, past CI's 120,
 an estimate and not a run. The budget of 30 minutes and 13,000 CPU seconds is missed, and ci_time stands in
 `signoff/pending` with the other missed items of the budget (flow_time, model_bench_cpu_time,

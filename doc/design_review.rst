@@ -684,7 +684,8 @@ that it names.
      - Not built yet. A weaker forward loop with a larger Cf, so that the zero carries at
        least a fifth of the bandwidth, and a placement figure taken from the loop itself.
      - Fault ``tia_zero``, now aimed at row bandwidth of ``tia_ac`` and not caught, and
-       pending rows tabrec:faults:tia_zero and tabrec:spec:tia_zero_placement.
+       pending rows tabrec:faults:tia_zero, tabrec:spec:tia_zero_placement and
+       tia_placement_from_loop.
    * - U2
      - The 2.55 dB of peaking at ss_cold is the loop's shape past crossover (gain margin 8.7
        dB).

@@ -56,7 +56,7 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Interpolator code and trims found by training | codes 58, 52, 9 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
 | Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.146 UI (ss_hot) to 0.214 UI (tt), 0.155 UI at ss_cold and 0.209 UI at ff_cold, with 0.032 to 0.038 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
 | Bandwidth without Cf, planted fault | 2.10, 1.62, 2.99 and 2.11 GHz at tt, ss_hot, ss_cold and ff_cold, not caught | under 1.2 GHz | extracted TIA, fault `tia_zero` in the CI run |
-| Timing margin with the LA's neutralising capacitors crossed, planted fault | 0.050 UI at tt and -1.12 UI at ss_hot, caught (ss_cold and ff_cold still running when this was written) | under 0.1 UI | model, fault `la_miller` in the CI run |
+| Timing margin with the LA's neutralising capacitors crossed, planted fault | 0.050 UI at tt, -1.12 UI at ss_hot and 0.012 UI at ss_cold, caught (ff_cold still running when this was written) | under 0.1 UI | model, fault `la_miller` in the CI run |
 | Model eye height at an estimated 1e-12 | 132 mV (ff_cold) to 169 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.28 to 4.19 degrees | at most 15 degrees | schematic, `pi` |
@@ -194,7 +194,7 @@ The planted faults start once every row is done, 48 minutes into the sign-off, a
 reruns its row's bench at the row's corners one after the other. The table below was read
 while la_miller, pi_segment, tia_zero and tia_zero_placement were still running, so their
 last cells are partial. la_miller's tt and ss_hot runs had caught it at 0.050 and -1.12
-UI, pi_segment's first three corners at 31.2, 33.7 and 30.5 ps, and tia_zero gave 2.10, 1.62,
+UI, pi_segment's four corners at 31.2, 33.7, 30.5 and 35.9 ps, and tia_zero gave 2.10, 1.62,
 2.99 and 2.11 GHz, which row bandwidth does not refuse.
 
 | Fault | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |

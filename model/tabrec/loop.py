@@ -89,17 +89,19 @@ def margins(frequency, loop):
         raise LoopError("loop: |T| stays above 1 to the end of the sweep")
     phase_margin = 180 + value_at(frequency, phase, unity)
 
-    # Past the sweep's phase the gain margin is unknown, so report the least
-    # margin from the unity crossing to the sweep's end as its bound
+    # Past the sweep's end the gain margin is unknown, so report the margin
+    # where the phase came closest to -180 degrees beyond the unity crossing
     turn = falling_crossing(frequency, phase, -180.0)
     if turn is not None:
         gain_margin = -value_at(frequency, gain_db, turn)
     else:
         beyond = frequency >= unity
-        gain_margin = -gain_db[beyond].max()
-        turn = frequency[beyond][gain_db[beyond].argmax()]
-        notes.append(f"the phase of T stays above -180 degrees up to {frequency[-1] / 1e9:.3g} GHz, "
-                     f"so gain_margin_db is the least margin from the unity crossing to there")
+        closest = phase[beyond].argmin()
+        turn = frequency[beyond][closest]
+        gain_margin = -gain_db[beyond][closest]
+        notes.append(f"the phase of T stays above -180 degrees up to {frequency[-1] / 1e9:.3g} GHz, so "
+                     f"gain_margin_db is the margin at its lowest phase, {phase[beyond][closest]:.1f} "
+                     f"degrees at {turn / 1e9:.3g} GHz")
 
     return dict(loop_gain=loop_gain, ugf_ghz=unity / 1e9, phase_margin_deg=phase_margin,
                 gain_margin_db=gain_margin, gain_margin_ghz=turn / 1e9), notes
@@ -126,37 +128,48 @@ def least_return(frequency, loop, top=RETURN_TOP):
 # ------------------------------------------------------------------------------
 
 def lag(frequency, zero):
-    """3 dB fall of the zero node's response from its 10 MHz level."""
+    """Frequency where the zero node's response has fallen 3 dB from its
+    10 MHz level. |H(LOW)/H|^2 = 1 + (f/p)^2 for one pole, so it is read
+    linear in f^2, exact for one pole."""
     frequency, zero = checked(frequency, zero, "zero node")
-    level = 20 * np.log10(np.abs(zero))
-    fall = falling_crossing(frequency, level, value_at(frequency, level, LOW) - 3)
-    if fall is None:
-        raise LoopError("zero node: its response does not fall 3 dB within the sweep")
-    return fall
+    fall = np.abs(value_at(frequency, zero, LOW) / zero) ** 2
+    first = np.searchsorted(frequency, LOW)
+    for k in range(max(first, 1), frequency.size):
+        if fall[k - 1] < 2 <= fall[k]:
+            share = (2 - fall[k - 1]) / (fall[k] - fall[k - 1])
+            return math.sqrt(frequency[k - 1] ** 2 + share * (frequency[k] ** 2 - frequency[k - 1] ** 2))
+    raise LoopError("zero node: its response does not fall 3 dB within the sweep")
 
 
 def loop_pole(frequency, loop, zero):
     """Natural frequency and Q of the dominant closed-loop pole of 1 + T with
     the zero node's lag taken out.
 
-    The loop is T = A(s) H(s)/H(0), with H the zero node's response to the
-    outputs, so dividing T by the measured H/H(0) takes the lag out exactly,
-    with no fit. What is left has two poles, the input node and the outputs:
-    Tr = T0 / (1 + a1 s + a2 s^2), and 1 + Tr = 0 at
-    a2 s^2 + a1 s + 1 + T0 = 0. On the jw axis 1/Tr = (1 - a2 w^2 + j a1 w)/T0,
-    so Re(1/Tr) = -1 exactly at the natural frequency wn^2 = (1 + T0)/a2, and
-    there Im(1/Tr) T0 / (1 + T0) = 2 zeta. Both are read from the sweep, so
-    the pole needs no fit and no starting guess; a third pole far above wn
-    moves it only through a2.
+    T = A(s) H(s)/H(0), with H the zero node's response to the outputs, so
+    T H(0)/H takes the lag out exactly, with no fit. What is left has two
+    poles, the input node and the outputs, Tr = T0 / (1 + a1 s + a2 s^2), and
+    1 + Tr = 0 at a2 s^2 + a1 s + 1 + T0 = 0. On the jw axis
+    1/Tr = (1 - a2 w^2 + j a1 w) / T0, so Re(1/Tr) = -1 exactly at the natural
+    frequency wn^2 = (1 + T0)/a2, Re(1/Tr) = 1/T0 at low frequency, and
+    Im(1/Tr) T0/(1 + T0) = 2 zeta at wn.
+
+    Read so, the pole needs no fit. Rational fits of three and four poles to
+    the extracted loop put the dominant closed-loop pole between 1.0 and
+    2.6 GHz with the fitted band and order, since the loop without the lag
+    carries a complex pair near 3 GHz beside the input pole. The crossing is
+    one defined point, exact for two poles, and a third pole enters only
+    through a2.
     """
     frequency, loop = checked(frequency, loop, "loop")
     frequency, zero = checked(frequency, zero, "zero node")
-    rest = loop / (zero / value_at(frequency, zero, LOW))
-    gain = value_at(frequency, rest.real, LOW)
+
+    # H(0) is real: scale by the 10 MHz level and sign, not its phase there
+    low = value_at(frequency, zero, LOW)
+    inverse = zero / (loop * math.copysign(abs(low), low.real))
+    gain = 1 / value_at(frequency, inverse.real, LOW)
     if gain <= 0:
         raise LoopError("loop: T without the lag is not positive at 10 MHz")
 
-    inverse = 1 / rest
     natural = falling_crossing(frequency, inverse.real, -1.0)
     if natural is None:
         raise LoopError("loop: Re(1/T) without the lag never reaches -1, so no closed-loop pair")

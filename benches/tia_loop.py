@@ -69,7 +69,7 @@ def broken_tia(text):
     if len(starts) != 1:
         raise NetlistError(f"the netlist holds {len(starts)} .subckt tia, not one")
     ends = [k for k in range(starts[0], len(lines)) if re.match(r"\.ends\b", lines[k], re.I)]
-    if not ends or lines[ends[0]].split()[1:2] not in ([], ["tia"]):
+    if not ends or lines[ends[0]].lower().split()[1:2] not in ([], ["tia"]):
         raise NetlistError(".subckt tia has no .ends of its own")
     first, last = starts[0] + 1, ends[0]
 

@@ -948,3 +948,49 @@ clk250's sixty, which took the half-cycle toggle sample in deser to -0.42 ns. Th
 post-CTS hook now adds six clkbuf_2 on the clk250 port, which brings the two trees within
 0.09 ns at the slow corner, inside the 0.2 ns that the SDC charges between them. These
 figures come from design runs of ``flow/run.tcl`` at 4 cores.
+
+16 Sign-off run time
+====================
+
+The figures of this section come from the clean-clone CI run of commit 22b57c3 on 8
+cores. The attempts made on each item, with their figure comparisons, are in
+``doc/run_time.rst`` sections 3 and 4, and each item still missed stands in
+``signoff/pending`` with its best figure.
+
+16.1 Run past its 30 minutes and 13,000 CPU seconds
+---------------------------------------------------
+
+The run took about 80 minutes and about 25,000 CPU seconds. The lane benches start only
+after the slicer's samples and the interpolator, 17 minutes in, and take 24 to 29
+minutes each, and the planted faults start after every row, la_miller's four model
+runs last. The changes that were kept are listed in ``doc/run_time.rst`` section 2 and
+3. The cause that remains is the simulated time of the decks, since matrix loads of the
+BSIM4 devices take most of each run and neither a longer step nor looser tolerances held
+the figures within 2 % or 1 ps.
+
+16.2 Flow over 900 CPU seconds
+------------------------------
+
+The flow took 1,060 CPU seconds on its one core against 900. Pin access and the first
+detailed pass take most of it. Ten attempts are recorded in ``doc/run_time.rst`` 4.6,
+and the one chosen keeps setup at +0.058 ns at the slow corner, while a tighter setup
+margin after the clock tree failed it by 8 ps.
+
+16.3 Model and lane benches over their budgets
+----------------------------------------------
+
+The model bench took 631 to 767 CPU seconds a corner against 350, and the lane 1,350 to
+1,723 against 800. The decision deck takes 300 to 480 seconds of each, and the lane's
+operating point 55 to 174 seconds, where dynamic gmin stepping stalls at latches near
+their metastable point. Source stepping fell back to a transient operating point at
+``xagg1.xdcoc.vref`` without a word from ngspice and was refused. The attempts are in
+``doc/run_time.rst`` 4.1, 4.2 and 4.7.
+
+16.4 Interpolator, slicer, block and logic benches over their budgets
+---------------------------------------------------------------------
+
+pi and pi_boundary took 504 to 709 CPU seconds a corner together against 300, the 25
+slicer samples 2,369 against 700, the other block benches about 2,960 against 1,000, and
+edge_votes with the logic bench 957 against 450. A coarser step, bypass or a shorter
+dwell moved a phase past 1 ps, lost edges at ff_cold, or moved a trim code by one, so
+none was kept (``doc/run_time.rst`` 4.1, 4.3, 4.4 and 4.5).

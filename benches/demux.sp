@@ -18,7 +18,7 @@ vss    vss   0     0
 iref   vdd   iref  50u                                            $ bench reference current
 
 * Only the interpolator's output is used. The others sit at vdd and carry nothing.
-xbias  iref  vdd vdd vdd vdd vdd vdd  ib_pi  vdd vss  bias
+xbias  iref  vdd vdd vdd vdd  ib_pi  vdd vss  bias
 
 * ------------------------------------------------------------------------------
 * Sampling clocks

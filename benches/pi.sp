@@ -13,7 +13,7 @@ pi: interpolator phase over all 64 codes through cml2cmos into the lane's clock 
 vdd      vdd      0      {vdd}
 vss      vss      0      0
 iref     vdd      iref   50u                                 $ bench reference current
-xbias    iref     vdd    vdd    vdd    vdd    vdd    vdd    ib_pi  vdd vss  bias
+xbias    iref     vdd    vdd    vdd    vdd    ib_pi  vdd vss  bias
 xclocks  ckip     ckin   ckqp   ckqn   vdd    bench_clocks
 
 * ------------------------------------------------------------------------------

@@ -14,7 +14,7 @@ pi_decision: comparator decision instant over codes and trims through pi, cml2cm
 vdd      vdd      0      {vdd}
 vss      vss      0      0
 iref     vdd      iref   50u                                 $ bench reference current
-xbias    iref     vdd    vdd    vdd    vdd    vdd    vdd    ib_pi  vdd vss  bias
+xbias    iref     vdd    vdd    vdd    vdd    ib_pi  vdd vss  bias
 
 * I rises through zero at 1 ns and every ns after, Q 250 ps later, 60 ps 20-80 %.
 * PWL legs rather than the behavioural legs of benches/fixtures/clocks.spice: with

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* bias.spice    Reference mirror for every tail and the TIA zero
+* bias.spice    Reference mirror for the LA, offset loop and PI
 * ------------------------------------------------------------------------------
 
-.subckt bias iref ib_tia izero ib_dcoc ib_la1 ib_la2 ib_la3 ib_pi vdd vss
+.subckt bias iref ib_dcoc ib_la1 ib_la2 ib_la3 ib_pi vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -18,8 +18,6 @@ cw_pgate pgate vdd 20f                                                          
 * 50 uA outputs
 * ------------------------------------------------------------------------------
 
-xptia  ib_tia  pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16  $ copy of the diode
-xpzero izero   pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16  $ copy of the diode
 xpdcoc ib_dcoc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16  $ copy of the diode
 xpla1  ib_la1  pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16  $ copy of the diode
 xpla2  ib_la2  pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16  $ copy of the diode

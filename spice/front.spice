@@ -13,7 +13,8 @@
 * Bias and front end
 * ------------------------------------------------------------------------------
 
-xbias  iref ib_tia izero ib_dcoc ib_la1 ib_la2 ib_la3 ib_pi vdd vss       bias
+xbias     iref ib_dcoc ib_la1 ib_la2 ib_la3 ib_pi vdd vss                bias
+xgm_bias  ib_tia izero vdd vss                                          gm_bias
 xpad   in   vdd  vss                                                    esd_pad
 xtia   in   tiap tian izero ib_tia vdd vss                              tia
 xla1   tiap tian la1p la1n la_en ib_la1 vdd vss                         la_stage wneg=2.5 wn=20 nfn=4 lload=1.7

@@ -82,7 +82,7 @@ IDEAL_CELLS = """
 .subckt sky130_fd_pr__res_high_po p n body w=1 l=1
 r1 p n {330 * l / w}
 .ends
-.subckt bias iref ib_tia izero ib_dcoc ib_la1 ib_la2 ib_la3 ib_pi vdd vss
+.subckt bias iref ib_dcoc ib_la1 ib_la2 ib_la3 ib_pi vdd vss
 r1 iref vss 10k
 r2 ib_pi vss 10k
 .ends

@@ -12,16 +12,15 @@ dcoc: offset loop start-up, range, hold, railed flag and loop gain
 vdd     vdd     0        {vdd}
 vsdcoc  vdd     vdddcoc  0
 
-itiaz   vdd     tiazero  50u
-itiab   vdd     tiaib    50u
 ila1    vdd     la1ib    50u
 ila2    vdd     la2ib    50u
 ila3    vdd     la3ib    50u
 idcoc   vdd     dcocib   50u
-iagg1z  vdd     agg1zero 50u
-iagg1b  vdd     agg1ib   50u
-iagg3z  vdd     agg3zero 50u
-iagg3b  vdd     agg3ib   50u
+
+* Each TIA on its own constant-gm bias, as in the front
+xtia_bias   tiaib   tiazero   vdd  0  gm_bias
+xagg1_bias  agg1ib  agg1zero  vdd  0  gm_bias
+xagg3_bias  agg3ib  agg3zero  vdd  0  gm_bias
 
 ven     en      0        {vdd}
 vcal    cal     0        0

@@ -10,15 +10,15 @@
 
 * Common gate to outp, common source to outn
 xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=4
-+               ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 45 uA at tt, 0.4 times the feedback conductance at ss_hot
++               ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 uA at tt, a third of the feedback conductance at ss_hot
 xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=4
 +               ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 7.3 mS at 0.52 mA gives the loop its gain, a low gate drive keeps the input near 0.7 V
 xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=8
 +               ad=0.435  as=0.435  pd=3.58  ps=3.58   $ eight units keep the drain load on outn small
 
 * Loads
-xload_p  vdd  outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ 0.96 kOhm drops 0.5 V at 0.52 mA and centres the output common mode
-xload_n  vdd  outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ matches xload_p
+xload_p  vdd  outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ 0.83 kOhm at tt, short for an outputs' pole near 4 GHz, the TIA output 1.1 to 1.5 V
+xload_n  vdd  outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ matches xload_p
 
 * outp would carry only the common-gate current, so a fixed sink adds the rest
 xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5  m=12
@@ -29,13 +29,13 @@ xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5  m=12
 * ------------------------------------------------------------------------------
 
 * Output pair into the zero node. Its conductance times the forward gain and
-* the mirror sets the feedback conductance, 2.6 times the rest at ss_hot.
+* the mirror sets the feedback conductance, 2.8 times the rest at ss_hot.
 xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
-+        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ 1.0 mS at 70 uA, wide fingers for a short outp wire
++        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ 100 uA, wide fingers for a short outp wire
 xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
 +        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ matches xpair_p
-xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m=12
-+        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 150 uA copy of izero, 0.2 V of margin on vdsat at ss_cold
+xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m=16
++        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 200 uA copy of izero, the pair's gm holds the loop gain on the shorter loads
 
 * Sources into the zero node and its matching load
 xzero_source   feedback        source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=12
@@ -44,12 +44,12 @@ xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lv
 +              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xzero_source
 
 * Mf and the feedback transistor
-xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=12
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, 0.22 mA in twelve units, four more than the feedback device
-xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=12
+xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, four units to three of the feedback device
+xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
 +          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ copy of Mf holds both pair drains at one level
-xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=9
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ 3:4 copy of Mf lowers the feedback conductance and the pole by a quarter
+xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=12
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ 3:4 copy of Mf, a lower feedback conductance and pole for the same loop gain
 
 * A 3:4 copy of the zero node's source feeds the input, so the feedback
 * device's current returns there and the common gate carries only xsink less
@@ -62,7 +62,7 @@ xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w
 * puts a zero into the response that lifts it. The MIM is most of the node on
 * the schematic. Drawn, the node carries about 28 fF of wiring beside Mf, the
 * feedback gate and the sources' drains, which pulls the lag toward the pole.
-xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5   $ about 65 fF, the lag at 3.1 times the pole at ss_hot on the schematic, 1.48 GHz against 1.06 GHz without it
+xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5   $ about 65 fF, the lag at 3.2 times the pole at ss_hot on the schematic, 1.58 GHz against 1.11 GHz without it
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -77,8 +77,8 @@ xsource_diode  source_gate  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  
 
 xib    ib  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=2
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ ib termination, 25 uA units
-xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=4
-+      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.1 mA, so the common gate keeps about 45 uA at tt
+xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1.25  l=1  m=4
++      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ five ib units, less three eighths of the tail leaves the common gate 50 uA at tt
 
 * ------------------------------------------------------------------------------
 * Replica and balance amplifier
@@ -94,7 +94,7 @@ xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky
 +                       ad=0.58  as=0.58  pd=4.58  ps=4.58   $ quarter of xcommon_gate
 xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=1
 +                       ad=2.32  as=2.32  pd=16.58  ps=16.58   $ quarter of xcommon_source
-xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1   l=1     m=1
+xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.25   l=1     m=1
 +                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xsink
 xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=2
 +                       ad=0.435  as=0.435  pd=3.58  ps=3.58   $ quarter of xcascode
@@ -102,31 +102,31 @@ xreplica_bleed          replica_outp     ib            vss              vss  sky
 +                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xbleed
 
 * Replica loads, four in series
-xreplica_load_p1  vdd         replica_p1    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
-xreplica_load_p2  replica_p1  replica_p2    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
-xreplica_load_p3  replica_p2  replica_p3    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
-xreplica_load_p4  replica_p3  replica_outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_p
-xreplica_load_n1  vdd         replica_n1    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
-xreplica_load_n2  replica_n1  replica_n2    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
-xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
-xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=3   $ unit of xload_n
+xreplica_load_p1  vdd         replica_p1    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_p
+xreplica_load_p2  replica_p1  replica_p2    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_p
+xreplica_load_p3  replica_p2  replica_p3    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_p
+xreplica_load_p4  replica_p3  replica_outp  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_p
+xreplica_load_n1  vdd         replica_n1    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_n
+xreplica_load_n2  replica_n1  replica_n2    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_n
+xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_n
+xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_n
 
 * Replica feedback
 xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=3
 +                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_p
 xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=3
 +                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_n
-xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=3
+xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=4
 +                      ad=1.16  as=1.16  pd=8.58  ps=8.58       $ quarter of xtail
 xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
 +                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xzero_source
 xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
 +                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xmatch_source
-xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
+xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xzero
-xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
+xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xmatch
-xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.4725  l=0.15  m=2
+xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
 +                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xfeedback
 xreplica_input_source  replica_in        source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.5  l=1     m=1
 +                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xinput_source

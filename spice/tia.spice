@@ -62,7 +62,7 @@ xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w
 * puts a zero into the response that lifts it. The MIM is most of the node on
 * the schematic. Drawn, the node carries about 28 fF of wiring beside Mf, the
 * feedback gate and the sources' drains, which pulls the lag toward the pole.
-xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5   $ about 65 fF, the lag at 3.2 times the pole at ss_hot on the schematic, 1.58 GHz against 1.11 GHz without it
+xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=4.5  l=4.5   $ about 45 fF, the lag at 4.2 times the pole at ss_hot on the schematic and 3.4 times drawn, where a larger MIM overshoots
 
 * ------------------------------------------------------------------------------
 * Bias

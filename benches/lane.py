@@ -17,6 +17,7 @@ ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT / "model"))
 
 from tabrec import ngspice                                       # noqa: E402
+from tabrec.characterise import bias_nodeset                     # noqa: E402
 from tabrec.eye import eye_height, smooth_resample               # noqa: E402
 from tabrec.lanebits import energy_per_bit, sample_words, sampling_offset, serial_bits, votes  # noqa: E402
 from tabrec.pi_code import code_lines                            # noqa: E402
@@ -165,6 +166,7 @@ def lane_deck(header, netlist, victim, aggressors, code, trims, clock_bias, titl
     body = [sources(victim, aggressors), lane_instance(code, trims),
             "* duty-cycle loops start at their settled bias from the decision bench",
             f".ic v(xlane.xcki.bias)={bias_i:.4f} v(xlane.xckq.bias)={bias_q:.4f}",
+            bias_nodeset(["xlane.xfront", "xagg1", "xagg3"]),
             f".option {SOLVER}", f".tran 20p {stop:.4e} 0 {MAX_STEP:.4e}",
             ".save " + " ".join(SAVED),
             ".control", "run",

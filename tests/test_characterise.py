@@ -2,11 +2,16 @@
 # test_characterise.py    Deck outputs to lane parameters
 # ------------------------------------------------------------------------------
 
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
 from tabrec import characterise as ch
 from tabrec.ngspice import SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 UI = ch.UI
 
@@ -222,3 +227,14 @@ def test_front_deck_steps_at_its_limit():
                          ch.PULSE_STEP)
     assert f".tran {ch.PULSE_STEP:.3e} {ch.PULSE_STOP:.4e} 0 {ch.PULSE_STEP:.3e}" in text
     assert ch.PULSE_STEP <= 15e-12 and ch.SWEEP_STEP <= 20e-12
+
+
+def test_bias_nodeset_names_nodes_of_the_bias_cell():
+    cell = (ROOT / "spice" / "gm_bias.spice").read_text()
+    text = ch.bias_nodeset(["xfront", "xagg1"])
+    assert text.startswith(".nodeset ")
+    assert text.count("=") == 2 * len(ch.BIAS_NODES)
+    for node, level in ch.BIAS_NODES.items():
+        assert re.search(rf"^x\w+\s+(\S+\s+)*{node}\s", cell, re.MULTILINE), node
+        assert f"v(xagg1.xgm_bias.{node})={level}" in text
+    assert "v(xfront.xgm_bias.ngate)" in ch.front_deck("pulses", "h.spice", "c.spice", "", 1e-9, 1e-11)

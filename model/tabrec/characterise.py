@@ -52,6 +52,20 @@ SLICER = ["v(xfront.slp)", "v(xfront.sln)"]
 # Front-end decks
 # ------------------------------------------------------------------------------
 
+# Each beta multiplier's zero-current state stalled gmin stepping at ss_hot
+# (true gmin and source stepping failed, and ngspice fell back to its transient
+# operating point), so the operating point starts near its running state. The
+# values lie within 0.08 V of the four corners' own; the solution is unchanged.
+BIAS_NODES = {"ngate": 0.84, "pgate": 0.45, "rsource": 0.09, "start": 0.005}
+
+
+def bias_nodeset(fronts):
+    """.nodeset of the constant-gm bias in each front named."""
+    pairs = [f"v({front}.xgm_bias.{node})={level}" for front in fronts
+             for node, level in BIAS_NODES.items()]
+    return ".nodeset " + " ".join(pairs)
+
+
 def front_deck(title, header, netlist, sources, stop, largest_step):
     """Victim front end between both aggressors. The samplers stay in reset,
     because a clocked sampler kicks back by its own decision, which no linear
@@ -67,6 +81,7 @@ def front_deck(title, header, netlist, sources, stop, largest_step):
              "xfront pad2 iref ck ck ck ck " + " ".join(TRIMS),
              "+ la_en hold cal calb sd0 se90 sd180 se270 railed ib_pi vdd 0 front",
              "iref vbench iref 50u", "rpi ib_pi 0 10k",
+             bias_nodeset(["xfront", "xagg1", "xagg3"]),
              ".option klu abstol=1e-10 reltol=1e-4",
              f".tran {largest_step:.3e} {stop:.4e} 0 {largest_step:.3e}",
              ".save " + " ".join(SLICER),

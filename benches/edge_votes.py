@@ -85,9 +85,9 @@ def toward_lock(below, above, least=LEAST):
 # Run
 # ------------------------------------------------------------------------------
 
-def segment(folder, header, netlist, vdd, victim, aggressors, code, trims, clock_bias):
+def segment(folder, header, netlist, vdd, victim, aggressors, code, trims, clock_bias, bias):
     ngspice.run(folder, lane.lane_deck(header, netlist, victim, aggressors, code, trims, clock_bias,
-                                       title=f"edge votes at code {code}"))
+                                       bias, title=f"edge votes at code {code}"))
     columns = ngspice.read_columns(folder / "wave.txt", lane.SAVED)
     _, data, edge = lane.received(columns, vdd, lane.HOLD + lane.PREAMBLE * lane.UI, WORDS)
     return data, edge
@@ -106,9 +106,10 @@ def main(environment):
     codes = {"below": (code - APART) % CODES, "above": (code + APART) % CODES}
 
     with lane.step("segments", "edge_votes"):
+        bias = lane.bias_levels(folder / "bias", header, netlist)
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {side: pool.submit(segment, folder / side, header, netlist, vdd, victim, aggressors,
-                                      codes[side], trims, parameters.clock_bias) for side in codes}
+                                      codes[side], trims, parameters.clock_bias, bias) for side in codes}
             streams = {side: job.result() for side, job in jobs.items()}
 
     counted = {}

@@ -17,7 +17,7 @@ ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT / "model"))
 
 from tabrec import ngspice                                       # noqa: E402
-from tabrec.characterise import bias_nodeset                     # noqa: E402
+from tabrec.characterise import bias_levels, bias_nodeset        # noqa: E402
 from tabrec.eye import eye_height, smooth_resample               # noqa: E402
 from tabrec.lanebits import energy_per_bit, sample_words, sampling_offset, serial_bits, votes  # noqa: E402
 from tabrec.pi_code import code_lines                            # noqa: E402
@@ -160,13 +160,13 @@ SAVED = (["v(xlane.xfront.slp)", "v(xlane.xfront.sln)", "v(xlane.ck0)", "v(clk25
          + [f"v({name})" for name in DATA + EDGE])
 
 
-def lane_deck(header, netlist, victim, aggressors, code, trims, clock_bias, title="lane"):
+def lane_deck(header, netlist, victim, aggressors, code, trims, clock_bias, bias, title="lane"):
     stop = HOLD + len(victim) * UI
     bias_i, bias_q = clock_bias
     body = [sources(victim, aggressors), lane_instance(code, trims),
             "* duty-cycle loops start at their settled bias from the decision bench",
             f".ic v(xlane.xcki.bias)={bias_i:.4f} v(xlane.xckq.bias)={bias_q:.4f}",
-            bias_nodeset(["xlane.xfront", "xagg1", "xagg3"]),
+            bias_nodeset(["xlane.xfront", "xagg1", "xagg3"], bias),
             f".option {SOLVER}", f".tran 20p {stop:.4e} 0 {MAX_STEP:.4e}",
             ".save " + " ".join(SAVED),
             ".control", "run",
@@ -316,8 +316,9 @@ def main(environment):
         code, trims, words = train(parameters, folder / "training", victim, aggressors)
 
     with step("transistor deck"):
+        bias = bias_levels(folder / "bias", header, netlist)
         ngspice.run(folder / "lane", lane_deck(header, netlist, victim, aggressors, code, trims,
-                                                   parameters.clock_bias))
+                                                   parameters.clock_bias, bias))
         columns = ngspice.read_columns(folder / "lane" / "wave.txt", SAVED)
         delay = aperture(decision_log, trims[0])
         result = judge(columns, victim, vdd, delay)

@@ -4,6 +4,7 @@
 
 import pathlib
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -223,18 +224,56 @@ def test_pulse_sources_follow_the_aggressor_order():
 
 
 def test_front_deck_steps_at_its_limit():
+    levels = {"ngate": 0.846, "pgate": 0.478, "rsource": 0.114, "start": 0.005}
     text = ch.front_deck("pulses", "header.spice", "cells.spice", ch.pulse_sources(), ch.PULSE_STOP,
-                         ch.PULSE_STEP)
+                         ch.PULSE_STEP, levels)
     assert f".tran {ch.PULSE_STEP:.3e} {ch.PULSE_STOP:.4e} 0 {ch.PULSE_STEP:.3e}" in text
     assert ch.PULSE_STEP <= 15e-12 and ch.SWEEP_STEP <= 20e-12
 
 
 def test_bias_nodeset_names_nodes_of_the_bias_cell():
     cell = (ROOT / "spice" / "gm_bias.spice").read_text()
-    text = ch.bias_nodeset(["xfront", "xagg1"])
+    levels = {"ngate": 0.846, "pgate": 0.478, "rsource": 0.114, "start": 0.005}
+    text = ch.bias_nodeset(["xfront", "xagg1"], levels)
     assert text.startswith(".nodeset ")
     assert text.count("=") == 2 * len(ch.BIAS_NODES)
-    for node, level in ch.BIAS_NODES.items():
+    for node in ch.BIAS_NODES:
         assert re.search(rf"^x\w+\s+(\S+\s+)*{node}\s", cell, re.MULTILINE), node
-        assert f"v(xagg1.xgm_bias.{node})={level}" in text
-    assert "v(xfront.xgm_bias.ngate)" in ch.front_deck("pulses", "h.spice", "c.spice", "", 1e-9, 1e-11)
+        assert f"v(xagg1.xgm_bias.{node})={levels[node]:.4f}" in text
+    deck = ch.front_deck("pulses", "h.spice", "c.spice", "", 1e-9, 1e-11, levels)
+    assert "v(xfront.xgm_bias.pgate)=0.4780" in deck
+
+
+def test_bias_nodeset_needs_every_level():
+    with pytest.raises(KeyError):
+        ch.bias_nodeset(["xfront"], {"ngate": 0.846, "pgate": 0.478})
+
+
+def stand_in_bias(folder, ngate, rsource):
+    """Header and cells of a resistive gm_bias stand-in with known levels."""
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join([
+        ".subckt gm_bias ib izero vdd vss",
+        f"vngate ngate vss {ngate}", "rpgate pgate vdd 1k", "rpgate_low pgate vss 3k",
+        f"vrsource rsource vss {rsource}", "rstart start vss 1k",
+        "rib ib vss 1meg", "rizero izero vss 1meg", ".ends gm_bias",
+        ".subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 m=1", "rd d s 1meg", ".ends", ""]))
+    header = folder / "header.spice"
+    header.write_text(".param vdd = 1.8\n")
+    return header, cells
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_bias_levels_read_each_node(tmp_path):
+    header, cells = stand_in_bias(tmp_path, 0.85, 0.11)
+    levels = ch.bias_levels(tmp_path / "run", header, cells)
+    assert levels["ngate"] == pytest.approx(0.85) and levels["rsource"] == pytest.approx(0.11)
+    assert levels["pgate"] == pytest.approx(1.35) and levels["start"] == pytest.approx(0.0)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_bias_levels_refuse_a_bias_that_is_off(tmp_path):
+    # ngate at the source level, the zero-current state
+    header, cells = stand_in_bias(tmp_path, 0.0, 0.0)
+    with pytest.raises(ValueError, match="bias is off"):
+        ch.bias_levels(tmp_path / "run", header, cells)

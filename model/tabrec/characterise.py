@@ -52,21 +52,44 @@ SLICER = ["v(xfront.slp)", "v(xfront.sln)"]
 # Front-end decks
 # ------------------------------------------------------------------------------
 
-# Each beta multiplier's zero-current state stalled gmin stepping at ss_hot
-# (true gmin and source stepping failed, and ngspice fell back to its transient
-# operating point), so the operating point starts near its running state. The
-# values lie within 0.08 V of the four corners' own; the solution is unchanged.
-BIAS_NODES = {"ngate": 0.84, "pgate": 0.45, "rsource": 0.09, "start": 0.005}
+# Each beta multiplier's zero-current state stalls gmin stepping in the lane
+# deck at ss_hot: true gmin and source stepping fail there, and ngspice falls
+# back to its transient operating point, which ran past 11 CPU minutes. A
+# nodeset 30 mV off the bias's own levels failed the same way, so the levels
+# come from an operating point of the bias alone at the corner, with the TIA's
+# terminations as its loads.
+BIAS_NODES = ["ngate", "pgate", "rsource", "start"]
 
 
-def bias_nodeset(fronts):
+def bias_levels(folder, header, netlist):
+    """Operating levels of the constant-gm bias's inner nodes, in V."""
+    body = ["vdd vdd 0 {vdd}", "xbias ib izero vdd 0 gm_bias",
+            "xib_load ib ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=2",
+            "xizero_load izero izero 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4",
+            ".control", "op"]
+    body += [f"let {node}_v = v(xbias.{node})" for node in BIAS_NODES]
+    body += [f'echo "{node}_v = $&{node}_v"' for node in BIAS_NODES]
+    body += [".endc"]
+    log = ngspice.run(folder, ngspice.deck_text("constant-gm bias levels", header, netlist,
+                                                "\n".join(body)))
+    found = ngspice.figures(log)
+    missing = [node for node in BIAS_NODES if f"{node}_v" not in found]
+    if missing:
+        raise ValueError(f"bias levels: no level printed for {', '.join(missing)}")
+    levels = {node: found[f"{node}_v"] for node in BIAS_NODES}
+    if not 0.1 < levels["ngate"] - levels["rsource"] < 1.5:
+        raise ValueError(f"bias levels: the bias is off (ngate {levels['ngate']:.3f} V)")
+    return levels
+
+
+def bias_nodeset(fronts, levels):
     """.nodeset of the constant-gm bias in each front named."""
-    pairs = [f"v({front}.xgm_bias.{node})={level}" for front in fronts
-             for node, level in BIAS_NODES.items()]
+    pairs = [f"v({front}.xgm_bias.{node})={levels[node]:.4f}" for front in fronts
+             for node in BIAS_NODES]
     return ".nodeset " + " ".join(pairs)
 
 
-def front_deck(title, header, netlist, sources, stop, largest_step):
+def front_deck(title, header, netlist, sources, stop, largest_step, bias):
     """Victim front end between both aggressors. The samplers stay in reset,
     because a clocked sampler kicks back by its own decision, which no linear
     pulse can hold."""
@@ -81,7 +104,7 @@ def front_deck(title, header, netlist, sources, stop, largest_step):
              "xfront pad2 iref ck ck ck ck " + " ".join(TRIMS),
              "+ la_en hold cal calb sd0 se90 sd180 se270 railed ib_pi vdd 0 front",
              "iref vbench iref 50u", "rpi ib_pi 0 10k",
-             bias_nodeset(["xfront", "xagg1", "xagg3"]),
+             bias_nodeset(["xfront", "xagg1", "xagg3"], bias),
              ".option klu abstol=1e-10 reltol=1e-4",
              f".tran {largest_step:.3e} {stop:.4e} 0 {largest_step:.3e}",
              ".save " + " ".join(SLICER),
@@ -316,11 +339,12 @@ def characterise(folder, header, netlist, corner):
     if not DECISION.exists():
         raise ValueError(f"decision bench {DECISION.relative_to(ROOT)} is missing")
 
+    bias = bias_levels(folder / "bias", header, netlist)
     jobs = {"decision": (folder / "decision", decision_deck(DECISION.read_text(), header, netlist)),
             "pulses":   (folder / "pulses", front_deck("model pulses", header, netlist,
-                                                       pulse_sources(), PULSE_STOP, PULSE_STEP)),
+                                                       pulse_sources(), PULSE_STOP, PULSE_STEP, bias)),
             "sweep":    (folder / "sweep", front_deck("model LA sweep", header, netlist,
-                                                      sweep_sources(), SWEEP[-1][0], SWEEP_STEP))}
+                                                      sweep_sources(), SWEEP[-1][0], SWEEP_STEP, bias))}
     logs = simulate(jobs)
 
     with step("pulses, LA curve and decision figures"):

@@ -29,7 +29,7 @@ xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5  m=12
 * ------------------------------------------------------------------------------
 
 * Output pair into the zero node. Its conductance times the forward gain and
-* the mirror sets the feedback conductance, 2.5 times the rest at ss_hot.
+* the mirror sets the feedback conductance, 2.6 times the rest at ss_hot.
 xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
 +        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ 100 uA, wide fingers for a short outp wire
 xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
@@ -56,7 +56,7 @@ xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=
 * three eighths of the tail, a difference of NMOS copies that holds over the
 * corners.
 xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=15
-+              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ three quarters of xzero_source, as xfeedback of Mf
++              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ three quarters of xzero_source, as xfeedback of Mf, on w=2 units that keep the offset loop in range at ss_cold
 
 * The lag gm(Mf)/C of the zero node lies above the closed-loop input pole and
 * puts a zero into the response that lifts it. Drawn, the node carries about
@@ -79,8 +79,8 @@ xsource_diode  source_gate  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  
 
 xib    ib  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=2
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ ib termination, 25 uA units
-xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1.54  l=1  m=4
-+      ad=0.4466  as=0.4466  pd=3.66  ps=3.66   $ about six ib units, the rest restores the common gate's current the larger copies' drain-voltage error takes
+xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1.52  l=1  m=4
++      ad=0.4408  as=0.4408  pd=3.62  ps=3.62   $ about six ib units, the rest restores the common gate's current the larger copies' drain-voltage error takes
 
 * ------------------------------------------------------------------------------
 * Replica and balance amplifier
@@ -96,8 +96,8 @@ xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky
 +                       ad=0.58  as=0.58  pd=4.58  ps=4.58   $ quarter of xcommon_gate
 xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=1
 +                       ad=2.32  as=2.32  pd=16.58  ps=16.58   $ quarter of xcommon_source
-xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.54   l=1     m=1
-+                       ad=0.4466  as=0.4466  pd=3.66  ps=3.66   $ quarter of xsink
+xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.52   l=1     m=1
++                       ad=0.4408  as=0.4408  pd=3.62  ps=3.62   $ quarter of xsink
 xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=2
 +                       ad=0.435  as=0.435  pd=3.58  ps=3.58   $ quarter of xcascode
 xreplica_bleed          replica_outp     ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5   m=3
@@ -124,12 +124,12 @@ xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sk
 +                      ad=2.9  as=2.9  pd=20.58  ps=20.58       $ quarter of xzero_source
 xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1     m=1
 +                      ad=2.9  as=2.9  pd=20.58  ps=20.58       $ quarter of xmatch_source
-xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  m=2
-+                      ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ quarter of xzero
-xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  m=2
-+                      ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ quarter of xmatch
-xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.63  l=0.15  m=2
-+                      ad=0.1827  as=0.1827  pd=1.84  ps=1.84   $ quarter of xfeedback in width, two fingers as the replica Mf
+xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
++                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xzero in width, narrow units give whole 3:4 copies
+xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
++                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xmatch in width, units as xreplica_zero
+xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
++                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xfeedback in width, units as xreplica_zero
 xreplica_input_source  replica_in        source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=7.5  l=1     m=1
 +                      ad=2.175  as=2.175  pd=15.58  ps=15.58       $ quarter of xinput_source
 

@@ -499,3 +499,85 @@ common gate setting the input, held 1.28 GHz at ss_hot_lowrc. The misses stand i
 cause and the fix not yet built. ss_cold_hv peaks by 3.5 dB and settles in 818 ps, like
 ss_cold. The loop-gain, pole, lag, peaking and settling rows miss at some crossings as
 they do at the locked corners.
+
+7 TIA on the constant-gm bias
+=============================
+
+After the TIA was moved onto its beta multiplier and redrawn with a 6 x 6 um Cf
+(``doc/failures.rst`` 14.11 and 14.12), ``tia_ac``, ``tia_loop`` and ``gm_bias`` ran at
+the six crossings with ``signoff sim corners/crossed.toml BENCH --corner NAME -j 2`` on
+the extracted TIA, in design runs of the commit that carries this section. The other
+benches of ``make crossed`` do not hold the TIA and were not run again. The table below
+gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transimpedance
+     - Bandwidth
+     - Loop gain
+     - Gain margin
+     - Peaking
+     - Settling
+     - Bias current
+   * - ss_cold_hv
+     - 65.8 dBOhm
+     - 1.95 GHz
+     - 2.34
+     - 12.9 dB
+     - 0.66 dB
+     - 563 ps
+     - 34.6 uA
+   * - ff_hot_lv
+     - 64.0 dBOhm
+     - 1.54 GHz
+     - 2.42
+     - 17.5 dB
+     - 0.27 dB
+     - 360 ps
+     - 75.2 uA
+   * - ss_hot_lowrc
+     - 65.9 dBOhm
+     - 1.13 GHz
+     - 4.88
+     - 17.0 dB
+     - 0.24 dB
+     - 508 ps
+     - 80.2 uA
+   * - ff_cold_highrc
+     - 66.9 dBOhm
+     - 1.37 GHz
+     - 2.50
+     - 14.8 dB
+     - 0.73 dB
+     - 438 ps
+     - 32.9 uA
+   * - sf
+     - 64.4 dBOhm
+     - 2.00 GHz
+     - 2.12
+     - 14.9 dB
+     - 0.40 dB
+     - 552 ps
+     - 50.4 uA
+   * - fs
+     - 65.1 dBOhm
+     - 1.71 GHz
+     - 2.67
+     - 14.9 dB
+     - 0.47 dB
+     - 567 ps
+     - 50.9 uA
+
+The bias starts from zero current at all six crossings, and gm times R lies within 0.98 to
+1.15 there. The gain margin holds 12.9 dB or more, and ff_hot_lv now gives 1.54 GHz against
+1.16 GHz before. ss_hot_lowrc still gives 1.13 GHz, under the specification's 1.2 GHz and
+the plan's 1.3 GHz, with the loop gain at 4.88 against 2.61 at ss_hot. The common gate's
+conductance falls there to 0.41 mS against 0.75 mS at ss_hot (``tia_ac`` gate_ms on the
+schematic, 1.10 GHz), while variant v16 of ``doc/failures.rst`` 14.11, with Cf at 4.5 um,
+gave 1.64 GHz there on the schematic. The common gate carries the
+difference of the input-side sink and three eighths of the pair's tail, and that
+difference was not traced at this corner. It stands in ``signoff/pending`` as
+tia_bandwidth_crossed. ff_cold_highrc gives 1.37 GHz, and its peaking and that of
+ss_cold_hv come, as at ss_cold, from the offset loop's rise below 10 MHz.

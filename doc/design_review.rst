@@ -663,6 +663,54 @@ so far are listed first, and the cases whose parts are not built yet follow.
      - The plan's CPU budget is taken as given, and each bench's time-out
        is set to at least 1.5 times its CPU seconds at its slowest corner.
      - Each bench's ``minutes`` in ``signoff/tabrec.toml`` against the README's table.
+   * - U1
+     - The Cf zero carried about 2 % of the bandwidth at ss_hot (1.653 GHz with Cf and 1.616
+       GHz without, extracted TIA), and row tia_zero_placement compared the lag with a pole
+       that does not set the bandwidth.
+     - Serious
+     - Partly fixed. A 3:4 feedback mirror, more current in Mf, fewer and wider fingers on
+       the zero node and a 6 x 6 um Cf give 1.463 GHz with Cf and 1.159 GHz without at
+       ss_hot on the extracted TIA, so Cf carries about a fifth and the specification's 1.2
+       GHz refuses the copy without it. The targets of 1.5 GHz with Cf (project row) and 1.15
+       GHz without are missed by 37 and 9 MHz after the attempts of ``doc/failures.rst``
+       14.11 and 14.12, and the timing margin at ss_hot fell from 0.146 to 0.134 UI with the
+       bandwidth. The placement row now reads the lag over the lag-free closed-loop pole of
+       the broken loop (``tia_loop.zero_to_loop_pole``).
+     - Fault ``tia_zero`` on row bandwidth, ``tia_loop`` with ``tests/test_tia_loop.py`` on
+       known loops, fault ``tia_zero_placement``, and pending rows tia_bandwidth_target,
+       tia_bandwidth_without_cf and timing_margin_hold.
+   * - U2
+     - The 2.55 dB of peaking at ss_cold was the loop's shape past crossover (gain margin
+       8.7 dB).
+     - Serious
+     - Fixed for the loop. The TIA's ib and izero come from a beta multiplier on the loads'
+       poly (``spice/gm_bias.spice``), and the weaker loop keeps a gain margin of 13.7 dB or
+       more at the four corners with the loop broken at the feedback gate. The figure of row
+       tia_peaking at ss_cold, 0.74 dB, now comes from the offset loop's rise below 10 MHz,
+       and stands in ``signoff/pending``.
+     - Row tia_gain_margin (``tia_loop``), rows gm_bias_start and gm_bias_gm_r
+       (``benches/gm_bias.sp``, start-up from zero current at every corner), and pending row
+       tia_peaking.
+   * - U3
+     - At ss_hot_lowrc the schematic TIA gave 1.066 GHz against 1.2 GHz.
+     - Serious
+     - Partly fixed. On the constant-gm bias of U2, ff_hot_lv gives 1.54 GHz against 1.16
+       GHz before, but ss_hot_lowrc gives 1.13 GHz, where the common gate's conductance
+       falls to about half its ss_hot value (``doc/crossed_corners.rst`` section 7).
+     - ``tia_ac``, ``tia_loop`` and ``gm_bias`` at the crossed corners, and pending row
+       tia_bandwidth_crossed.
+   * - V3
+     - The cited weaker-loop variant broke the TIA's own rows (loop gain 2.02, 913 ps of
+       settling).
+     - Serious
+     - Not met. Seventeen schematic variants and fourteen drawn attempts are recorded with
+       their figures in ``doc/failures.rst`` 14.11 and 14.12. On the schematic the chosen
+       one gives 1.557 and 1.100 GHz with and without Cf at ss_hot, meets the loop gain,
+       gain margin and settling rows at ss_hot, ss_cold and ss_hot_lowrc, and misses the
+       bandwidth at ss_hot_lowrc (1.097 GHz) and the peaking figure at ss_cold (0.73 dB).
+       The earlier variant v16 met ss_hot_lowrc but not the fifth on the drawing.
+     - ``tia_ac`` and ``tia_loop`` on the schematic and the drawing, and pending row
+       tia_variant.
 
 The cases below are not built yet. Each stands in ``signoff/pending`` under the row or part
 that it names.
@@ -676,28 +724,6 @@ that it names.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - U1
-     - The Cf zero carries about 2 % of the bandwidth at ss_hot (1.653 GHz with Cf and 1.616
-       GHz without, extracted TIA), and with Cf the step is worse. Row tia_zero_placement
-       compares the lag with a pole that does not set the bandwidth.
-     - Serious
-     - Not built yet. A weaker forward loop with a larger Cf, so that the zero carries at
-       least a fifth of the bandwidth, and a placement figure taken from the loop itself.
-     - Fault ``tia_zero``, now aimed at row bandwidth of ``tia_ac`` and not caught, and
-       pending rows tabrec:faults:tia_zero, tabrec:spec:tia_zero_placement and
-       tia_placement_from_loop.
-   * - U2
-     - The 2.55 dB of peaking at ss_cold is the loop's shape past crossover (gain margin 8.7
-       dB).
-     - Serious
-     - Not built yet. A constant-gm bias for the pair and the common source, and a
-       gain-margin figure from the broken loop.
-     - Pending rows tabrec:spec:tia_peaking, tia_gain_margin and tia_constant_gm.
-   * - U3
-     - At ss_hot_lowrc the schematic TIA gives 1.066 GHz against 1.2 GHz.
-     - Serious
-     - Not built yet. The constant-gm bias of U2.
-     - Pending rows tia_bandwidth_crossed and tia_constant_gm, and ``make crossed``.
    * - U4
      - The sampler benches drive the comparators through a 330 Ohm resistor, which the LA
        does not present.
@@ -729,13 +755,6 @@ that it names.
      - Moderate
      - Not built yet. A sweep from vdd - 0.16 to vdd - 0.05 V.
      - Pending row sampler_common_mode_sweep.
-   * - V3
-     - The cited weaker-loop TIA variant breaks the TIA's own rows (loop gain 2.02, 913 ps
-       of settling).
-     - Serious
-     - Not built yet. One variant shown on the schematic to meet every TIA row at ss_hot,
-       ss_cold and ss_hot_lowrc before the TIA is redrawn.
-     - Pending row tia_variant.
    * - V4
      - With 31 codes a side, the trim's range and step rules cannot both hold over the
        corners.

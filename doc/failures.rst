@@ -871,6 +871,283 @@ model's row does not refuse fault ``tia_zero``. That fault stays listed as not c
 the same row instead.
 
 
+14.11 Constant-gm bias and a Cf zero that carries a fifth
+----------------------------------------------------------
+
+The zero node's lag lay 3.2 times above the input pole at ss_hot, so Cf moved the
+bandwidth by 2 %, and the fixed 50 uA bias let gm times the poly load move by 1.32 over
+the corners, which took the loop's crossover up at cold and the feedback conductance down
+with low-resistance poly. The TIA's ib and izero now come from ``spice/gm_bias.spice``, a
+beta multiplier on a 7.2 um high-resistance poly resistor of the loads' width, and the
+forward loop was weakened so that a larger Cf sets the lag. The variants below were run
+with ``tia_ac`` on the schematic TIA at ss_hot, every one on the constant-gm bias except
+the first line. The column without Cf is the same netlist with xcf deleted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 10 10 10 12
+
+   * - Variant
+     - Change
+     - Zt (dBOhm)
+     - bw (GHz)
+     - bw without Cf
+     - Loop gain
+     - Settling (ps)
+   * - v0
+     - The TIA before, on the constant-gm bias
+     - 66.83
+     - 2.037
+     - 1.846
+     - 2.83
+     - 302
+   * - v1
+     - Mf and its match m=12, feedback device m=8 (2:3), input source m=8, sink w=1.1 m=4,
+       Cf 8 x 8 um
+     - 69.04
+     - 1.357
+     - 0.963
+     - 2.13
+     - 902
+   * - v2
+     - v1 with Cf 6.5 um
+     - 69.04
+     - 1.355
+     -
+     - 2.13
+     - 745
+   * - v3
+     - v2 with the feedback device and input source m=9 (3:4)
+     - 68.03
+     - 1.636
+     - 1.223
+     - 2.13
+     - 721
+   * - v4
+     - v3 with the sink w=1.2
+     - 67.65
+     - 1.764
+     - 1.398
+     - 1.87
+     - 688
+   * - v5, v6
+     - v3 with the sink w=0.9 and w=0.8
+     - 69.06, 69.79
+     - 1.334, 1.157
+     - 0.917, 0.774
+     - 3.31, 5.11
+     - 784, 809
+   * - v7, v9, v8
+     - v3 with the sink w=1.0, Cf 6.5, 6 and 5.5 um
+     - 68.49
+     - 1.492, 1.488, 1.475
+     - 1.064
+     - 2.56
+     - 751, 684, 380
+   * - v10
+     - v8 with Cf 5 um
+     - 68.49
+     - 1.449
+     -
+     - 2.56
+     - 415
+   * - v11
+     - 2:3 mirror with whole replica copies, sink w=0.9
+     - 70.36
+     - 0.975
+     - 0.716
+     - 3.85
+     - 639
+   * - v12
+     - 3:4 mirror on Mf m=16 with whole replica copies, sink w=1.0, Cf 5.5 um
+     - 68.94
+     - 1.284
+     - 0.922
+     - 3.54
+     - 494
+   * - v13, v14
+     - v12 with the sink w=1.1, Cf 5.5 and 6 um
+     - 68.35
+     - 1.492, 1.513
+     - 1.077
+     - 2.67
+     - 390, 533
+   * - v15
+     - v13 with 0.83 kOhm loads (l=2.4), a 200 uA tail and the sink w=1.3
+     - 66.46
+     - 1.684
+     - 1.199
+     - 2.54
+     - 337
+   * - v16
+     - v15 with the sink w=1.25
+     - 66.70
+     - 1.580
+     - 1.114
+     - 2.81
+     - 364
+   * - v17
+     - v16 with loads l=2.7 and the sink w=1.2
+     - 67.10
+     - 1.688
+     - 1.188
+     - 3.40
+     - 472
+
+v8 put 1.475 and 1.064 GHz at ss_hot, but its replica feedback device was not a whole copy
+of the unit, and the offset loop railed at ss_cold with 53 mV of error at full light and
++16 uA. v13 met every TIA figure at ss_hot on the schematic, but it raised the
+transimpedance by 2.5 dB at ss_cold, and the offset loop's unity gain, which follows it,
+reached 221 kHz there against the row's 200 kHz. v16 with 0.83 kOhm loads keeps the
+offset loop at 180 kHz and 75.7 degrees at ss_cold, and every dcoc row is met there
+(dcoc at ss_cold, extracted TIA).
+
+Drawn with Cf at 5.5 um, v16 took 745 ps to settle at ss_hot, so Cf went to 4.5 um. On the
+drawing the zero node carries about 28 fF of wiring and the outputs 15 to 19 fF each, and
+this wiring adds its own lag to the loop. A schematic copy with 28 fF on the zero node and
+15 fF on each output gave 1.374 GHz without Cf at ss_hot, against 1.114 GHz without the
+wiring. The extracted TIA gives 1.441 GHz with Cf and 1.237 GHz without at ss_hot, so Cf
+carries 14 % of the bandwidth there against the fifth aimed at, and 1.423 and 1.159 GHz at
+ss_cold, where the specification's 1.2 GHz refuses the copy without Cf.
+
+14.12 Wiring's lag on the drawn zero node
+-----------------------------------------
+
+The drawn zero node carried the PMOS sources' drains in many narrow fingers, so its
+wiring and junctions set a lag of 6.59 GHz without Cf at ss_hot, which lifted the Cf-less
+response by itself. More current in Mf and fewer, wider fingers on the node moved that lag
+to 10.3 GHz, and Cf at 6 x 6 um then carries about a quarter of the bandwidth. The
+attempts below were run on the extracted TIA at ss_hot with ``tia_ac``, ``tia_loop`` and
+the model bench, the column without Cf on a copy with ``tests/faults/tia_zero.patch``
+applied and redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 8 10 10 10
+
+   * - Attempt
+     - Zt (dBOhm)
+     - bw (GHz)
+     - bw without Cf
+     - Loop gain
+     - Settling (ps)
+     - Gain margin (dB)
+     - margin_ui
+   * - v16, Cf 4.5 um
+     - 66.68
+     - 1.441
+     - 1.237
+     - 2.79
+     - 634
+     - 14.13
+     - 0.128
+   * - A, sources m=20, Cf 6 um
+     - 68.61
+     - 0.902
+     -
+     - 7.01
+     - 640
+     - 15.2
+     -
+   * - A3, A with the sink w=1.5
+     - 66.88
+     - 1.332
+     - 1.075
+     - 2.53
+     - 637
+     - 14.86
+     -
+   * - A4, A with the sink w=1.45, Cf 6.5 um
+     - 67.15
+     - 1.271
+     - 0.997
+     - 2.84
+     - 732
+     - 14.98
+     -
+   * - C2, sources m=16, Cf 5.5 um
+     - 66.70
+     - 1.406
+     - 1.165
+     - 2.60
+     - 670
+     - 14.50
+     -
+   * - D, wide zero-node fingers only
+     - 66.55
+     - 1.484
+     - 1.234
+     - 3.07
+     - 672
+     - 13.74
+     -
+   * - E, D with A's current, Cf 6.5 um
+     - 66.64
+     - 1.423
+     - 1.102
+     - 2.81
+     - 732
+     -
+     -
+   * - E2, E with the sink w=1.55, Cf 6.25 um
+     - 66.39
+     - 1.491
+     - 1.185
+     - 2.53
+     - 696
+     - 14.24
+     - 0.137
+   * - E3, E2 with Cf 6 um
+     - 66.39
+     - 1.486
+     - 1.185
+     - 2.53
+     - 678
+     - 14.21
+     - 0.142
+   * - F, wide Mf only, Cf 5.5 um
+     - 66.32
+     - 1.560
+     - 1.320
+     - 2.74
+     - 746
+     - 13.84
+     -
+   * - G2, E3 with sources w=8 m=5
+     - 66.33
+     - 1.505
+     - 1.202
+     - 2.55
+     - 677
+     - 14.12
+     -
+   * - H, E3 with the sink w=1.52
+     - 66.53
+     - 1.441
+     - 1.135
+     - 2.69
+     - 679
+     - 14.24
+     - 0.130
+   * - L, H with the replica on whole units (chosen)
+     - 66.46
+     - 1.463
+     - 1.159
+     - 2.61
+     - 679
+     - 14.22
+     - 0.134
+
+Attempt I, between H and L, put the replica's feedback device on 0.63 um units beside a
+0.84 um Mf, which left an input offset, and the offset loop railed in the dark at ss_cold
+with the -16 uA test offset (27.5 mV against 5 mV, dcoc at ss_cold). L keeps the replica
+on whole 0.42 um units at exactly three to four, and every dcoc row is met at ss_cold.
+This family gives a ratio of about 1.26 between the bandwidths with and without Cf, just
+what 1.45 and 1.15 GHz together need, and no size reached both at once. The timing margin
+follows the bandwidth with Cf and falls as the overshoot rises, so it stays under the
+0.146 UI of the TIA before (1.65 GHz), and rows tia_bandwidth_target and the targets of
+1.15 GHz without Cf and 0.146 UI stand in ``signoff/pending`` with these attempts.
+
 15 Logic timing and sequencing
 ==============================
 

@@ -210,6 +210,20 @@ antenna violation, and 4,927 cells on 40,678 um2 at 48.7 % of the core (design r
 slow corner's margin sits on bbpd/vote_up, and one attempt with another repair margin moved
 that path by 66 ps and failed it by 8 ps, so the margin is thin.
 
+3.6 Operating point of the constant-gm bias
+-------------------------------------------
+
+With the TIA on its beta multiplier, the lane deck's operating point at ss_hot failed
+dynamic and true gmin stepping and source stepping, and ngspice fell back to its transient
+operating point, which was still running after 11.5 CPU minutes when it was stopped. A
+nodeset of the bias's four inner nodes at that corner's own levels let dynamic gmin
+stepping finish, while levels 30 mV off failed the same way. The lane, edge_votes and the
+model's pulse and sweep decks now take the nodeset from an operating point of the bias
+alone at the corner (``tabrec.characterise.bias_levels``, about 1 CPU s). The model bench
+at ss_hot printed the same figures with and without it, except tracking_mean_ps (0.57776
+against 0.57778 ps, a figure of the chaotic CDR runs). The lane at ss_hot then took 323 CPU
+s in all, against 401 s for the design before on the same quiet machine (design runs).
+
 4 Attempts that missed their budgets
 ====================================
 

@@ -494,18 +494,17 @@ crossings. The bandwidth misses the specification's 1.2 GHz at ss_hot_lowrc (1.1
 and ff_hot_lv (1.16 GHz). At both the loads are low poly, so the forward gain, the
 feedback conductance and with them the input pole fall, and the MIM and wiring are low,
 so the lag lies 5 to 6 times the pole and lifts nothing. The first drawn TIA, with its
-common gate setting the input, held 1.28 GHz at ss_hot_lowrc. The misses stand in
-``signoff/pending`` as tia_bandwidth_crossed, and ``doc/failures.rst`` 14.9 gives the
-cause and the fix not yet built. ss_cold_hv peaks by 3.5 dB and settles in 818 ps, like
+common gate setting the input, held 1.28 GHz at ss_hot_lowrc. ``doc/failures.rst`` 14.9
+gives the cause, and section 7 the TIA on the constant-gm bias that fixed it. ss_cold_hv peaks by 3.5 dB and settles in 818 ps, like
 ss_cold. The loop-gain, pole, lag, peaking and settling rows miss at some crossings as
 they do at the locked corners.
 
 7 TIA on the constant-gm bias
 =============================
 
-After the TIA was moved onto its beta multiplier and redrawn with a 6 x 6 um Cf
+After the TIA was moved onto its beta multiplier and redrawn with a 4.7 x 4.7 um Cf
 (``doc/failures.rst`` 14.11 and 14.12), ``tia_ac``, ``tia_loop`` and ``gm_bias`` ran at
-the six crossings with ``signoff sim corners/crossed.toml BENCH --corner NAME -j 2`` on
+the six crossings with ``signoff sim corners/crossed.toml BENCH --corner NAMES -j 2`` on
 the extracted TIA, in design runs of the commit that carries this section. The other
 benches of ``make crossed`` do not hold the TIA and were not run again. The table below
 gives the figures.
@@ -522,62 +521,63 @@ gives the figures.
      - Settling
      - Bias current
    * - ss_cold_hv
-     - 65.8 dBOhm
-     - 1.95 GHz
-     - 2.34
-     - 12.9 dB
-     - 0.66 dB
-     - 563 ps
+     - 66.6 dBOhm
+     - 1.65 GHz
+     - 2.75
+     - 13.4 dB
+     - 0.73 dB
+     - 549 ps
      - 34.6 uA
    * - ff_hot_lv
-     - 64.0 dBOhm
-     - 1.54 GHz
-     - 2.42
-     - 17.5 dB
-     - 0.27 dB
-     - 360 ps
+     - 63.5 dBOhm
+     - 1.72 GHz
+     - 2.32
+     - 16.9 dB
+     - 0.26 dB
+     - 319 ps
      - 75.2 uA
    * - ss_hot_lowrc
-     - 65.9 dBOhm
-     - 1.13 GHz
-     - 4.88
-     - 17.0 dB
-     - 0.24 dB
-     - 508 ps
+     - 64.3 dBOhm
+     - 1.64 GHz
+     - 2.59
+     - 15.8 dB
+     - 0.26 dB
+     - 539 ps
      - 80.2 uA
    * - ff_cold_highrc
-     - 66.9 dBOhm
-     - 1.37 GHz
-     - 2.50
-     - 14.8 dB
-     - 0.73 dB
-     - 438 ps
+     - 67.3 dBOhm
+     - 1.30 GHz
+     - 2.42
+     - 15.2 dB
+     - 0.76 dB
+     - 470 ps
      - 32.9 uA
    * - sf
-     - 64.4 dBOhm
-     - 2.00 GHz
-     - 2.12
-     - 14.9 dB
-     - 0.40 dB
-     - 552 ps
+     - 65.0 dBOhm
+     - 1.87 GHz
+     - 2.56
+     - 14.7 dB
+     - 0.42 dB
+     - 547 ps
      - 50.4 uA
    * - fs
-     - 65.1 dBOhm
+     - 65.3 dBOhm
      - 1.71 GHz
-     - 2.67
-     - 14.9 dB
-     - 0.47 dB
-     - 567 ps
+     - 2.68
+     - 14.8 dB
+     - 0.48 dB
+     - 550 ps
      - 50.9 uA
 
 The bias starts from zero current at all six crossings, and gm times R lies within 0.98 to
-1.15 there. The gain margin holds 12.9 dB or more, and ff_hot_lv now gives 1.54 GHz against
-1.16 GHz before. ss_hot_lowrc still gives 1.13 GHz, under the specification's 1.2 GHz and
-the plan's 1.3 GHz, with the loop gain at 4.88 against 2.61 at ss_hot. The common gate's
-conductance falls there to 0.41 mS against 0.75 mS at ss_hot (``tia_ac`` gate_ms on the
-schematic, 1.10 GHz), while variant v16 of ``doc/failures.rst`` 14.11, with Cf at 4.5 um,
-gave 1.64 GHz there on the schematic. The common gate carries the
-difference of the input-side sink and three eighths of the pair's tail, and that
-difference was not traced at this corner. It stands in ``signoff/pending`` as
-tia_bandwidth_crossed. ff_cold_highrc gives 1.37 GHz, and its peaking and that of
-ss_cold_hv come, as at ss_cold, from the offset loop's rise below 10 MHz.
+1.15 there. With the bias following the poly, ss_hot_lowrc gives 1.64 GHz and ff_hot_lv
+1.72 GHz, against 1.10 and 1.16 GHz on the fixed bias, and every crossing holds the plan's
+1.3 GHz, ff_cold_highrc by 2 MHz (1.3016 GHz). The loop gain stays within 2.32 to 2.75 and
+the gain margin 13.4 dB or more. The transimpedance follows the poly and misses the 65
+dBOhm design target at ff_hot_lv (63.5 dBOhm), ss_hot_lowrc and sf, above the
+specification's 63 dBOhm. The peaking of ss_cold_hv and ff_cold_highrc comes, as at
+ss_cold, from the offset loop's rise below 10 MHz.
+
+An earlier drawn attempt with more Mf current (L of ``doc/failures.rst`` 14.12) gave 1.13
+GHz at ss_hot_lowrc, where its common gate's conductance fell to half its ss_hot value, and
+was not kept.

@@ -668,14 +668,15 @@ so far are listed first, and the cases whose parts are not built yet follow.
        GHz without, extracted TIA), and row tia_zero_placement compared the lag with a pole
        that does not set the bandwidth.
      - Serious
-     - Partly fixed. A 3:4 feedback mirror, more current in Mf, fewer and wider fingers on
-       the zero node and a 6 x 6 um Cf give 1.463 GHz with Cf and 1.159 GHz without at
-       ss_hot on the extracted TIA, so Cf carries about a fifth and the specification's 1.2
-       GHz refuses the copy without it. The targets of 1.5 GHz with Cf (project row) and 1.15
-       GHz without are missed by 37 and 9 MHz after the attempts of ``doc/failures.rst``
-       14.11 and 14.12, and the timing margin at ss_hot fell from 0.146 to 0.134 UI with the
-       bandwidth. The placement row now reads the lag over the lag-free closed-loop pole of
-       the broken loop (``tia_loop.zero_to_loop_pole``).
+     - Partly fixed. A 3:4 feedback mirror on a weaker loop with a 4.7 x 4.7 um Cf gives
+       1.445 GHz with Cf and 1.237 GHz without at ss_hot, and 1.432 and 1.159 GHz at
+       ss_cold, on the extracted TIA, so the specification's 1.2 GHz refuses the copy without
+       Cf at ss_cold. Cf carries 14 % at ss_hot against the fifth aimed at. Attempts that
+       reached a fifth there moved the TIA's input offset past the offset loop's range
+       (``doc/failures.rst`` 14.11 and 14.12), and the timing margin at ss_hot fell from
+       0.146 to 0.128 UI with the bandwidth. The placement row now reads the lag over the
+       lag-free closed-loop pole of the broken loop (``tia_loop.zero_to_loop_pole``), 1.74 to
+       2.91 over the corners.
      - Fault ``tia_zero`` on row bandwidth, ``tia_loop`` with ``tests/test_tia_loop.py`` on
        known loops, fault ``tia_zero_placement``, and pending rows tia_bandwidth_target,
        tia_bandwidth_without_cf and timing_margin_hold.
@@ -684,9 +685,9 @@ so far are listed first, and the cases whose parts are not built yet follow.
        8.7 dB).
      - Serious
      - Fixed for the loop. The TIA's ib and izero come from a beta multiplier on the loads'
-       poly (``spice/gm_bias.spice``), and the weaker loop keeps a gain margin of 13.7 dB or
+       poly (``spice/gm_bias.spice``), and the weaker loop keeps a gain margin of 14.1 dB or
        more at the four corners with the loop broken at the feedback gate. The figure of row
-       tia_peaking at ss_cold, 0.74 dB, now comes from the offset loop's rise below 10 MHz,
+       tia_peaking at ss_cold, 0.80 dB, now comes from the offset loop's rise below 10 MHz,
        and stands in ``signoff/pending``.
      - Row tia_gain_margin (``tia_loop``), rows gm_bias_start and gm_bias_gm_r
        (``benches/gm_bias.sp``, start-up from zero current at every corner), and pending row
@@ -694,21 +695,19 @@ so far are listed first, and the cases whose parts are not built yet follow.
    * - U3
      - At ss_hot_lowrc the schematic TIA gave 1.066 GHz against 1.2 GHz.
      - Serious
-     - Partly fixed. On the constant-gm bias of U2, ff_hot_lv gives 1.54 GHz against 1.16
-       GHz before, but ss_hot_lowrc gives 1.13 GHz, where the common gate's conductance
-       falls to about half its ss_hot value (``doc/crossed_corners.rst`` section 7).
-     - ``tia_ac``, ``tia_loop`` and ``gm_bias`` at the crossed corners, and pending row
-       tia_bandwidth_crossed.
+     - Fixed by the constant-gm bias of U2. The drawn TIA gives 1.30 to 1.87 GHz at the six
+       crossings, 1.64 GHz at ss_hot_lowrc (``doc/crossed_corners.rst`` section 7).
+     - ``tia_ac``, ``tia_loop`` and ``gm_bias`` at the crossed corners, outside CI.
    * - V3
      - The cited weaker-loop variant broke the TIA's own rows (loop gain 2.02, 913 ps of
        settling).
      - Serious
      - Not met. Seventeen schematic variants and fourteen drawn attempts are recorded with
-       their figures in ``doc/failures.rst`` 14.11 and 14.12. On the schematic the chosen
-       one gives 1.557 and 1.100 GHz with and without Cf at ss_hot, meets the loop gain,
-       gain margin and settling rows at ss_hot, ss_cold and ss_hot_lowrc, and misses the
-       bandwidth at ss_hot_lowrc (1.097 GHz) and the peaking figure at ss_cold (0.73 dB).
-       The earlier variant v16 met ss_hot_lowrc but not the fifth on the drawing.
+       their figures in ``doc/failures.rst`` 14.11 and 14.12. The chosen v16 meets the loop
+       gain, gain margin and settling rows at ss_hot, ss_cold and ss_hot_lowrc on the
+       schematic, with 1.50 and 1.11 GHz with and without Cf at ss_hot, and misses the
+       transimpedance target at ss_hot_lowrc and the peaking figure at ss_cold. Drawn, its
+       wiring lifts the Cf-less response (1.237 GHz at ss_hot).
      - ``tia_ac`` and ``tia_loop`` on the schematic and the drawing, and pending row
        tia_variant.
 

@@ -1015,10 +1015,11 @@ ss_cold, where the specification's 1.2 GHz refuses the copy without Cf.
 
 The drawn zero node carried the PMOS sources' drains in many narrow fingers, so its
 wiring and junctions set a lag of 6.59 GHz without Cf at ss_hot, which lifted the Cf-less
-response by itself. More current in Mf and fewer, wider fingers on the node moved that lag
-to 10.3 GHz, and Cf at 6 x 6 um then carries about a quarter of the bandwidth. The
-attempts below were run on the extracted TIA at ss_hot with ``tia_ac``, ``tia_loop`` and
-the model bench, the column without Cf on a copy with ``tests/faults/tia_zero.patch``
+response by itself. In attempts E to L more current in Mf and fewer, wider fingers on the
+node moved that lag to 10.3 GHz, and a 6 x 6 um Cf then carried about a quarter of the
+bandwidth, but those attempts moved the TIA's input offset past the offset loop's range.
+The attempts below were run on the extracted TIA at ss_hot with ``tia_ac``, ``tia_loop``
+and the model bench, the column without Cf on a copy with ``tests/faults/tia_zero.patch``
 applied and redrawn.
 
 .. list-table::
@@ -1033,7 +1034,7 @@ applied and redrawn.
      - Settling (ps)
      - Gain margin (dB)
      - margin_ui
-   * - v16, Cf 4.5 um
+   * - v16, Cf 4.5 um (chosen)
      - 66.68
      - 1.441
      - 1.237
@@ -1129,7 +1130,7 @@ applied and redrawn.
      - 679
      - 14.24
      - 0.130
-   * - L, H with the replica on whole units (chosen)
+   * - L, H with the replica on whole units
      - 66.46
      - 1.463
      - 1.159
@@ -1141,12 +1142,20 @@ applied and redrawn.
 Attempt I, between H and L, put the replica's feedback device on 0.63 um units beside a
 0.84 um Mf, which left an input offset, and the offset loop railed in the dark at ss_cold
 with the -16 uA test offset (27.5 mV against 5 mV, dcoc at ss_cold). L keeps the replica
-on whole 0.42 um units at exactly three to four, and every dcoc row is met at ss_cold.
-This family gives a ratio of about 1.26 between the bandwidths with and without Cf, just
-what 1.45 and 1.15 GHz together need, and no size reached both at once. The timing margin
-follows the bandwidth with Cf and falls as the overshoot rises, so it stays under the
-0.146 UI of the TIA before (1.65 GHz), and rows tia_bandwidth_target and the targets of
-1.15 GHz without Cf and 0.146 UI stand in ``signoff/pending`` with these attempts.
+on whole 0.42 um units at exactly three to four and meets every dcoc row at ss_cold, but
+at ss_hot the loop railed in the dark with the -16 uA offset (15.7 mV against 5 mV) and at
+ff_cold it railed at full light with +16 uA, so the TIA's own input offset took the offset
+loop's range at the two corners where v16 meets every dcoc row. Attempt M put every PMOS
+source of L and of its replica on 2.5 um units, at 16, 16 and 12 and at 4, 4 and 3, and
+the offset grew (44.4 mV in the dark at ss_hot, railed at ss_hot and ss_cold), with 1.366
+GHz at ss_hot. The offset of L was not traced, so v16 with Cf at 4.5 um stays, the design
+that keeps every row met before. Its Cf-less copy keeps 1.237 GHz at ss_hot and gives
+1.159 GHz at ss_cold, where the specification's 1.2 GHz refuses it. This family gives a
+ratio of about 1.26 between the bandwidths with and without Cf, and no attempt reached 1.45
+and 1.15 GHz at once. The timing margin follows the bandwidth with Cf and falls as the
+overshoot rises, so it stays under the 0.146 UI of the TIA before (1.65 GHz). Rows
+tia_bandwidth_target and the targets of 1.15 GHz without Cf and 0.146 UI stand in
+``signoff/pending`` with these attempts.
 
 15 Logic timing and sequencing
 ==============================

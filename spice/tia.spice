@@ -29,7 +29,7 @@ xbleed  outp  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5  m=12
 * ------------------------------------------------------------------------------
 
 * Output pair into the zero node. Its conductance times the forward gain and
-* the mirror sets the feedback conductance, 2.6 times the rest at ss_hot.
+* the mirror sets the feedback conductance, 2.8 times the rest at ss_hot.
 xpair_p  feedback_match  outp  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
 +        ad=0.464  as=0.464  pd=3.78  ps=3.78   $ 100 uA, wide fingers for a short outp wire
 xpair_n  feedback        outn  tail  vss  sky130_fd_pr__nfet_01v8  w=1.6  l=0.15  m=6
@@ -38,33 +38,31 @@ xtail    tail            izero vss   vss  sky130_fd_pr__nfet_01v8  w=4  l=1    m
 +        ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 200 uA copy of izero, the pair's gm holds the loop gain on the shorter loads
 
 * Sources into the zero node and its matching load
-xzero_source   feedback        source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1  m=10
-+              ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 0.48 mA for a strong Mf, wide fingers for a short zero-node strap
-xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1  m=10
-+              ad=1.16  as=1.16  pd=8.58  ps=8.58   $ matches xzero_source
+xzero_source   feedback        source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=12
++              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 0.29 mA, so Mf keeps 0.22 mA at balance
+xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=12
++              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xzero_source
 
 * Mf and the feedback transistor
-xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  m=8
-+          ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ Mf, four units to three of the feedback device, few fingers for a light node
-xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  m=8
-+          ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ copy of Mf holds both pair drains at one level
-xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  m=6
-+          ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ 3:4 copy of Mf, a lower feedback conductance and pole for the same loop gain
+xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, four units to three of the feedback device
+xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ copy of Mf holds both pair drains at one level
+xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=12
++          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ 3:4 copy of Mf, a lower feedback conductance and pole for the same loop gain
 
 * A 3:4 copy of the zero node's source feeds the input, so the feedback
 * device's current returns there and the common gate carries only xsink less
 * three eighths of the tail, a difference of NMOS copies that holds over the
 * corners.
-xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=15
-+              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ three quarters of xzero_source, as xfeedback of Mf, on w=2 units that keep the offset loop in range at ss_cold
+xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2  l=1  m=9
++              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ three quarters of xzero_source, as xfeedback of Mf
 
 * The lag gm(Mf)/C of the zero node lies above the closed-loop input pole and
-* puts a zero into the response that lifts it. Drawn, the node carries about
-* 30 fF of wiring beside Mf, the feedback gate and the sources' drains. Mf's
-* 0.38 mA and the few wide fingers on the node put the lag of that wiring alone
-* near 10 GHz at ss_hot, so the MIM sets the lag and removing it costs a fifth
-* of the bandwidth.
-xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=6  l=6   $ about 75 fF, the lag at twice the loop's pole at ss_hot drawn, where a larger MIM overshoots
+* puts a zero into the response that lifts it. The MIM is most of the node on
+* the schematic. Drawn, the node carries about 28 fF of wiring beside Mf, the
+* feedback gate and the sources' drains, which pulls the lag toward the pole.
+xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=4.7  l=4.7   $ about 48 fF, about 0.6 of the drawn node, the lag 1.7 to 2.9 times the loop's lag-free pole
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -79,8 +77,8 @@ xsource_diode  source_gate  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  
 
 xib    ib  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=2
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ ib termination, 25 uA units
-xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1.52  l=1  m=4
-+      ad=0.4408  as=0.4408  pd=3.62  ps=3.62   $ about six ib units, the rest restores the common gate's current the larger copies' drain-voltage error takes
+xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1.25  l=1  m=4
++      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ five ib units, less three eighths of the tail leaves the common gate 50 uA at tt
 
 * ------------------------------------------------------------------------------
 * Replica and balance amplifier
@@ -96,8 +94,8 @@ xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky
 +                       ad=0.58  as=0.58  pd=4.58  ps=4.58   $ quarter of xcommon_gate
 xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=1
 +                       ad=2.32  as=2.32  pd=16.58  ps=16.58   $ quarter of xcommon_source
-xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.52   l=1     m=1
-+                       ad=0.4408  as=0.4408  pd=3.62  ps=3.62   $ quarter of xsink
+xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.25   l=1     m=1
++                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xsink
 xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=2
 +                       ad=0.435  as=0.435  pd=3.58  ps=3.58   $ quarter of xcascode
 xreplica_bleed          replica_outp     ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5   m=3
@@ -120,18 +118,18 @@ xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sk
 +                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_n
 xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=4
 +                      ad=1.16  as=1.16  pd=8.58  ps=8.58       $ quarter of xtail
-xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1     m=1
-+                      ad=2.9  as=2.9  pd=20.58  ps=20.58       $ quarter of xzero_source
-xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1     m=1
-+                      ad=2.9  as=2.9  pd=20.58  ps=20.58       $ quarter of xmatch_source
+xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
++                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xzero_source
+xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
++                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xmatch_source
 xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
-+                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xzero in width, narrow units give whole 3:4 copies
++                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xzero
 xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
-+                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xmatch in width, units as xreplica_zero
++                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xmatch
 xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
-+                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xfeedback in width, units as xreplica_zero
-xreplica_input_source  replica_in        source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=7.5  l=1     m=1
-+                      ad=2.175  as=2.175  pd=15.58  ps=15.58       $ quarter of xinput_source
++                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xfeedback
+xreplica_input_source  replica_in        source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.5  l=1     m=1
++                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xinput_source
 
 * Balance amplifier
 xamp_tail   amp_tail      ib            vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1

@@ -56,7 +56,7 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | D0 sampling instant against the eye centre | -5.7 ps (ss_cold) to +0.3 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
 | Interpolator code and trims found by training | codes 58, 52, 9 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
 | Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.146 UI (ss_hot) to 0.214 UI (tt), 0.155 UI at ss_cold and 0.209 UI at ff_cold, with 0.032 to 0.038 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
-| Bandwidth without Cf, planted fault | 1.159 GHz at ss_hot against 1.463 GHz with Cf, caught | under 1.2 GHz; 1.15 GHz (plan) missed by 9 MHz | extracted TIA, fault `tia_zero` |
+| Bandwidth without Cf, planted fault | 1.159 GHz at ss_cold, caught; 1.237 GHz at ss_hot against 1.445 GHz with Cf | under 1.2 GHz; 1.15 GHz at ss_hot (plan) missed | extracted TIA, fault `tia_zero` |
 | Timing margin with the LA's neutralising capacitors crossed, planted fault | 0.050 UI at tt, -1.12 UI at ss_hot and 0.012 UI at ss_cold, caught (ff_cold still running when this was written) | under 0.1 UI | model, fault `la_miller` in the CI run |
 | Model eye height at an estimated 1e-12 | 132 mV (ff_cold) to 169 mV (ss_hot) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
@@ -67,12 +67,12 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Sampler resolve time, 5 mV | 163 (ff_cold) to 295 ps (ss_hot) | at most 300 ps (plan) | schematic, `strongarm_cm` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
-| Differential transimpedance | 63.9 (ff_cold) to 66.5 dBOhm (ss_hot) | at least 63 dBOhm, 65 dBOhm design target missed at tt and ff_cold | extracted TIA, `tia_ac` |
-| Bandwidth through the input network | 1.46 (ss_hot) to 1.89 GHz (tt) | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) met, 1.5 GHz (project row) missed | extracted TIA, `tia_ac` |
-| Bandwidth at the crossed corners | 1.10 GHz (ss_hot_lowrc) and 1.16 GHz (ff_hot_lv) to 3.16 GHz, missed | at least 1.2 GHz | extracted TIA, `tia_ac`, design runs outside CI |
-| TIA loop gain, broken at the feedback gate | 2.25 (ss_cold) to 2.61 (ss_hot); gain margin 13.7 (ss_cold) to 16.7 dB; phase margin 88.7 degrees or more | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
-| Lag of the zero node over the loop's lag-free closed-loop pole | 1.74 (ss_cold) to 2.98 (ff_cold), 1.97 at ss_hot | 1.6 to 3 (plan) | extracted TIA, `tia_loop` |
-| TIA outputs' pole, peaking and 2 % settling | 3.39 to 4.00 GHz; 0.36 to 0.50 dB and 0.74 dB at ss_cold, from the offset loop below 10 MHz; 474 to 679 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
+| Differential transimpedance | 64.1 (ff_cold) to 67.0 dBOhm (ss_cold) | at least 63 dBOhm, 65 dBOhm design target missed at ff_cold | extracted TIA, `tia_ac` |
+| Bandwidth through the input network | 1.43 (ss_cold) to 1.84 GHz (ff_cold), 1.445 GHz at ss_hot | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) and 1.5 GHz (project row) missed | extracted TIA, `tia_ac` |
+| Bandwidth at the crossed corners | 1.30 GHz (ff_cold_highrc) to 1.87 GHz (sf), 1.64 GHz at ss_hot_lowrc | at least 1.2 GHz; 1.3 GHz (plan) | extracted TIA, `tia_ac`, design runs outside CI |
+| TIA loop gain, broken at the feedback gate | 2.38 (ff_cold) to 2.79 (ss_hot); gain margin 14.2 (ss_hot) to 16.7 dB; phase margin 88 degrees or more | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
+| Lag of the zero node over the loop's lag-free closed-loop pole | 1.74 (ss_cold) to 2.91 (ff_cold), 1.86 at ss_hot; 4.58 to 6.26 without Cf | 1.6 to 3 (plan) | extracted TIA, `tia_loop`, and fault `tia_zero_placement` |
+| TIA outputs' pole, peaking and 2 % settling | 3.39 to 3.98 GHz; 0.38 to 0.51 dB and 0.80 dB at ss_cold, from the offset loop below 10 MHz; 395 to 675 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
 | Input-referred noise, 1 MHz to 2 GHz | 0.81 uA rms at ss_hot | at most 2 uA rms | extracted TIA, `tia_noise` |
 | Constant-gm bias, start-up and gm times R | starts from zero current at every corner; gm times R 0.92 (ss_cold) to 1.12 (ff_cold) | 0.9 to 1.2 (project row) | schematic, `gm_bias` |
 | LA chain gain and bandwidth | 21.5 dB, 16.5 dB at 105 C with low R, and 3.02 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
@@ -87,7 +87,7 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Logic hold slack, routed | +0.163 ns (slow), +0.104 ns (fast) | at least 0 | routed logic, `flow` |
 | Routing DRC and antenna violations | 0 and 0 | 0 | routed logic, `flow` |
 | Logic cells, area and utilisation | 4,927 cells, 40,678 um2 of cells, 48.7 % of the core | | routed logic, `flow` |
-| Drawn TIA | 13,636 um2, 738 fF of wiring, no DRC error, LVS match | | layout, `signoff/tia.toml` |
+| Drawn TIA | 14,172 um2, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The
@@ -114,7 +114,7 @@ closed loop, since the loop's own lag lifted the response above it (design revie
 and tia_ac still prints it as pole_ghz for row tia_input_pole. The TIA's currents come
 from a beta multiplier on the loads' poly (`spice/gm_bias.spice`), so gm times the load,
 the loop gain and the crossover hold over temperature and the resistor corners, and Cf
-at 6 x 6 um is about three quarters of the zero node on the drawing.
+at 4.7 x 4.7 um is about 0.6 of the zero node on the drawing.
 
 ## 3 Use
 

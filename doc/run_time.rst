@@ -24,6 +24,15 @@ loaded the machine (load average 6 to 10 on 8 cores). Under that load one deck r
 today's setting, and its saving is quoted from that pair or from ngspice's own counts of
 Newton iterations and time points.
 
+In the clean-clone CI run of commit 3d0602c on a quieter machine the whole run took 33.9
+minutes and 8,651 CPU seconds. The flow (811 CPU s), the model bench (176 to 203 CPU s a
+corner), the lane (354 to 468), the interpolator benches (98 to 148 together), the other
+block benches (about 980 with the TIA's own configuration) and edge_votes with the logic
+bench (374) met their budgets there, while the wall time, the slicer's samples (1,264 CPU
+s) and the logic faults (837) did not. The deck tia_ac, unchanged since the run of commit
+22b57c3, took 56 to 61 CPU s a corner there against 224 to 247 s, so most of that drop is
+the machine's. The attempts of section 4 were made against the earlier figures.
+
 2 Changes of structure
 ======================
 

@@ -51,14 +51,14 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 398 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 3.3 % (tt) to 7.8 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
-| D0 sampling instant against the eye centre | -5.7 ps (ss_cold) to +0.3 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
-| Interpolator code and trims found by training | codes 58, 52, 9 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.146 UI (ss_hot) to 0.214 UI (tt), 0.155 UI at ss_cold and 0.209 UI at ff_cold, with 0.032 to 0.038 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 390 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
+| Model against transistors, eye height | 2.5 % (tt) to 6.6 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | -9.4 ps (ss_hot) to +0.4 ps (tt) | within 31 ps | extracted TIA, `lane` |
+| Interpolator code and trims found by training | codes 59, 52, 13 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
+| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.114 UI (ss_cold) to 0.183 UI (tt), 0.129 UI at ss_hot and 0.158 UI at ff_cold, with 0.035 to 0.049 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
 | Bandwidth without Cf, planted fault | 1.159 GHz at ss_cold, caught; 1.237 GHz at ss_hot against 1.445 GHz with Cf | under 1.2 GHz; 1.15 GHz at ss_hot (plan) missed | extracted TIA, fault `tia_zero` |
-| Timing margin with the LA's neutralising capacitors crossed, planted fault | 0.050 UI at tt, -1.12 UI at ss_hot and 0.012 UI at ss_cold, caught (ff_cold still running when this was written) | under 0.1 UI | model, fault `la_miller` in the CI run |
-| Model eye height at an estimated 1e-12 | 132 mV (ff_cold) to 169 mV (ss_hot) | | model, `model` |
+| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.124 to 0.061 UI over the four corners, caught | under 0.1 UI | model, fault `la_miller` |
+| Model eye height at an estimated 1e-12 | 137 mV (ff_cold) to 246 mV (ss_cold) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.28 to 4.19 degrees | at most 15 degrees | schematic, `pi` |
 | Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.08 to 1.33 ps and 0.55 to 1.65 ps | at most 4 ps each (plan) | schematic, decision deck in `model` |
@@ -73,15 +73,15 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | TIA loop gain, broken at the feedback gate | 2.38 (ff_cold) to 2.79 (ss_hot); gain margin 14.2 (ss_hot) to 16.7 dB; phase margin 88 degrees or more | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
 | Lag of the zero node over the loop's lag-free closed-loop pole | 1.74 (ss_cold) to 2.91 (ff_cold), 1.86 at ss_hot; 4.58 to 6.26 without Cf | 1.6 to 3 (plan) | extracted TIA, `tia_loop`, and fault `tia_zero_placement` |
 | TIA outputs' pole, peaking and 2 % settling | 3.39 to 3.98 GHz; 0.38 to 0.51 dB and 0.80 dB at ss_cold, from the offset loop below 10 MHz; 395 to 675 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
-| Input-referred noise, 1 MHz to 2 GHz | 0.81 uA rms at ss_hot | at most 2 uA rms | extracted TIA, `tia_noise` |
+| Input-referred noise, 1 MHz to 2 GHz | 0.61 (ss_cold) to 0.81 uA rms (ff_cold) | at most 2 uA rms | extracted TIA, `tia_noise` |
 | Constant-gm bias, start-up and gm times R | starts from zero current at every corner; gm times R 0.92 (ss_cold) to 1.12 (ff_cold) | 0.9 to 1.2 (project row) | schematic, `gm_bias` |
 | LA chain gain and bandwidth | 21.5 dB, 16.5 dB at 105 C with low R, and 3.02 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
-| Offset loop correction range | -29.7 to +132.6 uA worst | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
-| Offset loop phase margin | 79.2 degrees worst | at least 60 degrees (plan) | extracted TIA, `dcoc` |
+| Offset loop correction range | -29.7 to +132.2 uA worst | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
+| Offset loop phase margin | 75.7 degrees worst (ss_cold) | at least 60 degrees (plan) | extracted TIA, `dcoc` |
 | Demultiplexer capture margin | 272 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 78 (ss_hot) to 90 mV (ff_cold) a node, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
 | Kick on a bus of four samplers at the others' decision instants | 0.61 to 2.57 mV differential, missed at tt and ss_hot; 2.5 to 13.1 mV common mode, missed at ss_hot | at most 1 mV and 10 mV (plan) | schematic, `sampler_bus` |
-| Lane supply energy | 8.34 (ss_cold) to 10.64 pJ/bit (ff_cold), 9.69 at tt, missed | 8 pJ/bit, stretch | extracted TIA, `lane` |
+| Lane supply energy | 7.75 (ss_cold) to 10.75 pJ/bit (ff_cold), 9.81 at tt, missed at three corners | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 44 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 | Logic setup slack, routed | +0.058 ns (slow), +1.561 ns (fast) | at least 0 | routed logic, `flow` |
 | Logic hold slack, routed | +0.163 ns (slow), +0.104 ns (fast) | at least 0 | routed logic, `flow` |
@@ -156,7 +156,7 @@ margin, and the hold repair after global routing uses plain buffers, because a d
 there cost an input path 1.34 ns of setup. Threads were not chosen, since they cut the wall
 time by about 3 and the CPU time not at all, and ABC was not, since it gave more routing
 violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. In the clean-clone CI run of section 4 the flow
-took 1,102 CPU seconds and 20 minutes on its one core, against the plan's 900 CPU seconds,
+took 811 CPU seconds and 14.4 minutes on its one core, within the plan's 900 CPU seconds,
 and its setup margin at the slow corner is 58 ps on bbpd/vote_up.
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
@@ -167,6 +167,13 @@ bandwidth. `make tia-plot` redraws `doc/plots/tia_layout.png` with the klayout m
 
 ![Drawn TIA](doc/plots/tia_layout.png)
 
+The bench `tia_loop` breaks the TIA's loop at the feedback transistor's gate in a copy of
+the netlist, extracted or schematic, keeps the zero node's load with a copy of each moved
+finger whose drain follows the input, and prints the loop gain at 10 MHz, the unity-gain
+frequency, the phase and gain margins, the least |1+T| up to 10 GHz and the zero's
+placement. The bench `gm_bias` starts the constant-gm bias from zero current, after a
+supply ramp and after a step, and prints its current and gm times R.
+
 CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
 runs the tests, then `signoff run` on each configuration in `signoff/` (the TIA's on two
 cores beside the lane's), and prints `signoff/pending` and the CPU seconds of each run
@@ -176,65 +183,65 @@ folder that `tools/cpu_watch.tcl` reads from `/proc` beside signoff.
 
 The tables below give the CPU seconds and the wall time in minutes of each bench at each
 corner (CPU s / min), and the minute of the sign-off at which it started, from the
-clean-clone CI run of commit 22b57c3 on this 8-core machine with an empty HOME, read from
-`build/cpu_watch.tsv`. The slicer's cell adds its 25 samples, and `tia_ac (tia.toml)` is the
-drawn TIA's configuration, which ran on two cores beside the lane's. The build and tests
-(`make all`), with the apt and pip installs, took about 4 minutes before the sign-off
-started.
+clean-clone CI run of commit 3d0602c on this 8-core machine with an empty HOME, read from
+`build/cpu_watch.tsv`. The slicer's cell adds its 25 samples, which ran within the sign-off's
+first 4.1 minutes, and `tia_ac (tia.toml)` is the drawn TIA's configuration, which ran on two
+cores beside the lane's. The build and tests (`make all`), with the apt and pip installs,
+took about 3 minutes before the sign-off started.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
 |---|---|---|---|---|---|---|
-| `channel` | 1 / 0.0 | 1 / 0.0 | 1 / 0.0 | 0 / 0.0 | 2 | 0 min |
-| `tia_ac` | 237 / 5.5 | 224 / 5.2 | 247 / 5.7 | 240 / 5.7 | 948 | 0 min |
-| `tia_noise` | 48 / 1.2 | 35 / 0.8 | 48 / 1.3 | 49 / 1.2 | 180 | 0 min |
-| `tia_ac` (tia.toml) | 240 / 5.5 | 226 / 5.2 | 231 / 6.1 | 227 / 5.8 | 924 | 0 min |
-| `slicer` | 2,369 / 11.0 (25 samples) |  |  |  | 2,369 | 1 min |
-| `pi` | 310 / 6.6 | 295 / 6.4 | 299 / 6.4 | 409 / 8.9 | 1,313 | 10 min |
-| `model` | 661 / 11.8 | 631 / 11.3 | 668 / 11.9 | 767 / 13.0 | 2,727 | 11 min |
-| `lane` | 1,450 / 24.7 | 1,395 / 24.2 | 1,350 / 23.5 | 1,723 / 28.6 | 5,917 | 17 min |
-| `logic` | 203 / 3.5 |  |  |  | 203 | 22 min |
-| `flow` | 1,060 / 19.9 |  |  |  | 1,060 | 22 min |
-| `pi_boundary` | 214 / 3.6 | 209 / 3.8 | 228 / 4.0 | 300 / 5.6 | 950 | 23 min |
-| `edge_votes` | 754 / 7.5 |  |  |  | 754 | 29 min |
-| `dcoc` | 184 / 3.6 | 175 / 3.5 | 173 / 3.3 | 165 / 2.9 | 697 | 29 min |
-| `la_ac`, with its 105 C runs | 3 / 0.0 | 3 / 0.0 | 3 / 0.0 | 3 / 0.0 | 12 | 36 min |
-| `calsw` | 6 / 0.1 | 5 / 0.1 | 5 / 0.1 | 5 / 0.1 | 21 | 36 min |
-| `strongarm_cm` | 31 / 0.5 | 33 / 0.5 | 38 / 0.6 | 40 / 0.7 | 142 | 37 min |
-| `sampler_bus` | 162 / 2.8 | 161 / 2.8 | 165 / 2.9 | 160 / 2.7 | 648 | 38 min |
-| `demux` | 74 / 1.3 | 57 / 1.0 | 68 / 1.1 | 115 / 1.9 | 314 | 41 min |
+| `channel` | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 1 | 0 min |
+| `tia_ac` | 59 / 1.1 | 58 / 1.2 | 61 / 1.2 | 56 / 1.2 | 234 | 0 min |
+| `tia_noise` | 13 / 0.3 | 9 / 0.2 | 15 / 0.3 | 15 / 0.3 | 52 | 0 min |
+| `tia_ac` (tia.toml) | 56 / 1.1 | 57 / 1.2 | 57 / 1.2 | 50 / 1.1 | 220 | 0 min |
+| `slicer` | 1,264 / 4.1 (25 samples) |  |  |  | 1,264 | 0 min |
+| `pi` | 59 / 1.1 | 52 / 0.9 | 62 / 1.4 | 84 / 2.1 | 258 | 3 min |
+| `model` | 176 / 3.0 | 200 / 3.1 | 181 / 3.1 | 203 / 3.5 | 760 | 4 min |
+| `lane` | 367 / 6.4 | 379 / 6.1 | 354 / 6.0 | 468 / 7.5 | 1,568 | 4 min |
+| `logic` | 208 / 3.7 |  |  |  | 208 | 7 min |
+| `flow` | 811 / 14.4 |  |  |  | 811 | 7 min |
+| `pi_boundary` | 47 / 0.8 | 46 / 0.8 | 49 / 0.8 | 64 / 1.2 | 206 | 7 min |
+| `edge_votes` | 166 / 1.6 |  |  |  | 166 | 9 min |
+| `gm_bias` | 1 / 0.0 | 1 / 0.0 | 1 / 0.0 | 1 / 0.0 | 3 | 10 min |
+| `dcoc` | 38 / 0.7 | 28 / 0.5 | 46 / 0.8 | 38 / 0.6 | 150 | 10 min |
+| `la_ac` | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 8 | 11 min |
+| `tia_loop` | 13 / 0.2 | 13 / 0.2 | 14 / 0.2 | 14 / 0.2 | 54 | 11 min |
+| `calsw` | 3 / 0.1 | 2 / 0.0 | 3 / 0.0 | 3 / 0.1 | 12 | 11 min |
+| `strongarm_cm` | 15 / 0.3 | 15 / 0.3 | 15 / 0.2 | 18 / 0.3 | 64 | 11 min |
+| `sampler_bus` | 26 / 0.4 | 24 / 0.4 | 24 / 0.4 | 29 / 0.5 | 103 | 11 min |
+| `demux` | 18 / 0.3 | 17 / 0.3 | 19 / 0.3 | 26 / 0.4 | 80 | 11 min |
 
-The planted faults start once every row is done, 48 minutes into the sign-off, and each
-reruns its row's bench at the row's corners one after the other. The table below was read
-while la_miller, pi_segment, tia_zero and tia_zero_placement were still running, so their
-last cells are partial. la_miller's tt and ss_hot runs had caught it at 0.050 and -1.12
-UI, pi_segment's four corners at 31.2, 33.7, 30.5 and 35.9 ps, and tia_zero gave 2.10, 1.62,
-2.99 and 2.11 GHz, which row bandwidth does not refuse.
+The planted faults start once every row is done, 22 minutes into the sign-off, and each
+reruns its row's bench at the row's corners one after the other. Every fault was caught:
+tia_zero at 1.159 GHz at ss_cold on row bandwidth, tia_zero_placement at 4.58 to 6.26 on its
+row, la_miller at -1.124 to 0.061 UI on timing_margin, pi_segment at 30.5 to 35.9 ps on
+pi_step, and the five logic faults on logic_failures.
 
 | Fault | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
 |---|---|---|---|---|---|---|---|
-| `cal_timeout` | `logic` | 226 / 4.2 |  |  |  | 226 | 48 min |
-| `cdr_sign` | `logic` | 240 / 4.4 |  |  |  | 240 | 48 min |
-| `pi_segment` | `pi` | 238 / 4.0 | 258 / 4.7 | 93 / 1.6 |  | 589 | 48 min |
-| `prbs_count` | `logic` | 216 / 4.0 |  |  |  | 216 | 48 min |
-| `railed_255` | `logic` | 211 / 4.0 |  |  |  | 211 | 48 min |
-| `la_miller` | `model` | 587 / 8.0 | 238 / 2.2 |  |  | 825 | 48 min |
-| `tia_zero` | `tia_ac` | 183 / 3.1 | 194 / 3.6 | 194 / 3.2 | 13 / 0.2 | 584 | 48 min |
-| `tia_zero_placement` | `tia_ac` | 190 / 3.2 | 196 / 3.7 | 191 / 3.2 |  | 577 | 48 min |
-| `timeout_swap` | `logic` | 212 / 3.6 |  |  |  | 212 | 52 min |
+| `cal_timeout` | `logic` | 173 / 3.0 |  |  |  | 173 | 22 min |
+| `cdr_sign` | `logic` | 177 / 3.1 |  |  |  | 177 | 22 min |
+| `pi_segment` | `pi` | 63 / 1.1 | 52 / 0.9 | 56 / 1.0 | 76 / 1.3 | 247 | 22 min |
+| `prbs_count` | `logic` | 159 / 2.9 |  |  |  | 159 | 22 min |
+| `railed_255` | `logic` | 158 / 2.8 |  |  |  | 158 | 22 min |
+| `la_miller` | `model` | 167 / 2.3 | 151 / 2.1 | 159 / 2.2 | 172 / 2.4 | 650 | 22 min |
+| `tia_zero_placement` | `tia_loop` | 11 / 0.2 | 10 / 0.2 | 13 / 0.2 | 13 / 0.2 | 46 | 22 min |
+| `tia_zero` | `tia_ac` | 56 / 0.9 | 61 / 1.1 | 60 / 1.1 | 56 / 0.9 | 233 | 22 min |
+| `timeout_swap` | `logic` | 170 / 2.9 |  |  |  | 170 | 23 min |
 
-The sign-off's rows took 48 minutes, and with the build, the tests and the faults the
-run took about 80 minutes and about 25,000 CPU seconds on 8 cores (19,182 CPU s of rows,
-about 5,400 of faults and about 400 of build), an estimate from the tables above and the
-build, since the run was still in its faults when these tables were
-read. On a 2-core machine the same CPU seconds would take about 200 minutes, past CI's 120,
-an estimate and not a run. The budget of 30 minutes and 13,000 CPU seconds is missed, and ci_time stands in
-`signoff/pending` with the other missed items of the budget (flow_time, model_bench_cpu_time,
-lane_bench_cpu_time, pi_bench_cpu_time and four more). The lane benches start only after
-the slicer's samples and the interpolator, 17 minutes in, and each takes 24 to 29 minutes,
-so the rows end 48 minutes in. The lane's runs are over their 14 minutes and the model's
-(11 to 13 minutes) and the flow's (20 minutes) over 10, on a machine that carried ten
-simulations on eight cores, and they stand in `signoff/pending` as bench_wall_time. The changes made to shorten the run, and the three or more
-attempts recorded for each missed item, are in `doc/run_time.rst`.
+The run took 2,032 s (33.9 minutes) of wall time and 8,651 CPU seconds on 8 cores (6,221
+CPU s of rows, 2,013 of faults and the rest build, tests and signoff's own work). The CPU
+budget of 13,000 s is met and the 30 minutes are missed by 3.9 minutes: the flow bench
+started 7 minutes into the sign-off and ran 14.4 minutes on its one core, so the rows ended
+22 minutes in, and la_miller's four model runs took the faults' last 9.3 minutes. On a
+2-core machine the same CPU seconds would take about 72 minutes, an estimate and not a run.
+The flow's 811 CPU seconds meet its 900, the lane's runs (6.0 to 7.5 minutes) its 14, and
+every other bench-corner run took 3.5 minutes or less. Most of the drop against the run
+of commit 22b57c3 (about 80 minutes and 25,000 CPU s) comes from the machine and not from
+the changes: tia_ac, whose deck did not change, took 56 to 61 CPU s here against 224 to 247
+s there. The changes are in `doc/run_time.rst`, and the items still missed (ci_time,
+slicer_cpu_time and logic_fault_cpu_time) stand in `signoff/pending`.
 
 ## 5 Documents
 

@@ -9,7 +9,7 @@ COSIM   := build/cosim/slicer_cal_bench.vvp
 
 CROSSED         := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_lowrc,ff_cold_highrc,sf,fs
-CROSSED_BENCHES := channel tia_ac tia_loop tia_noise la_ac la_dc calsw dcoc strongarm_cm sampler_bus pi demux
+CROSSED_BENCHES := channel tia_ac tia_loop gm_bias tia_noise la_ac la_dc calsw dcoc strongarm_cm sampler_bus pi demux
 
 .PHONY: all test logic-check logic flow cosim lane bench crossed lane-parameters plots signoff clean
 

@@ -578,6 +578,11 @@ dBOhm design target at ff_hot_lv (63.5 dBOhm), ss_hot_lowrc and sf, above the
 specification's 63 dBOhm. The peaking of ss_cold_hv and ff_cold_highrc comes, as at
 ss_cold, from the offset loop's rise below 10 MHz.
 
+``tia_noise`` and ``dcoc`` ran at the six crossings in the same way. The input-referred
+noise lies within 0.63 to 0.89 uA rms, and every row of the offset loop holds, with its
+unity gain within 49 to 153 kHz, 78.5 degrees of phase margin or more, and a correction
+range of -30.1 to +134.6 uA worst.
+
 An earlier drawn attempt with more Mf current (L of ``doc/failures.rst`` 14.12) gave 1.13
 GHz at ss_hot_lowrc, where its common gate's conductance fell to half its ss_hot value, and
 was not kept.

@@ -1163,9 +1163,9 @@ tia_bandwidth_target and the targets of 1.15 GHz without Cf and 0.146 UI stand i
 With the TIA on its beta multiplier the lane deck at ss_hot failed dynamic and true gmin
 stepping and source stepping, and ngspice fell back to its transient operating point,
 which had run 11.5 CPU minutes when it was stopped (lane at ss_hot, design run). A beta
-multiplier has a second solution at zero current, and gmin stepping drifted toward it. A
-nodeset of the bias's four inner nodes at the corner's own levels let dynamic gmin stepping
-finish in seconds, while levels 30 mV off failed as before. The lane, edge_votes and the
+multiplier has a second solution at zero current, and the steps that failed were not
+traced further. A nodeset of the bias's four inner nodes at the corner's own levels let
+dynamic gmin stepping finish in seconds, while levels 30 mV off failed as before. The lane, edge_votes and the
 model's front decks now read those levels from an operating point of the bias alone at the
 corner, and the model bench's figures at ss_hot were unchanged by it
 (``doc/run_time.rst`` 3.6).

@@ -52,12 +52,12 @@ SLICER = ["v(xfront.slp)", "v(xfront.sln)"]
 # Front-end decks
 # ------------------------------------------------------------------------------
 
-# Each beta multiplier's zero-current state stalls gmin stepping in the lane
-# deck at ss_hot: true gmin and source stepping fail there, and ngspice falls
-# back to its transient operating point, which ran past 11 CPU minutes. A
-# nodeset 30 mV off the bias's own levels failed the same way, so the levels
-# come from an operating point of the bias alone at the corner, with the TIA's
-# terminations as its loads.
+# With the beta multipliers in, the lane deck's operating point at ss_hot
+# failed gmin and source stepping, and ngspice fell back to its transient
+# operating point, which ran past 11 CPU minutes. A nodeset at the bias's own
+# levels cures it and one 30 mV off does not, so the levels come from an
+# operating point of the bias alone at the corner, with the TIA's terminations
+# as its loads.
 BIAS_NODES = ["ngate", "pgate", "rsource", "start"]
 
 

@@ -694,7 +694,8 @@ so far are listed first, and the cases whose parts are not built yet follow.
        tia_peaking at ss_cold, 0.80 dB, now comes from the offset loop's rise below 10 MHz,
        and stands in ``signoff/pending``.
      - Row tia_gain_margin (``tia_loop``), rows gm_bias_start and gm_bias_gm_r
-       (``benches/gm_bias.sp``, start-up from zero current at every corner), and pending row
+       (``benches/gm_bias.sp``, start-up from zero current at every corner, with
+       ``tests/test_gm_bias.py`` on stand-ins of known gm and resistance), and pending row
        tia_peaking.
    * - U3
      - At ss_hot_lowrc the schematic TIA gave 1.066 GHz against 1.2 GHz.

@@ -27,9 +27,11 @@ foreach tool {make yosys openroad} {
     }
 }
 
-# Every core of the machine unless NUM_CORES names fewer
+# Every core of the machine unless NUM_CORES names fewer. Count them with
+# --all, since signoff sets OMP_NUM_THREADS=1 and plain nproc then answers 1;
+# the routing runs after the other benches have ended, on idle cores.
 if {![info exists ::env(NUM_CORES)] || $::env(NUM_CORES) eq ""} {
-    set ::env(NUM_CORES) [string trim [exec nproc]]
+    set ::env(NUM_CORES) [string trim [exec nproc --all]]
 }
 
 # Yosys's abc hangs under a long TMPDIR

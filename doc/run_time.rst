@@ -219,6 +219,18 @@ antenna violation, and 4,927 cells on 40,678 um2 at 48.7 % of the core (design r
 slow corner's margin sits on bbpd/vote_up, and one attempt with another repair margin moved
 that path by 66 ps and failed it by 8 ps, so the margin is thin.
 
+Under signoff the flow bench runs on one thread, because signoff sets OMP_NUM_THREADS=1 and
+``nproc`` then answers 1. In the clean-clone CI run of commit 3d0602c it started 7 minutes
+into the sign-off and took 14.4 minutes, the last 9 of them alone on the machine, while the
+planted faults waited for it. Run by hand with OMP_NUM_THREADS=1 and 8 cores, the flow
+gave the same setup and hold slack at both corners, no routing DRC or antenna violation and
+the same 4,927 cells, in 481 s of wall time and 1,225 CPU s (design run). With ``nproc
+--all`` in ``flow/run.tcl`` the clean-clone CI run of commit bde1d04 took 37.2 minutes and
+10,972 CPU s, and the flow bench there started 8.6 minutes in and took 1,812 CPU s and 14.0
+minutes, no shorter than on one thread, since its early stages met the lanes and the
+slicer's samples on a loaded machine. The change was withdrawn, and the flow runs on one
+thread again.
+
 3.6 Operating point of the constant-gm bias
 -------------------------------------------
 

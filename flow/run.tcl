@@ -27,11 +27,9 @@ foreach tool {make yosys openroad} {
     }
 }
 
-# Every core of the machine unless NUM_CORES names fewer. Count them with
-# --all, since signoff sets OMP_NUM_THREADS=1 and plain nproc then answers 1;
-# the routing runs after the other benches have ended, on idle cores.
+# Every core of the machine unless NUM_CORES names fewer
 if {![info exists ::env(NUM_CORES)] || $::env(NUM_CORES) eq ""} {
-    set ::env(NUM_CORES) [string trim [exec nproc --all]]
+    set ::env(NUM_CORES) [string trim [exec nproc]]
 }
 
 # Yosys's abc hangs under a long TMPDIR

@@ -153,9 +153,10 @@ capacity, so the first detailed pass starts from about 1,000 violations against 
 its pin access serves detailed routing too, which runs the stock schedule one pass at a
 time without its third full rip-up. Antennas are repaired on the global routes with a 20 %
 margin, and the hold repair after global routing uses plain buffers, because a delay cell
-there cost an input path 1.34 ns of setup. Threads were not chosen, since they cut the wall
-time by about 3 and the CPU time not at all, and ABC was not, since it gave more routing
-violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. In the clean-clone CI run of section 4 the flow
+there cost an input path 1.34 ns of setup. Threads were not kept. In a clean-clone CI run
+with the flow on all eight cores it took 1,812 CPU seconds and 14.0 minutes, against 811
+CPU seconds and 14.4 minutes on one thread, since its early stages ran beside the lanes.
+ABC was not chosen, since it gave more routing violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. In the clean-clone CI run of section 4 the flow
 took 811 CPU seconds and 14.4 minutes on its one core, within the plan's 900 CPU seconds,
 and its setup margin at the slow corner is 58 ps on bbpd/vote_up.
 
@@ -242,6 +243,12 @@ of commit 22b57c3 (about 80 minutes and 25,000 CPU s) comes from the machine and
 the changes: tia_ac, whose deck did not change, took 56 to 61 CPU s here against 224 to 247
 s there. The changes are in `doc/run_time.rst`, and the items still missed (ci_time,
 slicer_cpu_time and logic_fault_cpu_time) stand in `signoff/pending`.
+
+A second clean-clone run, of commit bde1d04 with the flow bench on all eight cores, ended
+green after 37.2 minutes and 10,972 CPU seconds. Every bench ran 10 to 40 % slower there
+(the model bench 207 to 242 CPU s a corner), and the flow took 1,812 CPU s and 14.0 minutes
+from 8.6 minutes into the sign-off, so the change was withdrawn. The two runs bracket the
+machine's scatter, and the tables above are those of the first.
 
 ## 5 Documents
 

@@ -678,7 +678,7 @@ so far are listed first, and the cases whose parts are not built yet follow.
        Cf at ss_cold. Cf carries 14 % at ss_hot against the fifth aimed at. Attempts that
        reached a fifth there moved the TIA's input offset past the offset loop's range
        (``doc/failures.rst`` 14.11 and 14.12), and the timing margin at ss_hot fell from
-       0.146 to 0.128 UI with the bandwidth. The placement row now reads the lag over the
+       0.146 to 0.129 UI with the bandwidth. The placement row now reads the lag over the
        lag-free closed-loop pole of the broken loop (``tia_loop.zero_to_loop_pole``), 1.74 to
        2.91 over the corners.
      - Fault ``tia_zero`` on row bandwidth, ``tia_loop`` with ``tests/test_tia_loop.py`` on
@@ -708,11 +708,12 @@ so far are listed first, and the cases whose parts are not built yet follow.
        settling).
      - Serious
      - Not met. Seventeen schematic variants and fourteen drawn attempts are recorded with
-       their figures in ``doc/failures.rst`` 14.11 and 14.12. The chosen v16 meets the loop
-       gain, gain margin and settling rows at ss_hot, ss_cold and ss_hot_lowrc on the
-       schematic, with 1.50 and 1.11 GHz with and without Cf at ss_hot, and misses the
-       transimpedance target at ss_hot_lowrc and the peaking figure at ss_cold. Drawn, its
-       wiring lifts the Cf-less response (1.237 GHz at ss_hot).
+       their figures in ``doc/failures.rst`` 14.11 and 14.12. On the schematic with Cf at
+       4.5 um the chosen v16 meets the loop-gain and settling rows at ss_hot, ss_cold and
+       ss_hot_lowrc and the gain margin at ss_hot and ss_cold, with 1.50 and 1.11 GHz with
+       and without Cf at ss_hot, and misses the transimpedance target at ss_hot_lowrc and
+       the peaking figure at ss_cold. Drawn, its wiring lifts the Cf-less response (1.237
+       GHz at ss_hot).
      - ``tia_ac`` and ``tia_loop`` on the schematic and the drawing, and pending row
        tia_variant.
 

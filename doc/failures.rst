@@ -1034,7 +1034,7 @@ applied and redrawn.
      - Settling (ps)
      - Gain margin (dB)
      - margin_ui
-   * - v16, Cf 4.5 um (chosen)
+   * - v16, Cf 4.5 um
      - 66.68
      - 1.441
      - 1.237
@@ -1156,6 +1156,11 @@ and 1.15 GHz at once. The timing margin follows the bandwidth with Cf and falls 
 overshoot rises, so it stays under the 0.146 UI of the TIA before (1.65 GHz). Rows
 tia_bandwidth_target and the targets of 1.15 GHz without Cf and 0.146 UI stand in
 ``signoff/pending`` with these attempts.
+
+With Cf at 4.5 um the zero's placement read 3.055 at ff_cold against its row's 3, so Cf
+went to 4.7 um, which gives 1.74 to 2.91 over the four corners, 1.445 GHz and 675 ps of
+settling at ss_hot and a timing margin of 0.129 UI there (``tia_loop``, ``tia_ac`` and the
+model bench on the drawn TIA, clean-clone CI run of commit 3d0602c).
 
 14.13 Lane operating point held by the bias's zero state
 --------------------------------------------------------

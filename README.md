@@ -70,7 +70,7 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Differential transimpedance | 64.1 (ff_cold) to 67.0 dBOhm (ss_cold) | at least 63 dBOhm, 65 dBOhm design target missed at ff_cold | extracted TIA, `tia_ac` |
 | Bandwidth through the input network | 1.43 (ss_cold) to 1.84 GHz (ff_cold), 1.445 GHz at ss_hot | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) and 1.5 GHz (project row) missed | extracted TIA, `tia_ac` |
 | Bandwidth at the crossed corners | 1.30 GHz (ff_cold_highrc) to 1.87 GHz (sf), 1.64 GHz at ss_hot_lowrc | at least 1.2 GHz; 1.3 GHz (plan) | extracted TIA, `tia_ac`, design runs outside CI |
-| TIA loop gain, broken at the feedback gate | 2.38 (ff_cold) to 2.79 (ss_hot); gain margin 14.2 (ss_hot) to 16.7 dB; phase margin 88 degrees or more | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
+| TIA loop gain, broken at the feedback gate | 2.38 (ff_cold) to 2.79 (ss_hot); gain margin 14.2 (ss_hot) to 16.7 dB; phase margin 87.8 degrees or more | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
 | Lag of the zero node over the loop's lag-free closed-loop pole | 1.74 (ss_cold) to 2.91 (ff_cold), 1.86 at ss_hot; 4.58 to 6.26 without Cf | 1.6 to 3 (plan) | extracted TIA, `tia_loop`, and fault `tia_zero_placement` |
 | TIA outputs' pole, peaking and 2 % settling | 3.39 to 3.98 GHz; 0.38 to 0.51 dB and 0.80 dB at ss_cold, from the offset loop below 10 MHz; 395 to 675 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
 | Input-referred noise, 1 MHz to 2 GHz | 0.61 (ss_cold) to 0.81 uA rms (ff_cold) | at most 2 uA rms | extracted TIA, `tia_noise` |

@@ -250,6 +250,11 @@ green after 37.2 minutes and 10,972 CPU seconds. Every bench ran 10 to 40 % slow
 from 8.6 minutes into the sign-off, so the change was withdrawn. The two runs bracket the
 machine's scatter, and the tables above are those of the first.
 
+A third clean-clone run, of commit d0e9cb6 with the flow on one thread again and without
+`../shared` beside the clone (so the lock was not compared), ended green after 40.7 minutes
+and 9,966 CPU seconds, with the flow at 996 CPU seconds and 17.8 minutes, so flow_time
+stands in `signoff/pending` again with ci_time.
+
 ## 5 Documents
 
 The review table is `doc/design_review.rst`, the design failures met are in

@@ -576,7 +576,8 @@ The bias starts from zero current at all six crossings, and gm times R lies with
 the gain margin 13.4 dB or more. The transimpedance follows the poly and misses the 65
 dBOhm design target at ff_hot_lv (63.5 dBOhm), ss_hot_lowrc and sf, above the
 specification's 63 dBOhm. The peaking of ss_cold_hv and ff_cold_highrc comes, as at
-ss_cold, from the offset loop's rise below 10 MHz.
+ss_cold, from the offset loop's rise between 1 and 10 MHz, the lower end of the sweep.
+Below 1 MHz the rise is larger and is not covered.
 
 ``tia_noise`` and ``dcoc`` ran at the six crossings in the same way. The input-referred
 noise lies within 0.63 to 0.89 uA rms, and every row of the offset loop holds, with its

@@ -691,8 +691,8 @@ so far are listed first, and the cases whose parts are not built yet follow.
      - Fixed for the loop. The TIA's ib and izero come from a beta multiplier on the loads'
        poly (``spice/gm_bias.spice``), and the weaker loop keeps a gain margin of 14.1 dB or
        more at the four corners with the loop broken at the feedback gate. The figure of row
-       tia_peaking at ss_cold, 0.80 dB, now comes from the offset loop's rise below 10 MHz,
-       and stands in ``signoff/pending``.
+       tia_peaking at ss_cold, 0.80 dB, now comes from the offset loop's rise between 1 and
+       10 MHz, the sweep's lower end, and stands in ``signoff/pending``.
      - Row tia_gain_margin (``tia_loop``), rows gm_bias_start and gm_bias_gm_r
        (``benches/gm_bias.sp``, start-up from zero current at every corner, with
        ``tests/test_gm_bias.py`` on stand-ins of known gm and resistance), and pending row

@@ -72,7 +72,7 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Bandwidth at the crossed corners | 1.30 GHz (ff_cold_highrc) to 1.87 GHz (sf), 1.64 GHz at ss_hot_lowrc | at least 1.2 GHz; 1.3 GHz (plan) | extracted TIA, `tia_ac`, design runs outside CI |
 | TIA loop gain, broken at the feedback gate | 2.38 (ff_cold) to 2.79 (ss_hot); gain margin 14.2 (ss_hot) to 16.7 dB; phase margin 87.8 degrees or more | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
 | Lag of the zero node over the loop's lag-free closed-loop pole | 1.74 (ss_cold) to 2.91 (ff_cold), 1.86 at ss_hot; 4.58 to 6.26 without Cf | 1.6 to 3 (plan) | extracted TIA, `tia_loop`, and fault `tia_zero_placement` |
-| TIA outputs' pole, peaking and 2 % settling | 3.39 to 3.98 GHz; 0.38 to 0.51 dB and 0.80 dB at ss_cold, from the offset loop below 10 MHz; 395 to 675 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
+| TIA outputs' pole, peaking and 2 % settling | 3.39 to 3.98 GHz; 0.38 to 0.51 dB and 0.80 dB at ss_cold, from the offset loop between 1 and 10 MHz, the sweep's lower end. Below 1 MHz the rise is larger and is not covered. Settling 395 to 675 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
 | Input-referred noise, 1 MHz to 2 GHz | 0.61 (ss_cold) to 0.81 uA rms (ff_cold) | at most 2 uA rms | extracted TIA, `tia_noise` |
 | Constant-gm bias, start-up and gm times R | starts from zero current at every corner; gm times R 0.92 (ss_cold) to 1.12 (ff_cold) | 0.9 to 1.2 (project row) | schematic, `gm_bias` |
 | LA chain gain and bandwidth | 21.5 dB, 16.5 dB at 105 C with low R, and 3.02 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
@@ -88,6 +88,12 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Routing DRC and antenna violations | 0 and 0 | 0 | routed logic, `flow` |
 | Logic cells, area and utilisation | 4,927 cells, 40,678 um2 of cells, 48.7 % of the core | | routed logic, `flow` |
 | Drawn TIA | 14,172 um2, no DRC error, LVS match | | layout, `signoff/tia.toml` |
+
+The interpolator's rows and the lane are driven by the bench clocks of
+`benches/fixtures/clocks.spice`. They swing from vdd - 0.05 to vdd - 0.45 V on each leg
+(0.8 V peak-to-peak differential) with 100 ps ramps (60 ps from 20 to 80 %) through
+50 Ohm. At half that swing, 0.2 V a leg, the largest interpolator step fails the 25 ps
+row at tt.
 
 Each lane run compares 256 bits. Such a run proves no low error rate, and ngspice's
 devices are silent in transient, so it shows an open eye rather than a bit error rate. The

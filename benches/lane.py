@@ -109,18 +109,26 @@ def static_controls(trims):
     return "\n".join(text)
 
 
+CODE_LINES = ["signi", "signq"] + [f"w{k}" for k in range(1, 17)]
+
+
+def code_controls(code, trims):
+    """Static controls, trims and the interpolator's code lines as DC bench
+    sources."""
+    signi, signq, segments = code_lines(code)
+    text = [static_controls(trims), "* code lines"]
+    for name, level in zip(CODE_LINES, [signi, signq] + list(segments)):
+        text.append(f"v{name} {name} 0 {'{vdd}' if level else 0}")
+    return text
+
+
 def lane_instance(code, trims):
     """The victim lane with its code and trim lines as DC bench sources."""
-    signi, signq, segments = code_lines(code)
-    names = ["signi", "signq"] + [f"w{k}" for k in range(1, 17)]
-    text = [static_controls(trims), "* code lines"]
-    for name, level in zip(names, [signi, signq] + list(segments)):
-        text.append(f"v{name} {name} 0 {'{vdd}' if level else 0}")
-
+    text = code_controls(code, trims)
     outputs = " ".join(DATA + EDGE)
     text += ["* victim lane",
              "xlane pad2 iref ckip ckin ckqp ckqn signi signq",
-             "+ " + " ".join(names[2:]),
+             "+ " + " ".join(CODE_LINES[2:]),
              "+ " + " ".join(TRIMS),
              "+ la_en hold cal calb",
              f"+ {outputs} clk250 clk125 railed vdd 0 lane",

@@ -36,17 +36,17 @@ rhold   holdsrc hold     1k
 
 * Start-up at 20 uA, dark, full scale, dark, a 10 uA step under hold, beyond
 * each end of the range, then dark and full scale with an input offset. No
-* photodiode sources current, so -50 uA stands in for a TIA offset beyond the
-* 30 uA source.
+* photodiode sources current, so -110 uA stands in for a TIA offset beyond the
+* 70 uA source.
 iph2    0  j2  dc 20u pwl(0 20u 120u 20u 120.1u 0 200u 0 200.1u 100u 280u 100u 280.1u 0
-+                         362u 0 362.1u 10u 380u 10u 380.1u 160u 460u 160u 460.1u -50u 600u -50u
++                         362u 0 362.1u 10u 380u 10u 380.1u 210u 460u 210u 460.1u -110u 600u -110u
 +                         600.1u 0 720u 0 720.1u 100u 840u 100u)
 iph1    0  j1  dc 0
 iph3    0  j3  dc 0
 
-* TIA and LA offset at 4 sigma of the logic plant's 4 uA, +16 uA and -16 uA
-* in the dark, then -16 uA and +16 uA at full scale
-ioffset 0  pad2  dc 0 pwl(0 0 600u 0 600.1u 16u 660u 16u 660.1u -16u 780u -16u 780.1u 16u 840u 16u)
+* TIA offset at 4 sigma of the mismatch run's 13 uA, +52 uA and -52 uA in
+* the dark, then -52 uA and +52 uA at full scale
+ioffset 0  pad2  dc 0 pwl(0 0 600u 0 600.1u 52u 660u 52u 660.1u -52u 780u -52u 780.1u 52u 840u 52u)
 
 * ------------------------------------------------------------------------------
 * Input network, pads and TIAs

@@ -553,12 +553,13 @@ A further reading of the revised plan found the cases below.
        and a dark offset beyond -10 uA reports an offset time-out instead of loss of
        signal.
      - Serious
-     - The offset loop corrects about -30 to +133 uA with a 170 uA sink and a 30 uA
-       source, and railed rises only beyond -26 and +125 uA. The plant's loop corrects
-       -25 to +125 uA, with an average photocurrent and an assumed input offset of 4 uA
-       sigma, and READY leaves only on railed held for 256 words.
+     - The offset loop corrects about -69 to +196 uA with a 280 uA sink and a 70 uA
+       source. The plant's loop corrects -60 to +180 uA, with an average photocurrent
+       and the input offset of 13 uA sigma that the mismatch run shows, and READY
+       leaves only on railed held for 256 words.
      - ``dcoc`` rows dcoc_range_sink and dcoc_range_source, the error and quiet rows at 0
-       and 100 uA with +16 and -16 uA of input offset, and logic bench cases
+       and 100 uA with +52 and -52 uA of input offset, the rows of
+       ``signoff/mismatch.toml``, and logic bench cases
        bright_start_p4sigma, bright_start_m4sigma, dark_offset_p4sigma and
        dark_offset_m4sigma.
    * - P3

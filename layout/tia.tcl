@@ -294,18 +294,24 @@ proc wire_mos {nodes shape ox oy side far} {
     set body_ring [expr {$ox + $body_ring}]
     set x0 [expr {$ox + $x0}]
 
-    # Four drops 0.7 apart, past the ring on single fingers
+    # Four drops 0.7 apart, past the ring on single fingers. Far terminals take
+    # the slots next to the body's, and near ones close up behind the gate's.
     set gate_x [expr {$ox - $side * max(-$side * ($gate_ring - $ox), 1.05)}]
     set body_x [expr {$ox + $side * max($side * ($body_ring - $ox), 1.05)}]
-    set xd [expr {$gate_x + $side * 0.7}]
-    set xs [expr {$gate_x + $side * 1.4}]
-    set back [expr {$body_x - $side * 0.7}]
-    if {"drain" in $far} {
-        set xd $back
-        set back [expr {$back - $side * 0.7}]
+    set near_x $gate_x
+    set far_x  $body_x
+    foreach terminal {drain source} {
+        if {$terminal in $far} {
+            set far_x [expr {$far_x - $side * 0.7}]
+            dict set drop_x $terminal $far_x
+        } else {
+            set near_x [expr {$near_x + $side * 0.7}]
+            dict set drop_x $terminal $near_x
+        }
     }
-    if {"source" in $far} { set xs $back }
-    if {$far ne "" && $side * ($back - $gate_x) < 1.4} { error "too narrow for drops at both ends" }
+    if {$far ne "" && $side * ($far_x - $near_x) < 0.7} { error "too narrow for drops at both ends" }
+    set xd [dict get $drop_x drain]
+    set xs [dict get $drop_x source]
 
     # Gate pads joined over the ring
     lassign $upper - uy1 - uy2

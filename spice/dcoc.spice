@@ -98,7 +98,7 @@ xholdp   holdb   hold    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 
 xholdn   holdb   hold    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 m=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ minimum inverter
 xswn     eaout   holdb   vcap    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  m=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ long channel, low leakage
 xswp     eaout   hold    vcap    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  m=1   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ long channel, low leakage
-xcint    vcap    vss                  sky130_fd_pr__cap_mim_m3_1  w=30   l=33   m=11                                       $ 22 pF, unity gain under 175 kHz at ss_cold
+xcint    vcap    vss                  sky130_fd_pr__cap_mim_m3_1  w=30   l=33   m=17                                       $ 34 pF, unity gain under 185 kHz at ss_cold with the 28-unit sink
 
 * ------------------------------------------------------------------------------
 * Steering pair
@@ -117,16 +117,18 @@ xloadb   steerb  steerb  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    
 * Correction current
 * ------------------------------------------------------------------------------
 
-* The 170 uA sink less the fixed 30 uA source corrects about -30 to +133 uA,
-* and railed rises beyond -26 and +125 uA at every corner, outside the 0 to
-* 100 uA mean photocurrent with 16 uA (4 sigma) of TIA and LA offset either way.
+* The 280 uA sink less the fixed 70 uA source corrects about -69 to +195 uA,
+* and railed stays low at every corner over the 0 to 100 uA mean photocurrent
+* with 52 uA of TIA offset either way, 4 sigma of the mismatch run's 13 uA.
+* An 80 uA source let the model deck's operating point at tt settle with the
+* loop at its bottom clamp and the TIA input at 0.39 V.
 xcopya   sinkg   steera  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    m=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ copy of side a
 xsinkd   sinkg   sinkg   vss     vss  sky130_fd_pr__nfet_01v8     w=0.6  l=1    m=1   ad=0.17  as=0.17  pd=1.78  ps=1.78   $ 0.3 V overdrive at full scale
-xsink    icor    sinkg   vss     vss  sky130_fd_pr__nfet_01v8     w=0.6  l=1    m=17  ad=0.17  as=0.17  pd=1.78  ps=1.78   $ 170 uA full scale, short for few fF on the TIA input
+xsink    icor    sinkg   vss     vss  sky130_fd_pr__nfet_01v8     w=0.6  l=1    m=28  ad=0.17  as=0.17  pd=1.78  ps=1.78   $ 280 uA full scale, short for few fF on the TIA input
 xcsink   sinkg   vss                  sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                              $ 1 pF, keeps mirror noise out of the TIA
 xnsource srcg    ib      vss     vss  sky130_fd_pr__nfet_01v8     w=2    l=2    m=2   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 uA into the source diode
 xpsource srcg    srcg    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 0.5 V overdrive, small source for its current
-xsource  icor    srcg    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m=6   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ fixed 30 uA under the sink, few fF on the TIA input
+xsource  icor    srcg    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m=14  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ fixed 70 uA under the sink, few fF on the TIA input
 cw_icor  icor    vss     10f                                                                                               $ estimated wire load
 
 * ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@
 
 * Common gate to outp, common source to outn
 xcommon_gate    outp     cascode_bias  in       vss  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  m=4
-+               ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 50 uA at tt, a third of the feedback conductance at ss_hot
++               ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 32 uA at tt, a third of the feedback conductance at ss_hot
 xcommon_source  cascode  in            vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=4
 +               ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 7.3 mS at 0.52 mA gives the loop its gain, a low gate drive keeps the input near 0.7 V
 xcascode        outn     cascode_bias  cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=8
@@ -44,12 +44,15 @@ xmatch_source  feedback_match  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lv
 +              ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches xzero_source
 
 * Mf and the feedback transistor
-xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ Mf, four units to three of the feedback device
-xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=16
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ copy of Mf holds both pair drains at one level
-xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  m=12
-+          ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ 3:4 copy of Mf, a lower feedback conductance and pole for the same loop gain
+* Their threshold mismatch reaches the input whole, as the feedback device's gm
+* times the difference, so they sit on wide fingers, where the kit's mismatch
+* is least for the gate area that the zero node can carry.
+xzero      feedback        feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.18  m=4
++          ad=0.4872  as=0.4872  pd=3.94  ps=3.94   $ Mf, four units to three of the feedback device, 0.18 um holds the loop gain at ss_hot
+xmatch     feedback_match  feedback_match  vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.18  m=4
++          ad=0.4872  as=0.4872  pd=3.94  ps=3.94   $ copy of Mf holds both pair drains at one level
+xfeedback  in              feedback        vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.18  m=3
++          ad=0.4872  as=0.4872  pd=3.94  ps=3.94   $ 3:4 copy of Mf, a lower feedback conductance and pole for the same loop gain
 
 * A 3:4 copy of the zero node's source feeds the input, so the feedback
 * device's current returns there and the common gate carries only xsink less
@@ -62,7 +65,7 @@ xinput_source  in          source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w
 * puts a zero into the response that lifts it. The MIM is most of the node on
 * the schematic. Drawn, the node carries about 28 fF of wiring beside Mf, the
 * feedback gate and the sources' drains, which pulls the lag toward the pole.
-xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=4.7  l=4.7   $ about 48 fF, about 0.6 of the drawn node, the lag 1.7 to 2.9 times the loop's lag-free pole
+xcf  feedback  vss  sky130_fd_pr__cap_mim_m3_1  w=4.7  l=4.7   $ about 48 fF, about 0.6 of the drawn node, the lag 1.8 to 3.0 times the loop's lag-free pole
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -77,8 +80,8 @@ xsource_diode  source_gate  source_gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  
 
 xib    ib  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1  m=2
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ ib termination, 25 uA units
-xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1.25  l=1  m=4
-+      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ five ib units, less three eighths of the tail leaves the common gate 50 uA at tt
+xsink  in  ib  vss  vss  sky130_fd_pr__nfet_01v8  w=1.17  l=1  m=4
++      ad=0.34  as=0.34  pd=2.92  ps=2.92   $ 4.7 ib units, less three eighths of the tail leaves the common gate 32 uA at tt
 
 * ------------------------------------------------------------------------------
 * Replica and balance amplifier
@@ -94,8 +97,8 @@ xreplica_common_gate    replica_outp     cascode_bias  replica_in       vss  sky
 +                       ad=0.58  as=0.58  pd=4.58  ps=4.58   $ quarter of xcommon_gate
 xreplica_common_source  replica_cascode  replica_in    vss              vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  m=1
 +                       ad=2.32  as=2.32  pd=16.58  ps=16.58   $ quarter of xcommon_source
-xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.25   l=1     m=1
-+                       ad=0.29  as=0.29  pd=2.58  ps=2.58   $ quarter of xsink
+xreplica_sink           replica_in       ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1.17   l=1     m=1
++                       ad=0.34  as=0.34  pd=2.92  ps=2.92   $ quarter of xsink
 xreplica_cascode        replica_outn     cascode_bias  replica_cascode  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  m=2
 +                       ad=0.435  as=0.435  pd=3.58  ps=3.58   $ quarter of xcascode
 xreplica_bleed          replica_outp     ib            vss              vss  sky130_fd_pr__nfet_01v8      w=1     l=0.5   m=3
@@ -112,24 +115,29 @@ xreplica_load_n3  replica_n2  replica_n3    vss  sky130_fd_pr__res_high_po_1p41 
 xreplica_load_n4  replica_n3  replica_outn  vss  sky130_fd_pr__res_high_po_1p41  w=1.41  l=2.4   $ unit of xload_n
 
 * Replica feedback
-xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=3
-+                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_p
-xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15  m=3
-+                      ad=0.232  as=0.232  pd=2.18  ps=2.18     $ quarter of xpair_n
+
+* Every error of the replica reaches the stage four times over, so its mirrors
+* and pair sit on long devices of the stage's aspect, which the balance needs
+* only at DC. Their short-channel share differs from the stage's by 2 to 8 uA
+* at the input, which the offset loop takes up.
+xreplica_pair_p        replica_match     replica_outp      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=3.2   l=0.6   m=3
++                      ad=0.928  as=0.928  pd=6.98  ps=6.98     $ quarter of xpair_p, four times its length
+xreplica_pair_n        replica_feedback  replica_outn      replica_tail  vss  sky130_fd_pr__nfet_01v8      w=3.2   l=0.6   m=3
++                      ad=0.928  as=0.928  pd=6.98  ps=6.98     $ matches xreplica_pair_p
 xreplica_tail          replica_tail      izero             vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=1     m=4
 +                      ad=1.16  as=1.16  pd=8.58  ps=8.58       $ quarter of xtail
-xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
-+                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xzero_source
-xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=6  l=1     m=1
-+                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xmatch_source
-xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
-+                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xzero
-xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=4
-+                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xmatch
-xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  m=3
-+                      ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ quarter of xfeedback
-xreplica_input_source  replica_in        source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.5  l=1     m=1
-+                      ad=1.74  as=1.74  pd=12.58  ps=12.58       $ quarter of xinput_source
+xreplica_zero_source   replica_feedback  source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=2     m=1
++                      ad=3.48  as=3.48  pd=24.58  ps=24.58     $ quarter of xzero_source, twice its length
+xreplica_match_source  replica_match     source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=2     m=1
++                      ad=3.48  as=3.48  pd=24.58  ps=24.58     $ matches xreplica_zero_source
+xreplica_zero          replica_feedback  replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=5.6   l=0.5   m=1
++                      ad=1.624  as=1.624  pd=11.78  ps=11.78   $ quarter of xzero at 0.5 um, near its short-channel share
+xreplica_match         replica_match     replica_match     vss           vss  sky130_fd_pr__nfet_01v8      w=5.6   l=0.5   m=1
++                      ad=1.624  as=1.624  pd=11.78  ps=11.78   $ matches xreplica_zero
+xreplica_feedback      replica_in        replica_feedback  vss           vss  sky130_fd_pr__nfet_01v8      w=4.2   l=0.5   m=1
++                      ad=1.218  as=1.218  pd=8.98  ps=8.98     $ 3:4 copy of xreplica_zero
+xreplica_input_source  replica_in        source_gate       vdd           vdd  sky130_fd_pr__pfet_01v8_lvt  w=9   l=2     m=1
++                      ad=2.61  as=2.61  pd=18.58  ps=18.58     $ quarter of xinput_source, twice its length
 
 * Balance amplifier
 xamp_tail   amp_tail      ib            vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1

@@ -213,14 +213,14 @@ def test_bad_controls_fail():
 # ------------------------------------------------------------------------------
 
 def test_lit_start_rails_then_settles():
-    # 2 us is 500 cycles from -25 uA to the 20 uA mean; the zeros read one
-    # while more than 20 uA is left, up to cycle 278
+    # 2 us is 500 cycles from -60 uA to the 20 uA mean; the zeros read one
+    # while more than 20 uA is left, up to cycle 375
     parameters = ideal(railed_us=2.0)
     plant = Plant(parameters, noise=False, light_at=0.0, pattern=PATTERN)
     data, _, railed = stream(plant, 400)
     assert all(railed)
-    assert set(data[:8 * 270]) == {1}
-    assert data[8 * 285:] == expected(PATTERN, 8 * 115, first=8 * 285)
+    assert set(data[:8 * 365]) == {1}
+    assert data[8 * 385:] == expected(PATTERN, 8 * 15, first=8 * 385)
     data, _, railed = stream(plant, 200)
     assert all(railed[:100]) and not any(railed[100:])
     assert data == expected(PATTERN, 1600, first=8 * 400)
@@ -255,8 +255,8 @@ def test_late_light():
 
 # 10 mV a uA at the slicer input for the ideal pulse
 @pytest.mark.parametrize("photocurrent, offset, railed, excess", [
-    (100.0, 24.0, False, 0.0), (100.0, 26.0, True, 1.0), (130.0, -6.0, False, 0.0), (130.0, -4.0, True, 1.0),
-    (0.0, -24.0, False, 0.0), (0.0, -26.0, True, -1.0), (0.0, 24.0, False, 0.0)])
+    (100.0, 79.0, False, 0.0), (100.0, 81.0, True, 1.0), (190.0, -11.0, False, 0.0), (190.0, -9.0, True, 1.0),
+    (0.0, -59.0, False, 0.0), (0.0, -61.0, True, -1.0), (0.0, 24.0, False, 0.0)])
 def test_range_ends_rail(photocurrent, offset, railed, excess):
     plant = Plant(ideal(settle_us=1.0), noise=False, light=photocurrent > 0, light_at=-1.0,
                   photocurrent=photocurrent, input_offset=offset)
@@ -267,7 +267,7 @@ def test_range_ends_rail(photocurrent, offset, railed, excess):
     assert plant.correction == min(max(photocurrent + offset, CORRECTION_LOW_UA), CORRECTION_HIGH_UA)
 
 
-@pytest.mark.parametrize("offset, bit", [(-24.0, 1), (-26.0, 0)])
+@pytest.mark.parametrize("offset, bit", [(-59.0, 1), (-61.0, 0)])
 def test_dark_excess_reaches_the_slicer(offset, bit):
     # 5 mV comparator offsets against the 10 mV of 1 uA past the bottom
     plant = Plant(ideal(settle_us=1.0, sampler_noise=0.0), noise=False, light=False, input_offset=offset,
@@ -278,9 +278,9 @@ def test_dark_excess_reaches_the_slicer(offset, bit):
     assert set(railed) == {offset < CORRECTION_LOW_UA}
 
 
-@pytest.mark.parametrize("photocurrent, offset, cycles", [(100.0, 0.0, 1389), (20.0, -5.0, 444), (20.0, 0.0, 500)])
+@pytest.mark.parametrize("photocurrent, offset, cycles", [(100.0, 0.0, 1000), (20.0, -5.0, 469), (20.0, 0.0, 500)])
 def test_lit_start_slew_scales_with_distance(photocurrent, offset, cycles):
-    # 500 cycles for the 45 uA from -25 to 20 uA
+    # 500 cycles for the 80 uA from -60 to 20 uA
     plant = Plant(ideal(railed_us=2.0), noise=False, light_at=0.0, photocurrent=photocurrent,
                   input_offset=offset)
     _, _, railed = stream(plant, cycles + 20)
@@ -291,15 +291,15 @@ def test_photocurrent_step_and_light_loss_slew():
     plant = Plant(ideal(railed_us=2.0), noise=False, light_at=-1.0, pattern=PATTERN)
     _, _, railed = stream(plant, 5)
     assert not any(railed)
-    plant.photocurrent = 38.0
-    _, _, railed = stream(plant, 220)
-    assert all(railed[:200]) and not any(railed[200:])
+    plant.photocurrent = 36.0
+    _, _, railed = stream(plant, 120)
+    assert all(railed[:100]) and not any(railed[100:])
 
-    # 38 uA sunk with no light leaves every decision low at first
+    # 36 uA sunk with no light leaves every decision low at first
     plant.light = False
-    data, _, railed = stream(plant, 430)
-    assert all(railed[:422]) and not any(railed[422:])
-    assert set(data[:8 * 200]) == {0}
+    data, _, railed = stream(plant, 240)
+    assert all(railed[:225]) and not any(railed[225:])
+    assert set(data[:8 * 95]) == {0}
 
 
 @pytest.mark.parametrize("changes", [dict(photocurrent=-1.0), dict(photocurrent=float("nan")),

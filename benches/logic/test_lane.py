@@ -12,7 +12,7 @@ from harness import (ACQUIRE, BIAS_WAIT, CAL_WINDOW, CODE_OVERRIDE, CONTROL, ERR
 from record import record
 from words import deser_load, event_words, longest, low_before_exit, run_lengths, runs
 from tabrec.cdr import ADMITTED, clamp_gains
-from tabrec.plant import CORRECTION_LOW_UA, OFFSET_SIGMA_UA, PHOTOCURRENT_UA, Plant
+from tabrec.plant import CORRECTION_HIGH_UA, CORRECTION_LOW_UA, OFFSET_SIGMA_UA, PHOTOCURRENT_UA, Plant
 
 READY_WORDS    = 8000          # reset to ready, lit start, with margin
 CLEAN_WORDS    = 512           # error-free words checked after ready
@@ -671,8 +671,8 @@ async def light_loss(dut):
 
 # Correction needed 1 uA inside and 1 uA past the top of the range, with the
 # offset at +4 sigma: each step slews 1 uA in about 30 words
-TOP_INSIDE_UA   = 108.0
-TOP_OUTSIDE_UA  = 110.0
+TOP_INSIDE_UA   = CORRECTION_HIGH_UA - OFFSET_SIGMAS * OFFSET_SIGMA_UA - 1.0
+TOP_OUTSIDE_UA  = CORRECTION_HIGH_UA - OFFSET_SIGMAS * OFFSET_SIGMA_UA + 1.0
 CHATTER_WORDS   = 200           # each half of a chatter period
 CHATTER_PERIODS = 5
 RAILED_WORDS    = 600           # past the top, beyond the 256 of the sequencer

@@ -18,17 +18,16 @@ CYCLES_PER_US  = 250
 TRIM_LOW       = -32
 TRIM_HIGH      = 31
 
-# Offset loop's correction range at the TIA input (design review P2)
-CORRECTION_LOW_UA  = -25.0
-CORRECTION_HIGH_UA = 125.0
+# Offset loop's correction range at the TIA input, inside the dcoc bench's
+# ends of about -69 and +196 uA (design review P2)
+CORRECTION_LOW_UA  = -60.0
+CORRECTION_HIGH_UA = 180.0
 
 SIGNAL_PP_UA    = 40.0
 PHOTOCURRENT_UA = 20.0        # PRBS mean of the 40 uA pp signal
 
-# Input-referred TIA and LA offset, assumed: no mismatch run exists on the TIA
-# and LA, so one sigma is half the spread of the dcoc bench's dark correction
-# over four corners (-4.5 to +3.7 uA).
-OFFSET_SIGMA_UA = 4.0
+# Input-referred TIA offset, one sigma of the mismatch run at its worst corner
+OFFSET_SIGMA_UA = 13.0
 
 # Closing calsw on live data leaves about 26 mV of a 200 mV level at the
 # slicer (design review R4), so a calibration with the LA on still sees data.

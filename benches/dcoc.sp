@@ -44,8 +44,9 @@ iph2    0  j2  dc 20u pwl(0 20u 120u 20u 120.1u 0 200u 0 200.1u 100u 280u 100u 2
 iph1    0  j1  dc 0
 iph3    0  j3  dc 0
 
-* TIA offset at 4 sigma of the mismatch run's 13 uA, +52 uA and -52 uA in
-* the dark, then -52 uA and +52 uA at full scale
+* TIA offset at 4 sigma of the linear split's 13 uA, past the mismatch run's
+* -36 to +18 uA, +52 uA and -52 uA in the dark, then -52 uA and +52 uA at
+* full scale
 ioffset 0  pad2  dc 0 pwl(0 0 600u 0 600.1u 52u 660u 52u 660.1u -52u 780u -52u 780.1u 52u 840u 52u)
 
 * ------------------------------------------------------------------------------

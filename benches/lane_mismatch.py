@@ -34,7 +34,7 @@ SENT     = PREAMBLE + COMPARED + 4
 # model bench run of 180 to 200 CPU s.
 NOMINAL = {"tt":      (59, (0.8854, 0.8854)),
            "ss_hot":  (52, (0.8995, 0.8995)),
-           "ss_cold": (13, (0.8123, 0.8123)),
+           "ss_cold": (12, (0.8123, 0.8123)),
            "ff_cold": (2,  (0.8816, 0.8816))}
 TRIMS   = [-1, 0, -1, 0]     # D0 E90 D180 E270, the nominal lane's at every corner
 

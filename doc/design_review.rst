@@ -555,7 +555,8 @@ A further reading of the revised plan found the cases below.
      - Serious
      - The offset loop corrects about -69 to +196 uA with a 280 uA sink and a 70 uA
        source. The plant's loop corrects -60 to +180 uA, with an average photocurrent
-       and the input offset of 13 uA sigma that the mismatch run shows, and READY
+       and an input offset of 13 uA sigma, above the 8.1 to 11.4 uA of the mismatch run,
+       and READY
        leaves only on railed held for 256 words.
      - ``dcoc`` rows dcoc_range_sink and dcoc_range_source, the error and quiet rows at 0
        and 100 uA with +52 and -52 uA of input offset, the rows of
@@ -674,16 +675,15 @@ so far are listed first, and the cases whose parts are not built yet follow.
        that does not set the bandwidth.
      - Serious
      - Partly fixed. A 3:4 feedback mirror on a weaker loop with a 4.7 x 4.7 um Cf gives
-       1.445 GHz with Cf and 1.237 GHz without at ss_hot, and 1.432 and 1.159 GHz at
-       ss_cold, on the extracted TIA, so the specification's 1.2 GHz refuses the copy without
-       Cf at ss_cold. Cf carries 14 % at ss_hot against the fifth aimed at. Attempts that
-       reached a fifth there moved the TIA's input offset past the offset loop's range
-       (``doc/failures.rst`` 14.11 and 14.12), and the timing margin at ss_hot fell from
-       0.146 to 0.129 UI with the bandwidth. The placement row now reads the lag over the
-       lag-free closed-loop pole of the broken loop (``tia_loop.zero_to_loop_pole``), 1.74 to
-       2.91 over the corners.
+       1.571 GHz with Cf and 1.352 GHz without at ss_hot, and 1.511 and 1.186 GHz at
+       ss_cold, on the extracted TIA (design runs), so the specification's 1.2 GHz refuses
+       the copy without Cf at ss_cold. Cf carries 14 % at ss_hot against the fifth aimed at.
+       Attempts that reached a fifth there moved the TIA's input offset past the offset
+       loop's range (``doc/failures.rst`` 14.11 and 14.12). The placement row now reads the
+       lag over the lag-free closed-loop pole of the broken loop
+       (``tia_loop.zero_to_loop_pole``), 1.79 to 2.97 over the corners.
      - Fault ``tia_zero`` on row bandwidth, ``tia_loop`` with ``tests/test_tia_loop.py`` on
-       known loops, fault ``tia_zero_placement``, and pending rows tia_bandwidth_target,
+       known loops, fault ``tia_zero_placement``, row tia_bandwidth_target, and pending rows
        tia_bandwidth_without_cf and timing_margin_hold.
    * - U2
      - The 2.55 dB of peaking at ss_cold was the loop's shape past crossover (gain margin
@@ -709,12 +709,10 @@ so far are listed first, and the cases whose parts are not built yet follow.
        settling).
      - Serious
      - Not met. Seventeen schematic variants and fourteen drawn attempts are recorded with
-       their figures in ``doc/failures.rst`` 14.11 and 14.12. On the schematic with Cf at
-       4.5 um the chosen v16 meets the loop-gain and settling rows at ss_hot, ss_cold and
-       ss_hot_lowrc and the gain margin at ss_hot and ss_cold, with 1.50 and 1.11 GHz with
-       and without Cf at ss_hot, and misses the transimpedance target at ss_hot_lowrc and
-       the peaking figure at ss_cold. Drawn, its wiring lifts the Cf-less response (1.237
-       GHz at ss_hot).
+       their figures in ``doc/failures.rst`` 14.11 and 14.12. The drawn TIA of failure note
+       14.14 meets the loop-gain, gain-margin and settling rows at the four corners, with
+       1.571 and 1.352 GHz with and without Cf at ss_hot (design runs), and misses the
+       transimpedance target and the peaking figure.
      - ``tia_ac`` and ``tia_loop`` on the schematic and the drawing, and pending row
        tia_variant.
 
@@ -773,3 +771,24 @@ that it names.
      - Moderate
      - Not built yet. pi_decision applies its data step at the preamp's input.
      - Pending row preamp_aperture.
+
+11 Found by mismatch runs
+=========================
+
+The case below was found by runs with the kit's mismatch models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The TIA's offset had 48 to 66 uA sigma, and cascode_bias collapsed in 43 of 100
+       samples.
+     - Serious
+     - Long replica devices, wide Mf fingers and a wider offset loop (failure note 14.14).
+     - ``signoff/mismatch.toml``.

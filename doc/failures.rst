@@ -1175,6 +1175,48 @@ model's front decks now read those levels from an operating point of the bias al
 corner, and the model bench's figures at ss_hot were unchanged by it
 (``doc/run_time.rst`` 3.6).
 
+14.14 TIA balance lost to the kit's mismatch
+-------------------------------------------
+
+Runs of the TIA with the kit's mismatch models found the input current that zeroes its
+differential output spread with a sigma of 48 to 66 uA over the four corners, against
+the offset loop's -30 to +133 uA, and in 10 of 25 samples at tt cascode_bias fell from
+1.38 V to 0.79 to 0.92 V. There the replica's input took more current from its source
+than its sink and feedback device could carry, its common gate turned off, and the
+balance amplifier starved the stage. The design had assumed 4 uA of sigma.
+
+A linear split named the devices. An operating point with a 0 V source in series with
+every gate, ``.sens`` of the differential output, and each device's threshold sigma
+from the kit's mismatch formula for one finger, averaged over its fingers, gave 54 uA
+at tt. The replica's single-finger feedback device and Mf gave 37 and 29 uA, since each
+error of the quarter-scale replica reaches the stage four times over. The stage's own
+feedback device and Mf gave 19 and 15 uA, because the kit multiplies the threshold
+mismatch of a 0.42 x 0.15 um finger about four times.
+
+The replica's mirrors, pair and sources now sit on long devices of the stage's aspect,
+which the balance needs only at DC. Mf, its match and the feedback device sit on 1.68 x
+0.18 um fingers, where the mismatch is least for the gate area that the zero node can
+carry, and the longer finger holds the loop gain at ss_hot (2.42 on 0.15 um). The wide
+fingers mirror closer to 3:4, which raised the common gate's current from 35 to 49 uA at
+ss_hot and kept the copy without Cf at 1.41 GHz at ss_cold, so xsink fell from 1.25 to
+1.17 um. The split gives 12.5 to 13.7 uA over the four corners. Its floor is the
+feedback device's gm times the mismatch between it and Mf, so the offset loop was
+widened to about -69 to +196 uA with a 280 uA sink, a 70 uA source and a 34 pF
+integrator, and its bench offsets are +-52 uA, 4 sigma of the split. An 80 uA source let the model
+deck's operating point at tt settle with the loop at its bottom clamp and the TIA input
+at 0.39 V, and 70 uA did not.
+
+Over 25 mismatch samples at each corner (``signoff/mismatch.toml``, design run) the
+TIA's offset has a sigma of 8.1 to 11.4 uA and lies within -36 and +18 uA, cascode_bias
+stays between 1.26 and 1.54 V, and the loop is quiet in every sample at 0, 20 and 100 uA.
+The front end carries PRBS7 without error in the 8 samples at tt and the 4 at ss_hot and
+ff_cold. Two things remain, and neither is in the TIA. The slicer-input residual has a
+sigma of 51 to 65 mV, the offset loop's own error-amplifier offset (54 mV sigma at tt by
+the same split, from its output mirrors, loads and tails in weak inversion behind the
+400 kOhm degeneration), which calibration cannot see. At ss_cold two of four samples
+lose their decisions because ck0 skips cycles under mismatch while the slicer-input eye
+is open. Both stand in ``signoff/pending``.
+
 15 Logic timing and sequencing
 ==============================
 

@@ -119,7 +119,7 @@ xloadb   steerb  steerb  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    
 
 * The 280 uA sink less the fixed 70 uA source corrects about -69 to +195 uA,
 * and railed stays low at every corner over the 0 to 100 uA mean photocurrent
-* with 52 uA of TIA offset either way, 4 sigma of the mismatch run's 13 uA.
+* with 52 uA of TIA offset either way, past the mismatch run's -36 to +18 uA.
 * An 80 uA source let the model deck's operating point at tt settle with the
 * loop at its bottom clamp and the TIA input at 0.39 V.
 xcopya   sinkg   steera  vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=2    m=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ copy of side a

@@ -26,7 +26,8 @@ CORRECTION_HIGH_UA = 180.0
 SIGNAL_PP_UA    = 40.0
 PHOTOCURRENT_UA = 20.0        # PRBS mean of the 40 uA pp signal
 
-# Input-referred TIA offset, one sigma of the mismatch run at its worst corner
+# Input-referred TIA offset, one sigma of the linear split of the drawn TIA,
+# above the mismatch run's 8.1 to 11.4 uA
 OFFSET_SIGMA_UA = 13.0
 
 # Closing calsw on live data leaves about 26 mV of a 200 mV level at the

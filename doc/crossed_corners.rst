@@ -587,3 +587,11 @@ range of -30.1 to +134.6 uA worst.
 An earlier drawn attempt with more Mf current (L of ``doc/failures.rst`` 14.12) gave 1.13
 GHz at ss_hot_lowrc, where its common gate's conductance fell to half its ss_hot value, and
 was not kept.
+
+8 TIA mended for mismatch
+=========================
+
+The figures of sections 6 and 7 are those of the TIA before the mend of failure note
+14.14 in ``doc/failures.rst``, which changed Mf, the feedback device, the replica and
+xsink, and widened the offset loop. The mended TIA and the widened loop were run at the
+four locked corners only, and not at the crossings.

@@ -654,15 +654,14 @@ so far are listed first, and the cases whose parts are not built yet follow.
        third run, fault tia_zero is aimed at tia_ac and tia_zero_placement at tia_loop, the
        TIA's configuration runs beside the lane's, four decks were shortened within 2 % or
        1 ps of their figures, and the lane's operating point starts from the constant-gm
-       bias's own levels (``doc/run_time.rst``). The clean-clone CI run of commit 3d0602c
-       took 33.9 minutes and 8,651 CPU s on 8 cores, so the CPU budget is met and the 30
-       minutes are missed by 3.9, since the flow starts 7 minutes into the sign-off and the
-       faults wait for it. Most of the drop against the run of commit 22b57c3 (about 80
-       minutes and 25,000 CPU s) comes from the machine, since the unchanged tia_ac took a
-       quarter of its CPU seconds there.
+       bias's own levels (``doc/run_time.rst``). The clean-clone CI run of commit a22e41a
+       took 29.7 minutes and 10,505 CPU s on 8 cores with the mismatch runs, and those of
+       commits 3d0602c and d0e9cb6 33.9 and 40.7 minutes, so the CPU budget is met and the
+       30 minutes follow the machine's scatter, which moved the flow alone from 17.8 to 8.1
+       minutes.
      - The README's table of each run folder's CPU seconds from a clean-clone CI run
        (``tools/cpu_watch.tcl``, ``tests/test_cpu_watch.py``), and pending rows ci_time,
-       slicer_cpu_time and logic_fault_cpu_time.
+       flow_time and slicer_cpu_time.
    * - V2
      - The CPU budget did not close on its own lines.
      - Moderate

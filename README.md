@@ -45,20 +45,21 @@ from transistors with junction areas and estimated wire loads, and figures marke
 come from the peak-distortion model, which takes its pulses, limiting curve and decision
 phases from transistor runs at the same corner, the drawn TIA included. The figures at
 the four corners tt, ss_hot, ss_cold and ff_cold come from one whole CI run on a clean
-clone (`signoff run`) of this design, the run of section 4. The TIA's bandwidth
+clone (`signoff run`) of this design, the run of section 4, except where a row says design
+runs. The TIA's bandwidth
 over the crossed corners comes from `signoff sim corners/crossed.toml` design runs.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 390 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 2.5 % (tt) to 6.6 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
-| D0 sampling instant against the eye centre | -9.4 ps (ss_hot) to +0.4 ps (tt) | within 31 ps | extracted TIA, `lane` |
-| Interpolator code and trims found by training | codes 59, 52, 13 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.114 UI (ss_cold) to 0.183 UI (tt), 0.129 UI at ss_hot and 0.158 UI at ff_cold, with 0.035 to 0.049 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
-| Bandwidth without Cf, planted fault | 1.159 GHz at ss_cold, caught; 1.237 GHz at ss_hot against 1.445 GHz with Cf | under 1.2 GHz; 1.15 GHz at ss_hot (plan) missed | extracted TIA, fault `tia_zero` |
-| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.124 to 0.061 UI over the four corners, caught | under 0.1 UI | model, fault `la_miller` |
-| Model eye height at an estimated 1e-12 | 137 mV (ff_cold) to 246 mV (ss_cold) | | model, `model` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 396 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
+| Model against transistors, eye height | 2.4 % (tt) to 5.2 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | -13.8 ps (ss_cold) to +0.4 ps (tt) | within 31 ps | extracted TIA, `lane` |
+| Interpolator code and trims found by training | codes 59, 52, 12 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
+| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.135 UI (ss_cold) to 0.194 UI (tt), 0.151 UI at ss_hot and 0.184 UI at ff_cold, with 0.035 to 0.040 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
+| Bandwidth without Cf, planted fault | 1.186 GHz at ss_cold, caught, and up to 1.675 GHz over the four corners; 1.352 GHz at ss_hot against 1.571 GHz with Cf (design run) | under 1.2 GHz; 1.15 GHz at ss_hot (plan) missed | extracted TIA, fault `tia_zero` |
+| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.124 to 0.078 UI over the four corners, caught | under 0.1 UI | model, fault `la_miller` |
+| Model eye height at an estimated 1e-12 | 142 mV (ff_cold) to 254 mV (ss_cold) | | model, `model` |
 | Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
 | Interpolator INL | 1.28 to 4.19 degrees | at most 15 degrees | schematic, `pi` |
 | Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.08 to 1.33 ps and 0.55 to 1.65 ps | at most 4 ps each (plan) | schematic, decision deck in `model` |
@@ -67,27 +68,31 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Sampler resolve time, 5 mV | 163 (ff_cold) to 295 ps (ss_hot) | at most 300 ps (plan) | schematic, `strongarm_cm` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
-| Differential transimpedance | 64.1 (ff_cold) to 67.0 dBOhm (ss_cold) | at least 63 dBOhm, 65 dBOhm design target missed at ff_cold | extracted TIA, `tia_ac` |
-| Bandwidth through the input network | 1.43 (ss_cold) to 1.84 GHz (ff_cold), 1.445 GHz at ss_hot | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) and 1.5 GHz (project row) missed | extracted TIA, `tia_ac` |
-| Bandwidth at the crossed corners | 1.30 GHz (ff_cold_highrc) to 1.87 GHz (sf), 1.64 GHz at ss_hot_lowrc | at least 1.2 GHz; 1.3 GHz (plan) | extracted TIA, `tia_ac`, design runs outside CI |
-| TIA loop gain, broken at the feedback gate | 2.38 (ff_cold) to 2.79 (ss_hot); gain margin 14.2 (ss_hot) to 16.7 dB; phase margin 87.8 degrees or more | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
-| Lag of the zero node over the loop's lag-free closed-loop pole | 1.74 (ss_cold) to 2.91 (ff_cold), 1.86 at ss_hot; 4.58 to 6.26 without Cf | 1.6 to 3 (plan) | extracted TIA, `tia_loop`, and fault `tia_zero_placement` |
-| TIA outputs' pole, peaking and 2 % settling | 3.39 to 3.98 GHz; 0.38 to 0.51 dB and 0.80 dB at ss_cold, from the offset loop between 1 and 10 MHz, the sweep's lower end. Below 1 MHz the rise is larger and is not covered. Settling 395 to 675 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
-| Input-referred noise, 1 MHz to 2 GHz | 0.61 (ss_cold) to 0.81 uA rms (ff_cold) | at most 2 uA rms | extracted TIA, `tia_noise` |
+| Differential transimpedance | 63.9 (ff_cold) to 66.7 dBOhm (ss_cold), 65.0 at tt | at least 63 dBOhm, 65 dBOhm design target missed at ff_cold and tt | extracted TIA, `tia_ac` |
+| Bandwidth through the input network | 1.51 (ss_cold) to 1.90 GHz (ff_cold), 1.571 GHz at ss_hot | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) and 1.5 GHz (project row) met | extracted TIA, `tia_ac` |
+| Bandwidth at the crossed corners | 1.30 GHz (ff_cold_highrc) to 1.87 GHz (sf), 1.64 GHz at ss_hot_lowrc, on the TIA before its mend for mismatch, not rerun | at least 1.2 GHz; 1.3 GHz (plan) | extracted TIA, `tia_ac`, design runs outside CI |
+| TIA loop gain, broken at the feedback gate | 2.40 (ff_cold) to 3.07 (ss_cold), 2.85 at ss_hot; gain margin 13.6 (ss_cold) to 16.6 dB; phase margin 83.6 degrees or more (design runs) | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
+| Lag of the zero node over the loop's lag-free closed-loop pole | 1.79 (ss_cold) to 2.97 (ff_cold), 1.93 at ss_hot; 5.30 to 6.91 without Cf | 1.6 to 3 (plan) | extracted TIA, `tia_loop`, and fault `tia_zero_placement` |
+| TIA outputs' pole, peaking and 2 % settling | 3.37 to 3.96 GHz; 0.39 to 0.55 dB and 0.82 dB at ss_cold, from the offset loop between 1 and 10 MHz, the sweep's lower end. Below 1 MHz the rise is larger and is not covered. Settling 526 to 696 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
+| Input-referred noise, 1 MHz to 2 GHz | 0.62 (ss_cold) to 0.78 uA rms (tt) | at most 2 uA rms | extracted TIA, `tia_noise` |
 | Constant-gm bias, start-up and gm times R | starts from zero current at every corner; gm times R 0.92 (ss_cold) to 1.12 (ff_cold) | 0.9 to 1.2 (project row) | schematic, `gm_bias` |
 | LA chain gain and bandwidth | 21.5 dB, 16.5 dB at 105 C with low R, and 3.02 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
-| Offset loop correction range | -29.7 to +132.2 uA worst | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
-| Offset loop phase margin | 75.7 degrees worst (ss_cold) | at least 60 degrees (plan) | extracted TIA, `dcoc` |
+| Offset loop correction range | -69.5 to +195.8 uA worst (ss_cold) | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
+| Offset loop phase margin and unity gain | 75.3 degrees and 189 kHz worst (ss_cold) | at least 60 degrees (plan), at most 200 kHz | extracted TIA, `dcoc` |
 | Demultiplexer capture margin | 272 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 78 (ss_hot) to 90 mV (ff_cold) a node, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
 | Kick on a bus of four samplers at the others' decision instants | 0.61 to 2.57 mV differential, missed at tt and ss_hot; 2.5 to 13.1 mV common mode, missed at ss_hot | at most 1 mV and 10 mV (plan) | schematic, `sampler_bus` |
-| Lane supply energy | 7.75 (ss_cold) to 10.75 pJ/bit (ff_cold), 9.81 at tt, missed at three corners | 8 pJ/bit, stretch | extracted TIA, `lane` |
+| Lane supply energy | 7.77 (ss_cold) to 10.77 pJ/bit (ff_cold), 9.83 at tt, missed at three corners | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 44 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 | Logic setup slack, routed | +0.058 ns (slow), +1.561 ns (fast) | at least 0 | routed logic, `flow` |
 | Logic hold slack, routed | +0.163 ns (slow), +0.104 ns (fast) | at least 0 | routed logic, `flow` |
 | Routing DRC and antenna violations | 0 and 0 | 0 | routed logic, `flow` |
 | Logic cells, area and utilisation | 4,927 cells, 40,678 um2 of cells, 48.7 % of the core | | routed logic, `flow` |
-| Drawn TIA | 14,172 um2, no DRC error, LVS match | | layout, `signoff/tia.toml` |
+| Drawn TIA | 13,843 um2, no DRC error, LVS match | | layout, `signoff/tia.toml` |
+| TIA offset over mismatch, 25 samples at each corner | sigma 8.1 (ss_hot) to 11.4 uA (ff_cold), -36 to +18 uA | within +-52 uA | extracted TIA, `tia_offset`, `signoff/mismatch.toml` |
+| cascode_bias and railed flag over mismatch, 0, 20 and 100 uA | 1.26 to 1.54 V; railed low in every sample | at least 1.2 V; at most 0.1 of vdd | extracted TIA, `tia_offset` and `front_offset` |
+| Slicer-input residual over mismatch, loop settled | sigma 51 to 65 mV, -118 to +116 mV, the offset loop's own offset, missed | within 5 mV | extracted TIA, `front_offset` |
+| PRBS7 errors over mismatch, 80 bits a sample | 0 in 8 samples at tt and in 4 at ss_hot and ff_cold; at ss_cold 2 of 4 samples lose their decisions as ck0 skips cycles, missed | 0 in every sample | extracted TIA, `lane_mismatch` |
 
 The interpolator's rows and the lane are driven by the bench clocks of
 `benches/fixtures/clocks.spice`. They swing from vdd - 0.05 to vdd - 0.45 V on each leg
@@ -120,7 +125,7 @@ closed loop, since the loop's own lag lifted the response above it (design revie
 and tia_ac still prints it as pole_ghz for row tia_input_pole. The TIA's currents come
 from a beta multiplier on the loads' poly (`spice/gm_bias.spice`), so gm times the load,
 the loop gain and the crossover hold over temperature and the resistor corners, and Cf
-at 4.7 x 4.7 um is about 0.6 of the zero node on the drawing.
+at 4.7 x 4.7 um is about 0.65 of the zero node on the drawing.
 
 ## 3 Use
 
@@ -163,7 +168,7 @@ there cost an input path 1.34 ns of setup. Threads were not kept. In a clean-clo
 with the flow on all eight cores it took 1,812 CPU seconds and 14.0 minutes, against 811
 CPU seconds and 14.4 minutes on one thread, since its early stages ran beside the lanes.
 ABC was not chosen, since it gave more routing violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. In the clean-clone CI run of section 4 the flow
-took 811 CPU seconds and 14.4 minutes on its one core, within the plan's 900 CPU seconds,
+took 348 CPU seconds and 8.1 minutes on its one core, within the plan's 900 CPU seconds,
 and its setup margin at the slow corner is 58 ps on bbpd/vote_up.
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
@@ -181,85 +186,72 @@ frequency, the phase and gain margins, the least |1+T| up to 10 GHz and the zero
 placement. The bench `gm_bias` starts the constant-gm bias from zero current, after a
 supply ramp and after a step, and prints its current and gm times R.
 
+The configuration `signoff/mismatch.toml`, which is not locked, runs the TIA and the front
+end with the kit's mismatch models over fixed seeds. `benches/tia_offset.sp` ramps the TIA
+alone through +-200 uA and prints the net input current that zeroes its differential output
+and its cascode_bias, and `benches/front_offset.sp` prints the railed flag and the
+slicer-input residual of the front end at its operating point at 0, 20 and 100 uA, 25
+samples at each corner. `benches/lane_mismatch.py` runs the lane deck's front end, clocks
+and aggressors without the demultiplexers over 8 samples at tt and 4 at each other corner,
+at the nominal lane's code and trims, and counts the data samplers' errors over 80 bits.
+
 CI (`.ci/run`) installs what it uses, checks and builds the logic and the TIA layout,
-runs the tests, then `signoff run` on each configuration in `signoff/` (the TIA's on two
-cores beside the lane's), and prints `signoff/pending` and the CPU seconds of each run
+runs the tests, then `signoff run` on each configuration in `signoff/` (the TIA's and the
+mismatch runs on two cores beside the lane's), and prints `signoff/pending` and the CPU seconds of each run
 folder that `tools/cpu_watch.tcl` reads from `/proc` beside signoff.
 
 ## 4 Run time
 
 The tables below give the CPU seconds and the wall time in minutes of each bench at each
 corner (CPU s / min), and the minute of the sign-off at which it started, from the
-clean-clone CI run of commit 3d0602c on this 8-core machine with an empty HOME, read from
-`build/cpu_watch.tsv`. The slicer's cell adds its 25 samples, which ran within the sign-off's
-first 4.1 minutes, and `tia_ac (tia.toml)` is the drawn TIA's configuration, which ran on two
-cores beside the lane's. The build and tests (`make all`), with the apt and pip installs,
+clean-clone CI run of commit a22e41a on this 8-core machine with an empty HOME and
+`../shared` beside the clone, read from `build/cpu_watch.tsv`. The slicer's cell adds its
+25 samples. `tia_ac (tia.toml)` is the drawn TIA's configuration and the mismatch benches
+are those of `signoff/mismatch.toml`, which ran one after the other on two cores beside the
+lane's configuration. The build and tests (`make all`), with the apt and pip installs,
 took about 3 minutes before the sign-off started.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
 |---|---|---|---|---|---|---|
-| `channel` | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 1 | 0 min |
-| `tia_ac` | 59 / 1.1 | 58 / 1.2 | 61 / 1.2 | 56 / 1.2 | 234 | 0 min |
-| `tia_noise` | 13 / 0.3 | 9 / 0.2 | 15 / 0.3 | 15 / 0.3 | 52 | 0 min |
-| `tia_ac` (tia.toml) | 56 / 1.1 | 57 / 1.2 | 57 / 1.2 | 50 / 1.1 | 220 | 0 min |
-| `slicer` | 1,264 / 4.1 (25 samples) |  |  |  | 1,264 | 0 min |
-| `pi` | 59 / 1.1 | 52 / 0.9 | 62 / 1.4 | 84 / 2.1 | 258 | 3 min |
-| `model` | 176 / 3.0 | 200 / 3.1 | 181 / 3.1 | 203 / 3.5 | 760 | 4 min |
-| `lane` | 367 / 6.4 | 379 / 6.1 | 354 / 6.0 | 468 / 7.5 | 1,568 | 4 min |
-| `logic` | 208 / 3.7 |  |  |  | 208 | 7 min |
-| `flow` | 811 / 14.4 |  |  |  | 811 | 7 min |
-| `pi_boundary` | 47 / 0.8 | 46 / 0.8 | 49 / 0.8 | 64 / 1.2 | 206 | 7 min |
-| `edge_votes` | 166 / 1.6 |  |  |  | 166 | 9 min |
-| `gm_bias` | 1 / 0.0 | 1 / 0.0 | 1 / 0.0 | 1 / 0.0 | 3 | 10 min |
-| `dcoc` | 38 / 0.7 | 28 / 0.5 | 46 / 0.8 | 38 / 0.6 | 150 | 10 min |
-| `la_ac` | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 8 | 11 min |
-| `tia_loop` | 13 / 0.2 | 13 / 0.2 | 14 / 0.2 | 14 / 0.2 | 54 | 11 min |
-| `calsw` | 3 / 0.1 | 2 / 0.0 | 3 / 0.0 | 3 / 0.1 | 12 | 11 min |
-| `strongarm_cm` | 15 / 0.3 | 15 / 0.3 | 15 / 0.2 | 18 / 0.3 | 64 | 11 min |
-| `sampler_bus` | 26 / 0.4 | 24 / 0.4 | 24 / 0.4 | 29 / 0.5 | 103 | 11 min |
-| `demux` | 18 / 0.3 | 17 / 0.3 | 19 / 0.3 | 26 / 0.4 | 80 | 11 min |
+| `channel` | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 | 0 min |
+| `tia_ac` | 87 / 1.7 | 90 / 1.7 | 97 / 1.8 | 78 / 1.5 | 352 | 0 min |
+| `tia_noise` | 18 / 0.4 | 11 / 0.2 | 26 / 0.5 | 21 / 0.5 | 76 | 0 min |
+| `slicer` | 781 (25 samples) |  |  |  | 781 | 0 min |
+| `pi` | 80 / 2.0 | 73 / 2.0 | 76 / 1.9 | 104 / 2.9 | 333 | 3 min |
+| `model` | 185 / 4.1 | 167 / 3.4 | 221 / 3.9 | 204 / 4.1 | 777 | 3 min |
+| `lane` | 489 / 9.8 | 433 / 8.7 | 744 / 13.7 | 587 / 11.1 | 2,253 | 5 min |
+| `logic` | 64 / 1.3 |  |  |  | 64 | 7 min |
+| `flow` | 348 / 8.1 |  |  |  | 348 | 7 min |
+| `pi_boundary` | 56 / 1.1 | 51 / 1.1 | 50 / 1.1 | 66 / 1.6 | 223 | 7 min |
+| `edge_votes` | 306 / 3.7 |  |  |  | 306 | 9 min |
+| `gm_bias` | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 | 9 min |
+| `dcoc` | 44 / 1.1 | 40 / 1.0 | 55 / 1.3 | 56 / 1.2 | 195 | 9 min |
+| `la_ac` | 2 / 0.0 | 1 / 0.0 | 0 / 0.0 | 2 / 0.0 | 5 | 12 min |
+| `tia_loop` | 14 / 0.3 | 15 / 0.3 | 15 / 0.3 | 11 / 0.2 | 55 | 12 min |
+| `calsw` | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 8 | 12 min |
+| `strongarm_cm` | 16 / 0.4 | 16 / 0.4 | 16 / 0.4 | 17 / 0.4 | 65 | 13 min |
+| `sampler_bus` | 35 / 0.7 | 35 / 0.8 | 34 / 0.7 | 36 / 0.8 | 140 | 13 min |
+| `demux` | 20 / 0.4 | 21 / 0.6 | 20 / 0.3 | 33 / 0.6 | 94 | 14 min |
+| `tia_offset` (25 samples a corner) | 34 | 32 | 63 | 49 | 178 | 0 min |
+| `front_offset` (25 samples a corner) | 131 | 77 | 200 | 174 | 582 | 2 min |
+| `lane_mismatch` (8 and 4 samples) | 469 | 188 | 196 | 400 | 1,253 | 10 min |
+| `tia_ac` (tia.toml) | 61 / 1.0 | 83 / 1.4 | 91 / 1.5 | 87 / 1.4 | 322 | 22 min |
 
-The planted faults start once every row is done, 22 minutes into the sign-off, and each
-reruns its row's bench at the row's corners one after the other. Every fault was caught:
-tia_zero at 1.159 GHz at ss_cold on row bandwidth, tia_zero_placement at 4.58 to 6.26 on its
-row, la_miller at -1.124 to 0.061 UI on timing_margin, pi_segment at 30.5 to 35.9 ps on
-pi_step, and the five logic faults on logic_failures.
+The planted faults start once every row is done, 19 minutes into the sign-off, and each
+reruns its row's bench at the row's corners. Every fault was caught, tia_zero on row
+bandwidth at ss_cold, tia_zero_placement, la_miller on timing_margin, pi_segment on pi_step
+and the five logic faults on logic_failures. The faults took 1,758 CPU s in all: the five
+logic faults 351, la_miller's four model runs 671, pi_segment 323, tia_zero 340 with its
+GDS builds and tia_zero_placement 70.
 
-| Fault | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
-|---|---|---|---|---|---|---|---|
-| `cal_timeout` | `logic` | 173 / 3.0 |  |  |  | 173 | 22 min |
-| `cdr_sign` | `logic` | 177 / 3.1 |  |  |  | 177 | 22 min |
-| `pi_segment` | `pi` | 63 / 1.1 | 52 / 0.9 | 56 / 1.0 | 76 / 1.3 | 247 | 22 min |
-| `prbs_count` | `logic` | 159 / 2.9 |  |  |  | 159 | 22 min |
-| `railed_255` | `logic` | 158 / 2.8 |  |  |  | 158 | 22 min |
-| `la_miller` | `model` | 167 / 2.3 | 151 / 2.1 | 159 / 2.2 | 172 / 2.4 | 650 | 22 min |
-| `tia_zero_placement` | `tia_loop` | 11 / 0.2 | 10 / 0.2 | 13 / 0.2 | 13 / 0.2 | 46 | 22 min |
-| `tia_zero` | `tia_ac` | 56 / 0.9 | 61 / 1.1 | 60 / 1.1 | 56 / 0.9 | 233 | 22 min |
-| `timeout_swap` | `logic` | 170 / 2.9 |  |  |  | 170 | 23 min |
-
-The run took 2,032 s (33.9 minutes) of wall time and 8,651 CPU seconds on 8 cores (6,221
-CPU s of rows, 2,013 of faults and the rest build, tests and signoff's own work). The CPU
-budget of 13,000 s is met and the 30 minutes are missed by 3.9 minutes: the flow bench
-started 7 minutes into the sign-off and ran 14.4 minutes on its one core, so the rows ended
-22 minutes in, and la_miller's four model runs took the faults' last 9.3 minutes. On a
-2-core machine the same CPU seconds would take about 72 minutes, an estimate and not a run.
-The flow's 811 CPU seconds meet its 900, the lane's runs (6.0 to 7.5 minutes) its 14, and
-every other bench-corner run took 3.5 minutes or less. Most of the drop against the run
-of commit 22b57c3 (about 80 minutes and 25,000 CPU s) comes from the machine and not from
-the changes: tia_ac, whose deck did not change, took 56 to 61 CPU s here against 224 to 247
-s there. The changes are in `doc/run_time.rst`, and the items still missed (ci_time,
-slicer_cpu_time and logic_fault_cpu_time) stand in `signoff/pending`.
-
-A second clean-clone run, of commit bde1d04 with the flow bench on all eight cores, ended
-green after 37.2 minutes and 10,972 CPU seconds. Every bench ran 10 to 40 % slower there
-(the model bench 207 to 242 CPU s a corner), and the flow took 1,812 CPU s and 14.0 minutes
-from 8.6 minutes into the sign-off, so the change was withdrawn. The two runs bracket the
-machine's scatter, and the tables above are those of the first.
-
-A third clean-clone run, of commit d0e9cb6 with the flow on one thread again and without
-`../shared` beside the clone (so the lock was not compared), ended green after 40.7 minutes
-and 9,966 CPU seconds, with the flow at 996 CPU seconds and 17.8 minutes, so flow_time
-stands in `signoff/pending` again with ci_time.
+The run took 1,779 s (29.7 minutes) of wall time and 10,505 CPU seconds on 8 cores
+(6,075 CPU s of the lane's rows, 2,014 of the mismatch runs, 330 of the drawn TIA's
+configuration, 1,758 of faults and the rest build, tests and signoff's own work), inside
+the 30 minutes and 13,000 CPU s of the budget. The flow took 348 CPU s and 8.1 minutes
+here, against 811 to 996 CPU s and 14.4 to 17.8 minutes in the three clean-clone runs
+before, a scatter of this machine that also reached tia_ac (78 to 97 CPU s a corner
+against 56 to 61). The lane at ss_cold took 13.7 minutes, within its 14. On a 2-core
+machine the same CPU seconds would take about 88 minutes, an estimate and not a run.
 
 ## 5 Documents
 

@@ -98,7 +98,7 @@ The findings of the first review are listed below with their state in the first 
    * - M3
      - A dark start leaves the offset loop railed and unreported.
      - Moderate
-     - A fixed 30 uA source under the sink, a clamped error amplifier and a railed flag.
+     - A fixed 70 uA source under the sink, a clamped error amplifier and a railed flag.
      - ``dcoc`` bench at every corner, rows dcoc_dark_start, dcoc_railed_high and
        dcoc_railed_low, and the logic bench's late_light case.
    * - M4
@@ -785,7 +785,7 @@ The case below was found by runs with the kit's mismatch models.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - M1
+   * - X1
      - The TIA's offset had 48 to 66 uA sigma, and cascode_bias collapsed in 43 of 100
        samples.
      - Serious

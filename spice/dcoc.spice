@@ -58,7 +58,7 @@ cw_senn  senn    vss     10f                                                    
 * ------------------------------------------------------------------------------
 
 * The 400 kOhm degeneration sets the integrator's time constant with the
-* 22 pF below and keeps the pair linear over the LA's full output swing.
+* 34 pF below and keeps the pair linear over the LA's full output swing.
 xeapos   eaup    filtp   easp    vss  sky130_fd_pr__nfet_01v8     w=1    l=3    m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ high vgs keeps 0.2 V drain room at 1.85 V input
 xeaneg   eadown  filtn   easn    vss  sky130_fd_pr__nfet_01v8     w=1    l=3    m=1   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ high vgs keeps 0.2 V drain room at 1.85 V input
 xrdegen  easp    easn    vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=100                                             $ 400 kOhm, 1 uS with the mirrors below

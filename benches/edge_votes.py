@@ -8,7 +8,6 @@ import importlib.util
 import pathlib
 import re
 import subprocess
-import sys
 
 ROOT = pathlib.Path.cwd()
 SPEC = importlib.util.spec_from_file_location("lane", ROOT / "benches/lane.py")
@@ -128,8 +127,4 @@ def main(environment):
 
 
 if __name__ == "__main__":
-    try:
-        main(lane.corner())
-    except (ngspice.SimulationError, ValueError, OSError, subprocess.SubprocessError) as error:
-        print(f"edge_votes: {error}", file=sys.stderr)
-        sys.exit(1)
+    lane.run_command(main, "edge_votes", (OSError, subprocess.SubprocessError))

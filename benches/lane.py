@@ -259,6 +259,17 @@ def eye_error(model, transistor):
 # Steps
 # ------------------------------------------------------------------------------
 
+def run_command(function, bench, errors=()):
+    """Run a bench command at signoff's corner, and exit 1 with its message
+    when a simulation or a figure fails."""
+    caught = (ngspice.SimulationError, ValueError) + tuple(errors)
+    try:
+        function(corner())
+    except caught as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def cpu_seconds():
     total = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
@@ -363,8 +374,4 @@ if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
     if mode not in ("model", "lane"):
         raise SystemExit(f"lane: unknown mode {mode!r}, use model or lane")
-    try:
-        (model if mode == "model" else main)(corner())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(model if mode == "model" else main, "lane")

@@ -195,8 +195,4 @@ def main(environment):
 
 
 if __name__ == "__main__":
-    try:
-        main(lane.corner())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"lane_mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    lane.run_command(main, "lane_mismatch")

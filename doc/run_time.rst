@@ -33,6 +33,14 @@ s) and the logic faults (837) did not. The deck tia_ac, unchanged since the run 
 22b57c3, took 56 to 61 CPU s a corner there against 224 to 247 s, so most of that drop is
 the machine's. The attempts of section 4 were made against the earlier figures.
 
+The clean-clone CI runs of commits a22e41a and 063d438 took 29.7 and 27.3 minutes and
+10,505 and 10,139 CPU seconds with the mismatch runs of ``signoff/mismatch.toml`` (2,014 CPU
+s), so the wall time and the CPU budget were met in both. The flow took 348 and 347 CPU s
+and 8.1 minutes in each, against 811 to 996 CPU s before with the same scripts, which is
+again the machine's scatter. The logic faults took 351 and 311 CPU s, within their 600.
+The slicer's samples (781 and 815 CPU s) still miss their 700. On 2 cores the later run's
+CPU seconds would take about 85 minutes, an estimate and not a run.
+
 2 Changes of structure
 ======================
 
@@ -346,12 +354,14 @@ nothing measurable, and KLU failed every operating point.
 ------------------------------
 
 The logic bench grew from 136 to about 220 CPU s with the cases of design review U10, so
-its five planted faults take about 1,100 CPU s against the 600 s of the budget.
+its five planted faults took about 1,100 CPU s against the 600 s of the budget in design
+runs, and 311 to 351 CPU s in the clean-clone CI runs of section 1.
 
 4.6 Flow
 --------
 
-The chosen flow misses the 900 CPU s by about 100 s. The attempts are listed below, each a
+The chosen flow missed the 900 CPU s by about 100 s in the runs before commit a22e41a,
+and met it with 348 CPU s after (section 1). The attempts are listed below, each a
 single-thread run (A0 to A8 under a load of 8 to 10, B1 to B3 under about 3).
 
 .. list-table::

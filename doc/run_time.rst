@@ -41,6 +41,11 @@ again the machine's scatter. The logic faults took 351 and 311 CPU s, within the
 The slicer's samples (781 and 815 CPU s) still miss their 700. On 2 cores the later run's
 CPU seconds would take about 85 minutes, an estimate and not a run.
 
+The clean-clone run of commit 440d5e2, with only the benches' shared entry point changed,
+took 31.6 minutes and 11,522 CPU seconds, so the 30 minutes were missed there. Its lane at
+ss_cold took 831 CPU s and 15.2 minutes, over the lane's 14, and the mismatch runs 2,299
+CPU s. On 2 cores its CPU seconds would take about 96 minutes, an estimate.
+
 2 Changes of structure
 ======================
 

@@ -23,14 +23,18 @@ cw_an   an     vss                  3f                                          
 * ------------------------------------------------------------------------------
 
 * Both first inverters sit on the bias node, which the duty-cycle loop moves.
+* The loop moves both trip points together and leaves their difference, and
+* at ss_cold a difference past about 100 mV drops clock edges. Keep each
+* device one wide finger: eight minimum-width ones gave each trip point a
+* 29 mV sigma under the kit's mismatch, one wide finger 5 mV.
 xccp    an     xp                   sky130_fd_pr__cap_mim_m3_1   w=7    l=7                                              $ 100 fF, 0.85 of the swing reaches xp
 xccn    ap     xn                   sky130_fd_pr__cap_mim_m3_1   w=7    l=7                                              $ 100 fF, 0.85 of the swing reaches xn
 xrbp    bias   xp     vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=1.4                                            $ 10 kOhm, 1 ns with the coupling
 xrbn    bias   xn     vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=1.4                                            $ 10 kOhm, 1 ns with the coupling
-xn1p    yp     xp     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 m=8   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ gain of 5 at the trip point
-xp1p    yp     xp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 m=8   ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ gain of 5 at the trip point
-xn1n    yn     xn     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 m=8   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ gain of 5 at the trip point
-xp1n    yn     xn     vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 m=8   ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ gain of 5 at the trip point
+xn1p    yp     xp     vss    vss    sky130_fd_pr__nfet_01v8      w=3.36 l=0.15       ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ gain of 5, 8 mV threshold sigma
+xp1p    yp     xp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=6.72 l=0.15       ad=1.9488 as=1.9488 pd=14.02  ps=14.02   $ gain of 5, 6 mV threshold sigma
+xn1n    yn     xn     vss    vss    sky130_fd_pr__nfet_01v8      w=3.36 l=0.15       ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ gain of 5, 8 mV threshold sigma
+xp1n    yn     xn     vdd    vdd    sky130_fd_pr__pfet_01v8      w=6.72 l=0.15       ad=1.9488 as=1.9488 pd=14.02  ps=14.02   $ gain of 5, 6 mV threshold sigma
 xn2p    zp     yp     vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58    $ fan-out of 3 to the driver
 xp2p    zp     yp     vdd    vdd    sky130_fd_pr__pfet_01v8      w=4.5  l=0.15       ad=1.305  as=1.305  pd=9.58   ps=9.58    $ fan-out of 3 to the driver
 xn2n    zn     yn     vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58    $ fan-out of 3 to the driver

@@ -132,6 +132,8 @@ foreach mean 0 20u 50u 70u 100u
   let loop  = -(v(slp) - v(sln)) / (v(senp) - v(senn))
   let gain  = mag(loop)
   let phase = 180 / pi * cph(loop)
+  let ugf_at   = 1e12   $ a failed measure leaves figures that fail their rows
+  let phase_at = -360
   meas ac ugf_at   when gain=1 fall=1
   meas ac phase_at find phase at=ugf_at
   meas ac phase_lf find phase at=10

@@ -25,8 +25,8 @@ cw_an   an     vss                  3f                                          
 * Both first inverters sit on the bias node, which the duty-cycle loop moves.
 * The loop moves both trip points together and leaves their difference, and
 * at ss_cold a difference past about 100 mV drops clock edges. Keep each
-* device one wide finger: eight minimum-width ones gave each trip point a
-* 29 mV sigma under the kit's mismatch, one wide finger 5 mV.
+* device one wide finger, whose trip point has a 5 mV sigma under the kit's
+* mismatch.
 xccp    an     xp                   sky130_fd_pr__cap_mim_m3_1   w=7    l=7                                              $ 100 fF, 0.85 of the swing reaches xp
 xccn    ap     xn                   sky130_fd_pr__cap_mim_m3_1   w=7    l=7                                              $ 100 fF, 0.85 of the swing reaches xn
 xrbp    bias   xp     vss           sky130_fd_pr__res_xhigh_po   w=0.35 l=1.4                                            $ 10 kOhm, 1 ns with the coupling

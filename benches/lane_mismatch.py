@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane                                                      # noqa: E402
 from tabrec import ngspice                                       # noqa: E402
-from tabrec.characterise import bias_levels, bias_nodeset        # noqa: E402
+from tabrec.characterise import bias_levels, bias_nodeset, loop_nodeset  # noqa: E402
 from tabrec.eye import eye_height, resample                      # noqa: E402
 from tabrec.lanebits import crossings                            # noqa: E402
 from tabrec.prbs import align                                    # noqa: E402
@@ -32,11 +32,11 @@ SENT     = PREAMBLE + COMPARED + 4
 # (lane bench, README section 2), and the duty-cycle loops' settled bias from
 # the nominal model bench's decision deck. Training on each sample would add a
 # model bench run of 180 to 200 CPU s.
-NOMINAL = {"tt":      (59, (0.8854, 0.8854)),
-           "ss_hot":  (52, (0.8995, 0.8995)),
-           "ss_cold": (12, (0.8123, 0.8123)),
-           "ff_cold": (2,  (0.8816, 0.8816))}
-TRIMS   = [-1, 0, -1, 0]     # D0 E90 D180 E270, the nominal lane's at every corner
+NOMINAL = {"tt":      (60, (0.8491, 0.8491)),
+           "ss_hot":  (54, (0.8396, 0.8396)),
+           "ss_cold": (49, (0.7539, 0.7539)),
+           "ff_cold": (3,  (0.8632, 0.8632))}
+TRIMS   = [-1, -1, -1, 0]    # D0 E90 D180 E270, the nominal lane's at every corner
 
 # Leave the demultiplexers and divider out, two thirds of the lane deck's CPU
 # time. Their 14 flip-flop clock pins on each phase take the charge of about
@@ -78,6 +78,7 @@ def mismatch_deck(header, netlist, victim, aggressors, code, trims, clock_bias, 
             "* duty-cycle loops start at the nominal lane's settled bias",
             f".ic v(xcki.bias)={bias_i:.4f} v(xckq.bias)={bias_q:.4f}",
             bias_nodeset(["xfront", "xagg1", "xagg3"], bias),
+            loop_nodeset(["xfront", "xagg1", "xagg3"]),
             f".option {lane.SOLVER}", f".tran 20p {stop:.4e} 0 {lane.MAX_STEP:.4e}",
             ".save " + " ".join(SAVED),
             ".control", "run", "set wr_singlescale", "set wr_vecnames",

@@ -786,8 +786,8 @@ The case below was found by runs with the kit's mismatch models.
      - Fix or reason for none
      - Covered by
    * - X1
-     - The TIA's offset had 48 to 66 uA sigma, and cascode_bias collapsed in 43 of 100
-       samples.
+     - Under mismatch the TIA's offset (48 to 66 uA sigma), the offset loop's own offset
+       (51 to 65 mV) and ck0's lost edges at ss_cold broke PRBS7.
      - Serious
-     - Long replica devices, wide Mf fingers and a wider offset loop (failure note 14.14).
+     - Failure notes 14.14, 5.8 and 9.10.
      - ``signoff/mismatch.toml``.

@@ -183,6 +183,42 @@ reference at 0.45 of the supply lowers the operating band by about 80 mV and lea
 2.49 mV. It also left the steering tails at 0.10 V at ss_cold, below their 0.11 V
 saturation, and the unity gain rose to 186 kHz. A 22 pF integrator brings it to 169 kHz.
 
+5.8 Error amplifier's own offset under mismatch
+-----------------------------------------------
+
+Over 25 mismatch samples at each corner the settled loop left a sigma of 51 to 65 mV at
+the slicer input, which calibration cannot see (``front_offset``, design run). The error
+amplifier's 400 kOhm degeneration set the integrator's rate and a linear range of about
+1 V, so every current mismatch of its weak-inversion mirrors and tails reached the input
+multiplied by about 1 V. A linear split gave 54 mV sigma at tt, most of it from the
+output mirrors, loads and tails. For a given unity gain and start-up slew the linear
+range cannot shrink, so the amplifier now has two paths. A fine path, a folded-cascode
+pair in weak inversion with long fold sources and mirror of low gm, holds the settled
+loop. A coarse path switches a fixed 1.25 uA each way only past about 70 mV, where the
+fine path has saturated. The kit gives an instance with m fingers one mismatch draw, so
+the multi-finger devices carry mult as well, which divides it by the root of the count.
+The first fine path leaked through the coarse path's cascodes, which conducted backwards
+when the integrator sat near either end, and left 14 and 27 mV at ss_hot with the bench's
++-52 uA offsets. Switches whose gates sit at a rail when off replaced them. The clamps'
+replicas now run at a quarter of their former current, since the clamps' leakage over
+the fine path's 0.7 to 1.4 uS reached several millivolts at the low end of the band.
+The mirror's diode pole and the sense filter set the phase margin, 62.8 degrees at
+ss_cold with the tail at 74 nA (``dcoc``, design run). The residual now lies within
+-2.06 and +2.96 mV with a sigma of 1.05 to 1.27 mV (``front_offset``, design run).
+
+5.9 Nonphysical operating points from the steering resistor
+-----------------------------------------------------------
+
+With the new error amplifier, gmin stepping settled the dcoc bench at ss_hot and one
+front_offset sample at ss_cold on operating points with the steering pair's nodes
+far outside the rails, up to 109 V, and the loop at a clamp. The 2 kOhm/sq poly's voltage term makes its
+resistance fall to zero near 40 V across a 6 um body, which admits such solutions. The
+dcoc bench had also left out the photocurrent whose loop gain it could not measure and
+reported the others. The steering resistor is now the linear 325 Ohm/sq poly of the same
+resistance at tt, and every operating point of the dcoc bench and of 300 front_offset
+ones is physical without a nodeset. A failed unity-gain measure now reports figures that
+fail both loop rows.
+
 6 Sampler
 =========
 
@@ -483,6 +519,21 @@ at ff_cold (missing_edges 11, narrowest interval 159.7 ps against 448 to 470 ps 
 other corners), which fails row pi_boundary_missing. The deck is back at 20 ps without
 bypass. A change of step or solver option is now compared at every corner of its bench
 before it is kept.
+
+9.10 Clock edges lost to the converter's mismatch
+--------------------------------------------------
+
+At ss_cold two of four mismatch samples lost 79 and 80 of 80 decisions with the
+slicer-input eye open (``lane_mismatch``, design run). The coupled swing at each
+cml2cmos first inverter is only 0.32 to 0.35 V, so its output sits where that
+inverter's trip point puts it. The duty-cycle loop moves both trip points together
+from the mean of both outputs and cannot see their difference. Eight minimum-width
+fingers drawn as one instance gave each trip point a 29 mV sigma under the kit's
+mismatch, and a difference past about 50 mV left one clock at a level. Runs with single
+devices' mismatch removed named the first inverters' NMOS. Each first inverter is now
+one finger of the same total width, with a 5 mV sigma, and a difference of 100 mV keeps
+every edge. The loop's settled bias fell by 20 to 60 mV and ck0 comes 6 to 49 ps
+earlier at a given code, and pi and pi_boundary hold their rows at every corner.
 
 10 Model
 ========
@@ -1210,12 +1261,8 @@ Over 25 mismatch samples at each corner (``signoff/mismatch.toml``, design run) 
 TIA's offset has a sigma of 8.1 to 11.4 uA and lies within -36 and +18 uA, cascode_bias
 stays between 1.26 and 1.54 V, and the loop is quiet in every sample at 0, 20 and 100 uA.
 The front end carries PRBS7 without error in the 8 samples at tt and the 4 at ss_hot and
-ff_cold. Two things remain, and neither is in the TIA. The slicer-input residual has a
-sigma of 51 to 65 mV, the offset loop's own error-amplifier offset (54 mV sigma at tt by
-the same split, from its output mirrors, loads and tails in weak inversion behind the
-400 kOhm degeneration), which calibration cannot see. At ss_cold two of four samples
-lose their decisions because ck0 skips cycles under mismatch while the slicer-input eye
-is open. Both stand in ``signoff/pending``.
+ff_cold. Two things remained, and neither was in the TIA: the offset loop's own offset
+(note 5.8) and lost clock edges at ss_cold (note 9.10).
 
 15 Logic timing and sequencing
 ==============================

@@ -166,10 +166,10 @@ TRACK_WORDS    = 15000         # after acquisition, per run: 30,000 words resolv
 QUARTER_UI     = 0.25 * UI
 DITHER_BUDGET  = 1.2 * LSB
 
-# The integral path off leaves a static lag at 100 ppm of about 1.6 LSB on
-# the tt plant (1.61 to 1.68 LSB at 1e-4), beyond the 1.2 LSB dither budget
+# The integral path off leaves a static lag at 100 ppm of about 1.7 LSB on
+# the tt plant (1.73 LSB at 1e-4), beyond the 1.2 LSB dither budget
 INTEGRAL_OFF_MISS = pytest.mark.xfail(strict=True, reason="listed miss: integral path off at kp 4 lags "
-                                      "about 1.6 LSB at 100 ppm, beyond the 1.2 LSB dither budget")
+                                      "about 1.7 LSB at 100 ppm, beyond the 1.2 LSB dither budget")
 
 
 @pytest.fixture(scope="module")

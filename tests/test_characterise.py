@@ -249,6 +249,19 @@ def test_bias_nodeset_needs_every_level():
         ch.bias_nodeset(["xfront"], {"ngate": 0.846, "pgate": 0.478})
 
 
+def test_loop_nodeset_names_nodes_of_the_offset_loop():
+    cell = (ROOT / "spice" / "dcoc.spice").read_text()
+    text = ch.loop_nodeset(["xfront", "xagg1"])
+    assert text.startswith(".nodeset ")
+    assert text.count("=") == 2 * len(ch.LOOP_NODES)
+    for node in ch.LOOP_NODES:
+        assert re.search(rf"^x\w+\s+(\S+\s+)*{node}\s", cell, re.MULTILINE), node
+    assert "v(xagg1.xdcoc.upnode)=0.00" in text and "v(xfront.xdcoc.dnnode)=1.70" in text
+    deck = ch.front_deck("pulses", "h.spice", "c.spice", "", 1e-9, 1e-11,
+                         {"ngate": 0.846, "pgate": 0.478, "rsource": 0.114, "start": 0.005})
+    assert "v(xagg3.xdcoc.vcap)=0.70" in deck
+
+
 def stand_in_bias(folder, ngate, rsource):
     """Header and cells of a resistive gm_bias stand-in with known levels."""
     cells = folder / "cells.spice"

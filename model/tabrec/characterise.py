@@ -38,8 +38,8 @@ WORKERS     = 2
 JITTER        = 3e-12        # rms random jitter of the specification
 TRIM_STEP     = 2e-3         # StrongARM trim step, design target
 SAMPLER_NOISE = 0.5e-3       # StrongARM input noise
-RAILED_US     = 11.0         # lit start, capacitor slew from the clamp (design review L8)
-SETTLE_US     = 27.7         # dark start within 5 mV, dcoc bench at tt (27.7 us)
+RAILED_US     = 7.5          # lit start at 20 uA, railed high, dcoc bench at tt (design review L8)
+SETTLE_US     = 16.2         # dark start within 5 mV, dcoc bench at tt
 
 LEVELS   = ["spice/front.spice", "benches/fixtures/network.spice", "benches/fixtures/aggressor.spice"]
 DECISION = ROOT / "benches/pi_decision.sp"
@@ -89,6 +89,22 @@ def bias_nodeset(fronts, levels):
     return ".nodeset " + " ".join(pairs)
 
 
+# The offset loop's current comparators swing rail to rail, and gmin stepping
+# could not settle them in the lane deck at ss_hot, where ngspice fell back to
+# its transient operating point for 14 minutes. A nodeset at their quiet
+# levels, with the integrator near the middle of its band, lets dynamic gmin
+# stepping finish.
+LOOP_NODES = {"upnode": 0.0, "upoff": 1.7, "dnnode": 1.7, "dnon": 0.0, "vcap": 0.7}
+
+
+def loop_nodeset(fronts):
+    """.nodeset of the offset loop's comparators and integrator in each front
+    named."""
+    pairs = [f"v({front}.xdcoc.{node})={level:.2f}" for front in fronts
+             for node, level in LOOP_NODES.items()]
+    return ".nodeset " + " ".join(pairs)
+
+
 def front_deck(title, header, netlist, sources, stop, largest_step, bias):
     """Victim front end between both aggressors. The samplers stay in reset,
     because a clocked sampler kicks back by its own decision, which no linear
@@ -105,6 +121,7 @@ def front_deck(title, header, netlist, sources, stop, largest_step, bias):
              "+ la_en hold cal calb sd0 se90 sd180 se270 railed ib_pi vdd 0 front",
              "iref vbench iref 50u", "rpi ib_pi 0 10k",
              bias_nodeset(["xfront", "xagg1", "xagg3"], bias),
+             loop_nodeset(["xfront", "xagg1", "xagg3"]),
              ".option klu abstol=1e-10 reltol=1e-4",
              f".tran {largest_step:.3e} {stop:.4e} 0 {largest_step:.3e}",
              ".save " + " ".join(SLICER),
@@ -369,7 +386,8 @@ def characterise(folder, header, netlist, corner):
         railed_us=RAILED_US, settle_us=SETTLE_US, inl_deg=found["inl_deg"],
         sampler_noise=SAMPLER_NOISE, clock_bias=(found["bias_i_v"], found["bias_q_v"]),
         provenance=(f"model bench at {corner}: pulses, LA curve, decision phases and clock loop "
-                    "biases from the corner's netlist; jitter, trim step, sampler noise, offsets and offset-loop times assumed"))
+                    "biases from the corner's netlist; offset-loop times from a dcoc bench run "
+                    "at tt; jitter, trim step, sampler noise and offsets assumed"))
     check(parameters)
 
     extra = {"pulse_mv": 1e3 * victim.max(), "pulse_tail_mv": 1e3 * np.abs(victim[-20:]).max(),

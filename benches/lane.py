@@ -17,7 +17,7 @@ ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT / "model"))
 
 from tabrec import ngspice                                       # noqa: E402
-from tabrec.characterise import bias_levels, bias_nodeset, loop_nodeset  # noqa: E402
+from tabrec.characterise import bias_levels, bias_nodeset, loop_start  # noqa: E402
 from tabrec.eye import eye_height, smooth_resample               # noqa: E402
 from tabrec.lanebits import energy_per_bit, sample_words, sampling_offset, serial_bits, votes  # noqa: E402
 from tabrec.pi_code import code_lines                            # noqa: E402
@@ -175,7 +175,7 @@ def lane_deck(header, netlist, victim, aggressors, code, trims, clock_bias, bias
             "* duty-cycle loops start at their settled bias from the decision bench",
             f".ic v(xlane.xcki.bias)={bias_i:.4f} v(xlane.xckq.bias)={bias_q:.4f}",
             bias_nodeset(["xlane.xfront", "xagg1", "xagg3"], bias),
-            loop_nodeset(["xlane.xfront", "xagg1", "xagg3"]),
+            loop_start(["xlane.xfront", "xagg1", "xagg3"]),
             f".option {SOLVER}", f".tran 20p {stop:.4e} 0 {MAX_STEP:.4e}",
             ".save " + " ".join(SAVED),
             ".control", "run",

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane                                                      # noqa: E402
 from tabrec import ngspice                                       # noqa: E402
-from tabrec.characterise import bias_levels, bias_nodeset, loop_nodeset  # noqa: E402
+from tabrec.characterise import bias_levels, bias_nodeset, loop_start  # noqa: E402
 from tabrec.eye import eye_height, resample                      # noqa: E402
 from tabrec.lanebits import crossings                            # noqa: E402
 from tabrec.prbs import align                                    # noqa: E402
@@ -78,7 +78,7 @@ def mismatch_deck(header, netlist, victim, aggressors, code, trims, clock_bias, 
             "* duty-cycle loops start at the nominal lane's settled bias",
             f".ic v(xcki.bias)={bias_i:.4f} v(xckq.bias)={bias_q:.4f}",
             bias_nodeset(["xfront", "xagg1", "xagg3"], bias),
-            loop_nodeset(["xfront", "xagg1", "xagg3"]),
+            loop_start(["xfront", "xagg1", "xagg3"]),
             f".option {lane.SOLVER}", f".tran 20p {stop:.4e} 0 {lane.MAX_STEP:.4e}",
             ".save " + " ".join(SAVED),
             ".control", "run", "set wr_singlescale", "set wr_vecnames",

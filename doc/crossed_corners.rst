@@ -594,4 +594,7 @@ was not kept.
 The figures of sections 6 and 7 are those of the TIA before the mend of failure note
 14.14 in ``doc/failures.rst``, which changed Mf, the feedback device, the replica and
 xsink, and widened the offset loop. The mended TIA and the widened loop were run at the
-four locked corners only, and not at the crossings.
+four locked corners only, and not at the crossings. The same holds for the offset loop's
+two-path error amplifier of failure note 5.8 and the converters' one-finger first
+inverters of note 9.10, so the offset loop's figures of sections 3, 4, 6 and 7 are those
+of its earlier error amplifier.

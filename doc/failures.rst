@@ -219,6 +219,20 @@ resistance at tt, and every operating point of the dcoc bench and of 300 front_o
 ones is physical without a nodeset. A failed unity-gain measure now reports figures that
 fail both loop rows.
 
+5.10 Lane deck's operating point at ss_hot
+------------------------------------------
+
+With the current comparators and the converters' one-finger first inverters, the lane
+deck at ss_hot failed gmin and source stepping, and ngspice fell back to its transient
+operating point, 1,190 CPU s for the lane at ss_hot against 417 before (lane, design run
+and clean-clone CI run). At DC the duty-cycle loops' .ic holds each first inverter at
+its trip point, and the comparators' nodes swing rail to rail. A nodeset of the
+comparators and the integrator still failed in the clean-clone run, and a short probe
+with the earlier converters passed. The lane, mismatch and model decks now hold the
+comparators with .ic at the quiet levels that a settled loop keeps, and start the
+integrator with a nodeset. True gmin stepping then finishes at the four corners, and the
+lane at ss_hot took 512 CPU s with no error (design run).
+
 6 Sampler
 =========
 

@@ -249,17 +249,18 @@ def test_bias_nodeset_needs_every_level():
         ch.bias_nodeset(["xfront"], {"ngate": 0.846, "pgate": 0.478})
 
 
-def test_loop_nodeset_names_nodes_of_the_offset_loop():
+def test_loop_start_names_nodes_of_the_offset_loop():
     cell = (ROOT / "spice" / "dcoc.spice").read_text()
-    text = ch.loop_nodeset(["xfront", "xagg1"])
-    assert text.startswith(".nodeset ")
-    assert text.count("=") == 2 * len(ch.LOOP_NODES)
-    for node in ch.LOOP_NODES:
+    quiet, start = ch.loop_start(["xfront", "xagg1"]).splitlines()
+    assert quiet.startswith(".ic ") and start.startswith(".nodeset ")
+    assert quiet.count("=") == 2 * len(ch.QUIET_NODES) and start.count("=") == 2
+    for node in [*ch.QUIET_NODES, "vcap"]:
         assert re.search(rf"^x\w+\s+(\S+\s+)*{node}\s", cell, re.MULTILINE), node
-    assert "v(xagg1.xdcoc.upnode)=0.00" in text and "v(xfront.xdcoc.dnnode)=1.70" in text
+    assert "v(xagg1.xdcoc.upnode)=0 " in quiet and "v(xfront.xdcoc.dnnode)={vdd}" in quiet
+    assert "v(xagg1.xdcoc.vcap)=0.70" in start
     deck = ch.front_deck("pulses", "h.spice", "c.spice", "", 1e-9, 1e-11,
                          {"ngate": 0.846, "pgate": 0.478, "rsource": 0.114, "start": 0.005})
-    assert "v(xagg3.xdcoc.vcap)=0.70" in deck
+    assert "v(xagg3.xdcoc.vcap)=0.70" in deck and "v(xagg3.xdcoc.dnon)=0" in deck
 
 
 def stand_in_bias(folder, ngate, rsource):

@@ -232,6 +232,6 @@ def test_deck_starts_each_clock_loop_at_its_own_bias():
     bias = {"ngate": 0.84, "pgate": 0.48, "rsource": 0.10, "start": 0.005}
     deck = lane.lane_deck("h.spice", "n.spice", victim, aggressors, 12, [0, 0, 0, 0], (0.8125, 0.9375),
                           bias)
-    found = [line for line in deck.splitlines() if line.startswith(".ic")]
+    found = [line for line in deck.splitlines() if line.startswith(".ic") and "bias" in line]
     assert found == [".ic v(xlane.xcki.bias)=0.8125 v(xlane.xckq.bias)=0.9375"]
 

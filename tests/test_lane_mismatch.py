@@ -216,7 +216,7 @@ def test_deck_holds_the_front_and_clock_path_without_demultiplexers():
     names = [line.split()[0] for line in lines if line[:1] in "xc"]
     assert {"xfront", "xpi", "xcki", "xckq", "xagg1", "xagg3", "xnet"} <= set(names)
     assert not any(name.startswith(("xlane", "xdd", "xde", "xdiv")) for name in names)
-    assert [line for line in lines if line.startswith(".ic")] == [".ic v(xcki.bias)=0.8125 v(xckq.bias)=0.9375"]
+    assert ".ic v(xcki.bias)=0.8125 v(xckq.bias)=0.9375" in lines
     for phase in lane_mismatch.PHASES:
         assert f"cpins_{phase} {phase} 0 25f" in lines
 

@@ -89,20 +89,22 @@ def bias_nodeset(fronts, levels):
     return ".nodeset " + " ".join(pairs)
 
 
-# The offset loop's current comparators swing rail to rail, and gmin stepping
-# could not settle them in the lane deck at ss_hot, where ngspice fell back to
-# its transient operating point for 14 minutes. A nodeset at their quiet
-# levels, with the integrator near the middle of its band, lets dynamic gmin
-# stepping finish.
-LOOP_NODES = {"upnode": 0.0, "upoff": 1.7, "dnnode": 1.7, "dnon": 0.0, "vcap": 0.7}
+# The offset loop's current comparators swing rail to rail, and gmin and source
+# stepping could not settle them in the lane deck at ss_hot, where ngspice fell
+# back to its transient operating point for 14 minutes. The decks hold them at
+# the quiet levels that a settled loop keeps, and start the solver with the
+# integrator near the middle of its band.
+QUIET_NODES = {"upnode": "0", "upoff": "{vdd}", "dnnode": "{vdd}", "dnon": "0"}
+LOOP_START  = 0.7
 
 
-def loop_nodeset(fronts):
-    """.nodeset of the offset loop's comparators and integrator in each front
-    named."""
-    pairs = [f"v({front}.xdcoc.{node})={level:.2f}" for front in fronts
-             for node, level in LOOP_NODES.items()]
-    return ".nodeset " + " ".join(pairs)
+def loop_start(fronts):
+    """.ic of the offset loop's comparators at their quiet levels and a
+    .nodeset of its integrator, in each front named."""
+    quiet = [f"v({front}.xdcoc.{node})={level}" for front in fronts
+             for node, level in QUIET_NODES.items()]
+    start = [f"v({front}.xdcoc.vcap)={LOOP_START:.2f}" for front in fronts]
+    return ".ic " + " ".join(quiet) + "\n.nodeset " + " ".join(start)
 
 
 def front_deck(title, header, netlist, sources, stop, largest_step, bias):
@@ -121,7 +123,7 @@ def front_deck(title, header, netlist, sources, stop, largest_step, bias):
              "+ la_en hold cal calb sd0 se90 sd180 se270 railed ib_pi vdd 0 front",
              "iref vbench iref 50u", "rpi ib_pi 0 10k",
              bias_nodeset(["xfront", "xagg1", "xagg3"], bias),
-             loop_nodeset(["xfront", "xagg1", "xagg3"]),
+             loop_start(["xfront", "xagg1", "xagg3"]),
              ".option klu abstol=1e-10 reltol=1e-4",
              f".tran {largest_step:.3e} {stop:.4e} 0 {largest_step:.3e}",
              ".save " + " ".join(SLICER),

@@ -224,8 +224,9 @@ fail both loop rows.
 
 With the current comparators and the converters' one-finger first inverters, the lane
 deck at ss_hot failed gmin and source stepping, and ngspice fell back to its transient
-operating point, 1,190 CPU s for the lane at ss_hot against 417 before (lane, design run
-and clean-clone CI run). At DC the duty-cycle loops' .ic holds each first inverter at
+operating point. The lane at ss_hot took 1,190 CPU s in a design run and 1,320 CPU s in
+the clean-clone CI run of commit 0b26308, against 417 to 433 in the clean-clone runs
+before. At DC the duty-cycle loops' .ic holds each first inverter at
 its trip point, and the comparators' nodes swing rail to rail. A nodeset of the
 comparators and the integrator still failed in the clean-clone run, and a short probe
 with the earlier converters passed. The lane, mismatch and model decks now hold the

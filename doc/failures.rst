@@ -216,7 +216,9 @@ resistance fall to zero near 40 V across a 6 um body, which admits such solution
 dcoc bench had also left out the photocurrent whose loop gain it could not measure and
 reported the others. The steering resistor is now the linear 325 Ohm/sq poly of the same
 resistance at tt, and every operating point of the dcoc bench and of 300 front_offset
-ones is physical without a nodeset. A failed unity-gain measure now reports figures that
+ones is physical without a nodeset. In the clean-clone CI run of commit 0b26308 the
+sense resistors' squared voltage term then overflowed in gmin stepping of ``tia_loop``
+at tt, which voids the run, so they are in the linear poly too. A failed unity-gain measure now reports figures that
 fail both loop rows.
 
 5.10 Lane deck's operating point at ss_hot

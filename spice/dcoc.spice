@@ -36,8 +36,10 @@ xrlbot   vlow    vss     vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=18   
 * Sense filter
 * ------------------------------------------------------------------------------
 
-xrsensep senp    filtp   vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=12.5                                                      $ 50 kOhm, keeps the slicer node free
-xrsensen senn    filtn   vss          sky130_fd_pr__res_xhigh_po  w=0.5  l=12.5                                                      $ 50 kOhm, keeps the slicer node free
+* Keep the sense resistors in the linear poly. The 2 kOhm/sq poly's squared
+* voltage term overflowed in gmin stepping of the TIA loop bench.
+xrsensep senp    filtp   vss          sky130_fd_pr__res_high_po   w=0.5  l=74                                                        $ 50 kOhm, keeps the slicer node free
+xrsensen senn    filtn   vss          sky130_fd_pr__res_high_po   w=0.5  l=74                                                        $ 50 kOhm, keeps the slicer node free
 xcsense  filtp   filtn                sky130_fd_pr__cap_mim_m3_1  w=16   l=16                                                        $ 0.5 pF, pole near 1.4 MHz with the pairs' gates
 cw_senp  senp    vss     10f                                                                                                         $ estimated wire load
 cw_senn  senn    vss     10f                                                                                                         $ estimated wire load

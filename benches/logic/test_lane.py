@@ -16,7 +16,7 @@ from tabrec.plant import CORRECTION_HIGH_UA, CORRECTION_LOW_UA, OFFSET_SIGMA_UA,
 
 READY_WORDS    = 8000          # reset to ready, lit start, with margin
 CLEAN_WORDS    = 512           # error-free words checked after ready
-LATE_LIGHT_WORDS = 2000        # after ready with light at 60 us
+LATE_LIGHT_WORDS = 2000        # after ready with light late
 LOS_WORDS      = 1000          # held in loss of signal
 QUADRANT_WORDS = 1300
 DRIFT          = 16 * 500e-12 * 1e-6 / (1e-9 / 64)     # codes a word for 1 ppm
@@ -30,6 +30,11 @@ WORD_CLOCK_DELAYS = (50, 4050, 3950, 7950)
 
 # Comparator offsets of about the StrongARM's 8 mV sigma, turned with the phase
 TRAIN_OFFSETS = (11.3e-3, -6.1e-3, 17.8e-3, -23.4e-3)
+
+# Light 32.3 us after the dark start's settle comes about 12 us before the
+# last lock time-out, so lock times out in the dark and a retry locks once
+# the loop has slewed
+LATE_LIGHT_US = 32.3
 
 
 def expected_trims(parameters, offsets):
@@ -247,10 +252,11 @@ async def errors_after_ready(lane, words):
 
 @cocotb.test(**TIMEOUT)
 async def late_light(dut):
-    """Light 60 us after a dark start, the loop slewing as lock comes: lock times
-    out in the dark, then ready on a retry once railed has fallen."""
+    """Light 32.3 us after a dark start's settle, the loop slewing as lock comes:
+    lock times out in the dark, then ready on a retry once railed has fallen."""
     parameters = lane_parameters()
-    lane = Lane(dut, Plant(parameters, seed=5, light_at=60e-6))
+    light_at = (parameters.settle_us + LATE_LIGHT_US) * 1e-6
+    lane = Lane(dut, Plant(parameters, seed=5, light_at=light_at))
     await lane.start()
     words = await lane.until_ready(3 * READY_WORDS)
 

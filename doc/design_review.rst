@@ -657,8 +657,9 @@ so far are listed first, and the cases whose parts are not built yet follow.
        bias's own levels (``doc/run_time.rst``). The clean-clone CI run of commit a22e41a
        took 29.7 minutes and 10,505 CPU s on 8 cores with the mismatch runs, and those of
        commits 3d0602c and d0e9cb6 33.9 and 40.7 minutes, and that of commit 063d438 27.3
-       minutes, and that of commit 440d5e2 31.6 minutes and 11,522 CPU s, so the CPU budget
-       is met and the 30 minutes follow the machine's scatter.
+       minutes, and that of commit 440d5e2 31.6 minutes and 11,522 CPU s, and that of
+       commit 6f56cac 30.3 minutes and 11,235 CPU s, so the CPU budget is met and the 30
+       minutes follow the machine's scatter.
      - The README's table of each run folder's CPU seconds from a clean-clone CI run
        (``tools/cpu_watch.tcl``, ``tests/test_cpu_watch.py``), and pending rows ci_time
        and slicer_cpu_time.
@@ -674,8 +675,9 @@ so far are listed first, and the cases whose parts are not built yet follow.
        that does not set the bandwidth.
      - Serious
      - Partly fixed. A 3:4 feedback mirror on a weaker loop with a 4.7 x 4.7 um Cf gives
-       1.571 GHz with Cf and 1.352 GHz without at ss_hot, and 1.511 and 1.186 GHz at
-       ss_cold, on the extracted TIA (design runs), so the specification's 1.2 GHz refuses
+       1.571 GHz with Cf and 1.352 GHz without at ss_hot, and 1.515 and 1.191 GHz at
+       ss_cold, on the extracted TIA (clean-clone CI run of commit 6f56cac), so the
+       specification's 1.2 GHz refuses
        the copy without Cf at ss_cold. Cf carries 14 % at ss_hot against the fifth aimed at.
        Attempts that reached a fifth there moved the TIA's input offset past the offset
        loop's range (``doc/failures.rst`` 14.11 and 14.12). The placement row now reads the

@@ -202,9 +202,10 @@ when the integrator sat near either end, and left 14 and 27 mV at ss_hot with th
 +-52 uA offsets. Switches whose gates sit at a rail when off replaced them. The clamps'
 replicas now run at a quarter of their former current, since the clamps' leakage over
 the fine path's 0.7 to 1.4 uS reached several millivolts at the low end of the band.
-The mirror's diode pole and the sense filter set the phase margin, 62.8 degrees at
-ss_cold with the tail at 74 nA (``dcoc``, design run). The residual now lies within
--2.06 and +2.96 mV with a sigma of 1.05 to 1.27 mV (``front_offset``, design run).
+The mirror's diode pole and the sense filter set the phase margin, 63.9 degrees at
+ss_cold with the tail at 74 nA (``dcoc``, clean-clone CI run of commit 6f56cac). The
+residual now lies within -3.33 and +3.79 mV with a sigma of 1.45 to 1.75 mV over 25
+samples at each corner (``front_offset``, same run).
 
 5.9 Nonphysical operating points from the steering resistor
 -----------------------------------------------------------
@@ -234,7 +235,8 @@ comparators and the integrator still failed in the clean-clone run, and a short 
 with the earlier converters passed. The lane, mismatch and model decks now hold the
 comparators with .ic at the quiet levels that a settled loop keeps, and start the
 integrator with a nodeset. True gmin stepping then finishes at the four corners, and the
-lane at ss_hot took 512 CPU s with no error (design run).
+lane at ss_hot took 512 CPU s in a design run and 552 CPU s in the clean-clone CI run of
+commit 6f56cac, with no error.
 
 6 Sampler
 =========

@@ -46,6 +46,16 @@ took 31.6 minutes and 11,522 CPU seconds, so the 30 minutes were missed there. I
 ss_cold took 831 CPU s and 15.2 minutes, over the lane's 14, and the mismatch runs 2,299
 CPU s. On 2 cores its CPU seconds would take about 96 minutes, an estimate.
 
+The clean-clone run of commit 6f56cac, with the offset loop's two-path error amplifier and
+the converters' one-finger first inverters, took 30.3 minutes and 11,235 CPU seconds. The
+lane took 509 to 676 CPU s a corner and at most 12.8 minutes. Its run of commit 0b26308
+before had fallen back to ngspice's transient operating point at ss_hot, 1,320 CPU s
+(``doc/failures.rst`` 5.10). The mismatch runs took 2,469 CPU s, front_offset 867 of them
+against 582 in the run of commit a22e41a, with about as many of its 300 operating points
+reached by true gmin stepping in both (177 and 187), so that rise was not traced. With
+the drawn TIA's configuration after them on their two cores they set the end, 16 s past
+the 30 minutes. On 2 cores its CPU seconds would take about 94 minutes, an estimate.
+
 2 Changes of structure
 ======================
 

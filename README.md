@@ -52,37 +52,37 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors with both aggressors | 0 in 256 bits at each of the four corners | 0 in at least 254 | extracted TIA, `lane` |
-| Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 396 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
-| Model against transistors, eye height | 2.4 % (tt) to 5.2 % (ss_cold) | at most 20 % | model and extracted TIA, `lane` |
-| D0 sampling instant against the eye centre | -13.8 ps (ss_cold) to +0.4 ps (tt) | within 31 ps | extracted TIA, `lane` |
-| Interpolator code and trims found by training | codes 59, 52, 12 and 2 at tt, ss_hot, ss_cold and ff_cold, trims -1, 0, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
-| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.135 UI (ss_cold) to 0.194 UI (tt), 0.151 UI at ss_hot and 0.184 UI at ff_cold, with 0.035 to 0.040 UI of dither and 0.005 to 0.019 UI of skew | at least 0.1 UI | model, `model` |
-| Bandwidth without Cf, planted fault | 1.186 GHz at ss_cold, caught, and up to 1.675 GHz over the four corners; 1.352 GHz at ss_hot against 1.571 GHz with Cf (design run) | under 1.2 GHz; 1.15 GHz at ss_hot (plan) missed | extracted TIA, fault `tia_zero` |
-| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.124 to 0.078 UI over the four corners, caught | under 0.1 UI | model, fault `la_miller` |
-| Model eye height at an estimated 1e-12 | 142 mV (ff_cold) to 254 mV (ss_cold) | | model, `model` |
-| Interpolator step, largest | 18.8 to 21.1 ps | at most 25 ps | schematic, `pi` |
-| Interpolator INL | 1.28 to 4.19 degrees | at most 15 degrees | schematic, `pi` |
-| Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.08 to 1.33 ps and 0.55 to 1.65 ps | at most 4 ps each (plan) | schematic, decision deck in `model` |
+| Slicer-input eye over 0.55 UI, 40 uA pp | 309 mV (ff_cold) to 395 mV (ss_hot) | at least 80 mV | extracted TIA, `lane` |
+| Model against transistors, eye height | 2.8 % (tt) to 4.9 % (ss_hot) | at most 20 % | model and extracted TIA, `lane` |
+| D0 sampling instant against the eye centre | -0.4 ps (ss_hot) to +6.5 ps (ff_cold) | within 31 ps | extracted TIA, `lane` |
+| Interpolator code and trims found by training | codes 60, 54, 49 and 3 at tt, ss_hot, ss_cold and ff_cold, trims -1, -1, -1 and 0 (D0, E90, D180, E270) at each | | RTL on the model, `lane` |
+| Timing margin at an estimated 1e-12, worst code's skew and aggressors at their worst phase | 0.147 UI (ss_cold) to 0.195 UI (tt), 0.153 UI at ss_hot and 0.186 UI at ff_cold, with 0.032 to 0.040 UI of dither and 0.004 to 0.012 UI of skew | at least 0.1 UI | model, `model` |
+| Bandwidth without Cf, planted fault | 1.191 GHz at ss_cold, caught, and up to 1.682 GHz over the four corners; 1.352 GHz at ss_hot against 1.571 GHz with Cf | under 1.2 GHz; 1.15 GHz at ss_hot (plan) missed | extracted TIA, fault `tia_zero` |
+| Timing margin with the LA's neutralising capacitors crossed, planted fault | -1.117 to 0.078 UI over the four corners, caught | under 0.1 UI | model, fault `la_miller` |
+| Model eye height at an estimated 1e-12 | 141 mV (ff_cold) to 253 mV (ss_cold) | | model, `model` |
+| Interpolator step, largest | 18.8 to 21.2 ps | at most 25 ps | schematic, `pi` |
+| Interpolator INL | 1.40 to 4.31 degrees | at most 15 degrees | schematic, `pi` |
+| Sampler quadrature and duty-cycle error, sweep's worst codes held settled | 0.33 to 2.50 ps and 0.53 to 2.43 ps | at most 4 ps each (plan) | schematic, decision deck in `model` |
 | Slicer offset after trim, 25 samples at tt | 0.125 to 3.875 mV | at most 12 mV | schematic and RTL, `slicer` |
 | Slicer trim step, 25 samples at tt, and trim range | 1.875 to 2.81 mV; +54.3 and -56.6 mV worst (ss_cold) | at most 3 mV; at least 40 mV each way (plan) | schematic, `slicer` and `strongarm_cm` |
 | Sampler resolve time, 5 mV | 163 (ff_cold) to 295 ps (ss_hot) | at most 300 ps (plan) | schematic, `strongarm_cm` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
 | Differential transimpedance | 63.9 (ff_cold) to 66.7 dBOhm (ss_cold), 65.0 at tt | at least 63 dBOhm, 65 dBOhm design target missed at ff_cold and tt | extracted TIA, `tia_ac` |
-| Bandwidth through the input network | 1.51 (ss_cold) to 1.90 GHz (ff_cold), 1.571 GHz at ss_hot | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) and 1.5 GHz (project row) met | extracted TIA, `tia_ac` |
+| Bandwidth through the input network | 1.51 (ss_cold) to 1.91 GHz (ff_cold), 1.571 GHz at ss_hot | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) and 1.5 GHz (project row) met | extracted TIA, `tia_ac` |
 | Bandwidth at the crossed corners | 1.30 GHz (ff_cold_highrc) to 1.87 GHz (sf), 1.64 GHz at ss_hot_lowrc, on the TIA before its mend for mismatch, not rerun | at least 1.2 GHz; 1.3 GHz (plan) | extracted TIA, `tia_ac`, design runs outside CI |
 | TIA loop gain, broken at the feedback gate | 2.40 (ff_cold) to 3.07 (ss_cold), 2.85 at ss_hot; gain margin 13.6 (ss_cold) to 16.6 dB; phase margin 83.6 degrees or more (design runs) | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |
 | Lag of the zero node over the loop's lag-free closed-loop pole | 1.79 (ss_cold) to 2.97 (ff_cold), 1.93 at ss_hot; 5.30 to 6.91 without Cf | 1.6 to 3 (plan) | extracted TIA, `tia_loop`, and fault `tia_zero_placement` |
-| TIA outputs' pole, peaking and 2 % settling | 3.37 to 3.96 GHz; 0.39 to 0.55 dB and 0.82 dB at ss_cold, from the offset loop between 1 and 10 MHz, the sweep's lower end. Below 1 MHz the rise is larger and is not covered. Settling 526 to 696 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
+| TIA outputs' pole, peaking and 2 % settling | 3.37 to 3.96 GHz; 0.17 to 0.54 dB and 0.65 dB at ss_cold, from the offset loop between 1 and 10 MHz, the sweep's lower end. Below 1 MHz the rise is larger and is not covered. Settling 526 to 696 ps | 4 GHz and 0.5 dB (plan) missed, 700 ps met | extracted TIA, `tia_ac` |
 | Input-referred noise, 1 MHz to 2 GHz | 0.62 (ss_cold) to 0.78 uA rms (tt) | at most 2 uA rms | extracted TIA, `tia_noise` |
 | Constant-gm bias, start-up and gm times R | starts from zero current at every corner; gm times R 0.92 (ss_cold) to 1.12 (ff_cold) | 0.9 to 1.2 (project row) | schematic, `gm_bias` |
 | LA chain gain and bandwidth | 21.5 dB, 16.5 dB at 105 C with low R, and 3.02 GHz worst | 16 dB and 2.2 GHz (plan) | schematic, `la_ac` |
-| Offset loop correction range | -69.5 to +195.8 uA worst (ss_cold) | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
-| Offset loop phase margin and unity gain | 75.3 degrees and 189 kHz worst (ss_cold) | at least 60 degrees (plan), at most 200 kHz | extracted TIA, `dcoc` |
-| Demultiplexer capture margin | 272 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
+| Offset loop correction range | -69.5 to +199.2 uA worst (ss_cold) | -25 to +125 uA (plan) | extracted TIA, `dcoc` |
+| Offset loop phase margin and unity gain | 63.9 degrees and 158 kHz worst (ss_cold) | at least 60 degrees (plan), at most 200 kHz | extracted TIA, `dcoc` |
+| Demultiplexer capture margin | 271 ps worst, no storage node short | at least 150 ps (plan) | schematic, `demux` |
 | Sampler kickback | 78 (ss_hot) to 90 mV (ff_cold) a node, missed | at most 10 mV (plan) | schematic, `strongarm_cm` |
 | Kick on a bus of four samplers at the others' decision instants | 0.61 to 2.57 mV differential, missed at tt and ss_hot; 2.5 to 13.1 mV common mode, missed at ss_hot | at most 1 mV and 10 mV (plan) | schematic, `sampler_bus` |
-| Lane supply energy | 7.77 (ss_cold) to 10.77 pJ/bit (ff_cold), 9.83 at tt, missed at three corners | 8 pJ/bit, stretch | extracted TIA, `lane` |
+| Lane supply energy | 7.79 (ss_cold) to 10.79 pJ/bit (ff_cold), 9.82 at tt, missed at three corners | 8 pJ/bit, stretch | extracted TIA, `lane` |
 | Logic bench | 44 cases, 0 failures | 0 failures | RTL on the model, `logic` |
 | Logic setup slack, routed | +0.058 ns (slow), +1.561 ns (fast) | at least 0 | routed logic, `flow` |
 | Logic hold slack, routed | +0.163 ns (slow), +0.104 ns (fast) | at least 0 | routed logic, `flow` |
@@ -91,8 +91,8 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Drawn TIA | 13,843 um2, no DRC error, LVS match | | layout, `signoff/tia.toml` |
 | TIA offset over mismatch, 25 samples at each corner | sigma 8.1 (ss_hot) to 11.4 uA (ff_cold), -36 to +18 uA | within +-52 uA | extracted TIA, `tia_offset`, `signoff/mismatch.toml` |
 | cascode_bias and railed flag over mismatch, 0, 20 and 100 uA | 1.26 to 1.54 V; railed low in every sample | at least 1.2 V; at most 0.1 of vdd | extracted TIA, `tia_offset` and `front_offset` |
-| Slicer-input residual over mismatch, loop settled | sigma 51 to 65 mV, -118 to +116 mV, the offset loop's own offset, missed | within 5 mV | extracted TIA, `front_offset` |
-| PRBS7 errors over mismatch, 80 bits a sample | 0 in 8 samples at tt and in 4 at ss_hot and ff_cold; at ss_cold 2 of 4 samples lose their decisions as ck0 skips cycles, missed | 0 in every sample | extracted TIA, `lane_mismatch` |
+| Slicer-input residual over mismatch, loop settled | sigma 1.45 (ss_cold) to 1.75 mV (ss_hot), -3.33 to +3.79 mV | within 5 mV | extracted TIA, `front_offset` |
+| PRBS7 errors over mismatch, 80 bits a sample | 0 in 8 samples at tt and in 4 at each other corner, eyes 285 to 399 mV | 0 in every sample | extracted TIA, `lane_mismatch` |
 
 The interpolator's rows and the lane are driven by the bench clocks of
 `benches/fixtures/clocks.spice`. They swing from vdd - 0.05 to vdd - 0.45 V on each leg
@@ -126,6 +126,14 @@ and tia_ac still prints it as pole_ghz for row tia_input_pole. The TIA's current
 from a beta multiplier on the loads' poly (`spice/gm_bias.spice`), so gm times the load,
 the loop gain and the crossover hold over temperature and the resistor corners, and Cf
 at 4.7 x 4.7 um is about 0.65 of the zero node on the drawing.
+
+The offset loop's error amplifier holds the settled loop with a fine path alone, a
+folded-cascode pair in weak inversion whose fold sources and mirror are long devices of
+low gm, so that its input offset, which is the slicer's residual and which calibration
+cannot see, has a sigma of 1.45 to 1.75 mV over the kit's mismatch (`front_offset`). A
+coarse path switches 1.25 uA into the 34 pF integrator each way once the slicer input lies
+past about 70 mV, where the fine path has saturated, so a lit start at 20 uA slews with
+railed high for 7.5 us at tt (`dcoc`, design run).
 
 ## 3 Use
 
@@ -168,7 +176,7 @@ there cost an input path 1.34 ns of setup. Threads were not kept. In a clean-clo
 with the flow on all eight cores it took 1,812 CPU seconds and 14.0 minutes, against 811
 CPU seconds and 14.4 minutes on one thread, since its early stages ran beside the lanes.
 ABC was not chosen, since it gave more routing violations. The attempts are in `doc/run_time.rst` sections 3.5 and 4.6. In the clean-clone CI run of section 4 the flow
-took 348 CPU seconds and 8.1 minutes on its one core, within the plan's 900 CPU seconds,
+took 411 CPU seconds and 9.4 minutes on its one core, within the plan's 900 CPU seconds,
 and its setup margin at the slow corner is 58 ps on bbpd/vote_up.
 
 The TIA's layout is built by Magic from `layout/tia.tcl`, which places the kit's device
@@ -204,7 +212,7 @@ folder that `tools/cpu_watch.tcl` reads from `/proc` beside signoff.
 
 The tables below give the CPU seconds and the wall time in minutes of each bench at each
 corner (CPU s / min), and the minute of the sign-off at which it started, from the
-clean-clone CI run of commit a22e41a on this 8-core machine with an empty HOME and
+clean-clone CI run of commit 6f56cac on this 8-core machine with an empty HOME and
 `../shared` beside the clone, read from `build/cpu_watch.tsv`. The slicer's cell adds its
 25 samples. `tia_ac (tia.toml)` is the drawn TIA's configuration and the mismatch benches
 are those of `signoff/mismatch.toml`, which ran one after the other on two cores beside the
@@ -214,44 +222,44 @@ took about 3 minutes before the sign-off started.
 | Bench | tt | ss_hot | ss_cold | ff_cold | CPU s | starts |
 |---|---|---|---|---|---|---|
 | `channel` | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 | 0 min |
-| `tia_ac` | 87 / 1.7 | 90 / 1.7 | 97 / 1.8 | 78 / 1.5 | 352 | 0 min |
-| `tia_noise` | 18 / 0.4 | 11 / 0.2 | 26 / 0.5 | 21 / 0.5 | 76 | 0 min |
-| `slicer` | 781 (25 samples) |  |  |  | 781 | 0 min |
-| `pi` | 80 / 2.0 | 73 / 2.0 | 76 / 1.9 | 104 / 2.9 | 333 | 3 min |
-| `model` | 185 / 4.1 | 167 / 3.4 | 221 / 3.9 | 204 / 4.1 | 777 | 3 min |
-| `lane` | 489 / 9.8 | 433 / 8.7 | 744 / 13.7 | 587 / 11.1 | 2,253 | 5 min |
-| `logic` | 64 / 1.3 |  |  |  | 64 | 7 min |
-| `flow` | 348 / 8.1 |  |  |  | 348 | 7 min |
-| `pi_boundary` | 56 / 1.1 | 51 / 1.1 | 50 / 1.1 | 66 / 1.6 | 223 | 7 min |
-| `edge_votes` | 306 / 3.7 |  |  |  | 306 | 9 min |
-| `gm_bias` | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 | 9 min |
-| `dcoc` | 44 / 1.1 | 40 / 1.0 | 55 / 1.3 | 56 / 1.2 | 195 | 9 min |
-| `la_ac` | 2 / 0.0 | 1 / 0.0 | 0 / 0.0 | 2 / 0.0 | 5 | 12 min |
-| `tia_loop` | 14 / 0.3 | 15 / 0.3 | 15 / 0.3 | 11 / 0.2 | 55 | 12 min |
-| `calsw` | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 2 / 0.0 | 8 | 12 min |
-| `strongarm_cm` | 16 / 0.4 | 16 / 0.4 | 16 / 0.4 | 17 / 0.4 | 65 | 13 min |
-| `sampler_bus` | 35 / 0.7 | 35 / 0.8 | 34 / 0.7 | 36 / 0.8 | 140 | 13 min |
-| `demux` | 20 / 0.4 | 21 / 0.6 | 20 / 0.3 | 33 / 0.6 | 94 | 14 min |
-| `tia_offset` (25 samples a corner) | 34 | 32 | 63 | 49 | 178 | 0 min |
-| `front_offset` (25 samples a corner) | 131 | 77 | 200 | 174 | 582 | 2 min |
-| `lane_mismatch` (8 and 4 samples) | 469 | 188 | 196 | 400 | 1,253 | 10 min |
-| `tia_ac` (tia.toml) | 61 / 1.0 | 83 / 1.4 | 91 / 1.5 | 87 / 1.4 | 322 | 22 min |
+| `tia_ac` | 86 / 1.6 | 93 / 1.9 | 98 / 1.9 | 84 / 1.7 | 361 | 0 min |
+| `tia_noise` | 23 / 0.5 | 18 / 0.4 | 30 / 0.6 | 24 / 0.5 | 94 | 0 min |
+| `slicer` | 779 (25 samples) |  |  |  | 779 | 0 min |
+| `pi` | 81 / 2.2 | 86 / 2.3 | 82 / 2.2 | 118 / 3.3 | 367 | 3 min |
+| `model` | 213 / 4.3 | 191 / 3.6 | 212 / 4.0 | 226 / 4.5 | 842 | 3 min |
+| `lane` | 510 / 10.1 | 550 / 11.2 | 509 / 10.1 | 676 / 12.8 | 2,246 | 5 min |
+| `logic` | 67 / 1.6 |  |  |  | 67 | 7 min |
+| `flow` | 411 / 9.4 |  |  |  | 411 | 7 min |
+| `pi_boundary` | 59 / 1.4 | 67 / 1.4 | 67 / 1.3 | 94 / 2.0 | 287 | 8 min |
+| `edge_votes` | 268 / 3.3 |  |  |  | 268 | 10 min |
+| `gm_bias` | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 0 / 0.0 | 1 | 10 min |
+| `dcoc` | 59 / 1.2 | 55 / 1.1 | 75 / 1.6 | 60 / 1.4 | 248 | 10 min |
+| `la_ac` | 0 / 0.0 | 1 / 0.0 | 1 / 0.0 | 1 / 0.0 | 5 | 13 min |
+| `tia_loop` | 17 / 0.4 | 16 / 0.3 | 21 / 0.4 | 16 / 0.3 | 71 | 13 min |
+| `calsw` | 3 / 0.1 | 2 / 0.0 | 2 / 0.0 | 2 / 0.1 | 10 | 14 min |
+| `strongarm_cm` | 18 / 0.3 | 17 / 0.4 | 16 / 0.3 | 16 / 0.3 | 68 | 14 min |
+| `sampler_bus` | 45 / 1.0 | 42 / 0.8 | 43 / 0.9 | 45 / 0.9 | 176 | 14 min |
+| `demux` | 29 / 0.5 | 23 / 0.4 | 22 / 0.4 | 36 / 0.6 | 110 | 15 min |
+| `tia_offset` (25 samples a corner) | 33 | 33 | 54 | 45 | 164 | 0 min |
+| `front_offset` (25 samples a corner) | 200 | 154 | 263 | 251 | 867 | 2 min |
+| `lane_mismatch` (8 and 4 samples) | 554 | 246 | 282 | 356 | 1,438 | 13 min |
+| `tia_ac` (tia.toml) | 76 / 1.3 | 68 / 1.1 | 82 / 1.4 | 68 / 1.1 | 294 | 26 min |
 
 The planted faults start once every row is done, 19 minutes into the sign-off, and each
 reruns its row's bench at the row's corners. Every fault was caught, tia_zero on row
 bandwidth at ss_cold, tia_zero_placement, la_miller on timing_margin, pi_segment on pi_step
-and the five logic faults on logic_failures. The faults took 1,758 CPU s in all: the five
-logic faults 351, la_miller's four model runs 671, pi_segment 323, tia_zero 340 with its
-GDS builds and tia_zero_placement 70.
+and the five logic faults on logic_failures. The faults took 1,756 CPU s in all: the five
+logic faults 326, la_miller's four model runs 722, pi_segment 301, tia_zero 338 with its
+GDS builds and tia_zero_placement 69.
 
-The run took 1,779 s (29.7 minutes) of wall time and 10,505 CPU seconds on 8 cores
-(6,075 CPU s of the lane's rows, 2,014 of the mismatch runs, 330 of the drawn TIA's
-configuration, 1,758 of faults and the rest build, tests and signoff's own work), inside
-the 30 minutes and 13,000 CPU s of the budget. The flow took 348 CPU s and 8.1 minutes
-here, against 811 to 996 CPU s and 14.4 to 17.8 minutes in the three clean-clone runs
-before, a scatter of this machine that also reached tia_ac (78 to 97 CPU s a corner
-against 56 to 61). The lane at ss_cold took 13.7 minutes, within its 14. On a 2-core
-machine the same CPU seconds would take about 88 minutes, an estimate and not a run.
+The run took 1,816 s (30.3 minutes) of wall time and 11,235 CPU seconds on 8 cores
+(6,412 CPU s of the lane's rows, 2,469 of the mismatch runs, 303 of the drawn TIA's
+configuration, 1,756 of faults and the rest build, tests and signoff's own work). That
+meets the 13,000 CPU s of the budget and misses its 30 minutes by 16 s. The mismatch runs
+on their two cores set the end, since the drawn TIA's configuration starts after them, 26
+minutes in. No bench-corner run took over 10 minutes except the lane's, whose longest, at
+ff_cold, took 12.8 of its 14. On a 2-core machine the same CPU seconds would take about 94
+minutes, an estimate and not a run.
 
 ## 5 Documents
 

@@ -597,4 +597,48 @@ xsink, and widened the offset loop. The mended TIA and the widened loop were run
 four locked corners only, and not at the crossings. The same holds for the offset loop's
 two-path error amplifier of failure note 5.8 and the converters' one-finger first
 inverters of note 9.10, so the offset loop's figures of sections 3, 4, 6 and 7 are those
-of its earlier error amplifier.
+of its earlier error amplifier. ``dcoc`` alone ran again at the six crossings with the
+two-path error amplifier (``signoff sim corners/crossed.toml dcoc``, design runs), and
+every row of the offset loop holds there. The table below gives its loop figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Crossing
+     - Unity gain, kHz
+     - Phase margin, degrees
+     - Start-up settling, us
+     - Dark offset, mV
+   * - ss_cold_hv
+     - 136.0
+     - 68.3
+     - 18.4
+     - 0.078
+   * - ff_hot_lv
+     - 22.5
+     - 85.1
+     - 35.0
+     - 0.392
+   * - ss_hot_lowrc
+     - 19.8
+     - 86.0
+     - 42.6
+     - 0.132
+   * - ff_cold_highrc
+     - 151.7
+     - 68.6
+     - 17.1
+     - 0.048
+   * - sf
+     - 63.0
+     - 80.0
+     - 13.6
+     - 0.118
+   * - fs
+     - 53.6
+     - 80.4
+     - 13.2
+     - 0.105
+
+The other benches were not rerun at the crossings.

@@ -49,7 +49,7 @@ cw_senn  senn    vss     10f                                                    
 * ------------------------------------------------------------------------------
 
 * The fine path alone holds the settled loop, so its input offset is the
-* slicer's residual: about 1 mV sigma under the kit's mismatch. The pair runs
+* slicer's residual: about 1.5 mV sigma under the kit's mismatch. The pair runs
 * in weak inversion, and the fold sources and mirror are long devices of low
 * gm against the pair's. Multi-finger devices carry mult equal to m, because
 * the kit divides an instance's mismatch by sqrt(mult) and ignores m.
@@ -81,7 +81,7 @@ xmiro2   miro2   mird    vss     vss  sky130_fd_pr__nfet_01v8     w=0.5   l=20  
 * ------------------------------------------------------------------------------
 
 * A current comparator on each side trips when one side of the pair carries
-* eight times the other, about 70 mV at 27 C and 52 mV at -40 C, where the
+* eight times the other, nUT ln 8 or about 70 mV at 27 C, where the
 * fine path has saturated. It then switches a fixed 1.25 uA into the
 * integrator, 37 mV/us on 34 pF. The switches sit at the integrator and stay
 * off at any level of it.

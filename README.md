@@ -68,7 +68,7 @@ over the crossed corners comes from `signoff sim corners/crossed.toml` design ru
 | Sampler resolve time, 5 mV | 163 (ff_cold) to 295 ps (ss_hot) | at most 300 ps (plan) | schematic, `strongarm_cm` |
 | Photocurrent loss into 1 kOhm at 1 GHz | 8.26 to 8.88 dB | 8.1 to 9.1 dB | schematic, `channel` |
 | Trace insertion loss at 1 GHz | 0.061 dB | at most 0.1 dB | channel model, `channel` |
-| Differential transimpedance | 63.9 (ff_cold) to 66.7 dBOhm (ss_cold), 65.0 at tt | at least 63 dBOhm, 65 dBOhm design target missed at ff_cold and tt | extracted TIA, `tia_ac` |
+| Differential transimpedance | 63.9 (ff_cold) to 66.7 dBOhm (ss_cold), 64.9 at tt | at least 63 dBOhm, 65 dBOhm design target missed at ff_cold and tt | extracted TIA, `tia_ac` |
 | Bandwidth through the input network | 1.51 (ss_cold) to 1.91 GHz (ff_cold), 1.571 GHz at ss_hot | at least 1.2 GHz; 1.45 GHz at ss_hot (plan) and 1.5 GHz (project row) met | extracted TIA, `tia_ac` |
 | Bandwidth at the crossed corners | 1.30 GHz (ff_cold_highrc) to 1.87 GHz (sf), 1.64 GHz at ss_hot_lowrc, on the TIA before its mend for mismatch, not rerun | at least 1.2 GHz; 1.3 GHz (plan) | extracted TIA, `tia_ac`, design runs outside CI |
 | TIA loop gain, broken at the feedback gate | 2.40 (ff_cold) to 3.07 (ss_cold), 2.85 at ss_hot; gain margin 13.6 (ss_cold) to 16.6 dB; phase margin 83.6 degrees or more (design runs) | 2.5 at ss_hot, 10 dB at every corner (plan) | extracted TIA, `tia_loop` |

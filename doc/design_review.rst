@@ -658,8 +658,9 @@ so far are listed first, and the cases whose parts are not built yet follow.
        took 29.7 minutes and 10,505 CPU s on 8 cores with the mismatch runs, and those of
        commits 3d0602c and d0e9cb6 33.9 and 40.7 minutes, and that of commit 063d438 27.3
        minutes, and that of commit 440d5e2 31.6 minutes and 11,522 CPU s, and that of
-       commit 6f56cac 30.3 minutes and 11,235 CPU s, so the CPU budget is met and the 30
-       minutes follow the machine's scatter.
+       commit 6f56cac 30.3 minutes and 11,235 CPU s, and that of commit e02a263 28.4
+       minutes and 10,600 CPU s, so the CPU budget is met and the 30 minutes follow the
+       machine's scatter.
      - The README's table of each run folder's CPU seconds from a clean-clone CI run
        (``tools/cpu_watch.tcl``, ``tests/test_cpu_watch.py``), and pending rows ci_time
        and slicer_cpu_time.

@@ -56,6 +56,11 @@ reached by true gmin stepping in both (177 and 187), so that rise was not traced
 the drawn TIA's configuration after them on their two cores they set the end, 16 s past
 the 30 minutes. On 2 cores its CPU seconds would take about 94 minutes, an estimate.
 
+The clean-clone run of commit e02a263, the same design with only documents and comments
+changed, took 28.4 minutes and 10,600 CPU seconds, with front_offset at 795 CPU s and the
+lane at 485 to 646 CPU s a corner and at most 11.9 minutes. On 2 cores its CPU seconds
+would take about 88 minutes, an estimate.
+
 2 Changes of structure
 ======================
 

@@ -259,7 +259,9 @@ meets the 13,000 CPU s of the budget and misses its 30 minutes by 16 s. The mism
 on their two cores set the end, since the drawn TIA's configuration starts after them, 26
 minutes in. No bench-corner run took over 10 minutes except the lane's, whose longest, at
 ff_cold, took 12.8 of its 14. On a 2-core machine the same CPU seconds would take about 94
-minutes, an estimate and not a run.
+minutes, an estimate and not a run. A second clean-clone run of the same design, commit e02a263,
+whose later commits change only documents and comments, took 28.4 minutes (1,702 s) and
+10,600 CPU seconds, about 88 minutes on 2 cores by the same estimate.
 
 ## 5 Documents
 
